@@ -1,0 +1,80 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and the fix. Figures are from
+schematic simulations at the corner named, unless a note says otherwise.
+
+Transconductor linearity at the slow corner
+-------------------------------------------
+With 4.5 uA tails of W/L 1 the cell's gm moved by +9 % and -6 % over +-150 mV at ss, -40 C.
+The tails left saturation because the pair's sources sat at 0.17 V. Tails of 6 uA at W/L 3,
+a 16 um pair and an 8 um long triode device brought the deviation to 0.5 % at the slow corner
+(``ota_gm``).
+
+Output conductance of the cell
+------------------------------
+A cell's differential output conductance is about 0.6 uS, so node 2, which carries six cell
+outputs per rail, loses about 4 uS instead of the planned 1 uS. Longer PMOS loads changed
+almost nothing: the pair's drain conductance at 0.5 um length dominates, even behind the
+degeneration. A 1 um pair cut it to 0.49 uS but tripled the pair's gate area and so the device
+share of every node. We kept the 0.5 um pair. By the ideal node equations the extra loss costs
+about 1.5 dB of passband gain and 1.4 dB of rej10. Nodes 1 and 3 take their losses out of the
+terminations (triode widths 0.635 um and 0.774 um against 1.083 um for a ladder cell).
+
+Common-mode loops
+-----------------
+The first cmfb had a high-impedance output and the nodes had only floating capacitors. Its
+loop on a ring stage crossed at 13 MHz with 12 degrees of margin, and in the first whole-macro
+run the ring's common mode swung between 0.4 and 0.8 V. The cmfb now has a diode output that
+the quarter loads mirror, and part of every node capacitor is a grounded MIM (100 fF a side on
+a ring stage, 450 fF on nodes 1 and 2; node 3 has the pins' 0.3 pF). The floating MIMs were
+reduced by the grounded part's differential share. Margins are 62 to 78 degrees at tt
+(``stability``).
+
+Ring gain cell
+--------------
+A gain cell with half the unit's tail current, which would limit well before the load cell,
+did not start: with the output conductance of both cells on the node its gm stayed below
+1.41 times the load. The gain cell keeps the unit's tails with twice the triode width.
+
+Precharge
+---------
+The precharge switch charged only C1. The ring's vtune and the filter's vtune then followed
+through their 100 kOhm sections with a time constant of about 1 us, so the filter's vtune was
+still 0.2 V low when pre fell. Switches on cp and vtf now precharge all three nodes within
+0.4 us. The precharge also fought the test mode and the power-down clamp; it is now enabled by
+pre only outside pd and tovr.
+
+Input bypass in test mode
+-------------------------
+The input resistors' bypass follows pre. In the AC runs of test mode the sequencer's state is
+arbitrary, and a bypass left on shorts the inputs to vcm. The bypass is now off whenever tovr
+is high.
+
+Power-down current
+------------------
+The first ``pd`` run gave 1.87 uA at the fast corner against 1 uA. With the node outputs
+floating high in power-down, each cmfb's tails sat alone across the supply and leaked about
+40 nA; a footer switch on pdb removed that. The rest is the sequencer's 40 flip-flops, about
+1.0 uA at 1.32 V and 85 C by an operating point of the netlist alone.
+
+Unit B and the cmfb
+-------------------
+With unit B's loads fixed at 0.9 uA against 1.2 uA of tails, the cmfb had to supply the
+difference and the ring's common mode at range 11 sat 50 mV below vcm. Unit B now has its own
+quarter loads on the cmfb line, which leaves it 30 mV low.
+
+Whole-macro transient
+---------------------
+With the kit-cell sequencer in the circuit, every run with reltol of 1e-3 stopped with
+'timestep too small' at one of the input pins (ref or pd) between 0.4 and 1.8 us, whatever the
+integration method, shunt resistance, shunt capacitance, solver or pin capacitance. The same
+happened to the sequencer netlist on its own. 
+
+Tuning loop margin
+------------------
+The first loop filter fed the filter's triode gates through 100 kOhm and a 5 pF MIM. Below
+its 300 kHz corner that branch added 5 pF to the 1.2 pF on the ring's vtune, put a pole near
+the crossover and left 46 degrees at tt. A 500 kOhm rhigh into the gates alone (about 2.3 pF)
+gives 57 degrees at range 01 and 56 at range 11 with a crossover of 215 to 245 kHz, and still
+attenuates the 4.092 MHz ripple 29 times.

@@ -1,0 +1,96 @@
+"""Runs ngspice decks for command testbenches, with the sign-off header and netlist."""
+
+import os
+import re
+import subprocess
+
+import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LEVELS = ["cco_stage", "core", "pole2", "pole3", "filter", "allif"]
+
+
+class DeckError(measure.MeasureError):
+    pass
+
+
+def levels(names=LEVELS):
+    return "".join(f".include {os.path.join(ROOT, 'spice', name + '.spice')}\n" for name in names)
+
+
+def run(name, body, folder=None):
+    """Writes NAME.sp in the run folder, runs it, and returns ngspice's output."""
+    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as deck:
+        deck.write(f"* {name}\n.include {header}\n.include {netlist}\n{levels()}{body}\n.end\n")
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=3600)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        log.write(output)
+    if result.returncode != 0 or re.search(r"^\s*Error|Timestep too small|simulation\(s\) aborted", output, re.M):
+        raise DeckError(f"{name}: ngspice failed, see {name}.log")
+    return output
+
+
+def value(output, name):
+    """The number printed as 'name = number'; a missing or garbled value fails."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
+    if not found:
+        raise DeckError(f"no value printed for {name}")
+    try:
+        return float(found[-1])
+    except ValueError as err:
+        raise DeckError(f"{name} is not a number: {found[-1]}") from err
+
+
+RING = """
+.option method=gear reltol=1e-4
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+Vr1 range1 0 {range1}
+Vr0 range0 0 {vdd}
+XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
+Vt vt 0 0.75
+XS1 q4n q4p q1p q1n vt nba nbb pba pbb nbc vcm pdb vdd 0 cco_stage
+XS2 q1p q1n q2p q2n vt nba nbb pba pbb nbc vcm pdb vdd 0 cco_stage
+XS3 q2p q2n q3p q3n vt nba nbb pba pbb nbc vcm pdb vdd 0 cco_stage
+XS4 q3p q3n q4p q4n vt nba nbb pba pbb nbc vcm pdb vdd 0 cco_stage
+XSQ q4p q4n cco nbc pdb vdd 0 squarer
+.ic v(q1p)=0.6 v(q1n)=0.5
+.control
+foreach vt {points}
+  alter vt dc=$vt
+  tran 1n 2.2u 0 2n
+  let d = v(q4p) - v(q4n)
+  meas tran ta when d=0 rise=3
+  meas tran tb when d=0 rise=7
+  let f = 4/(tb - ta)
+  echo "ring_$vt = $&f"
+  destroy all
+end
+.endc
+"""
+
+
+
+def ring_frequencies(points, range11=False):
+    """Ring frequency at each vtune, from the ring alone with its squarer and the bias."""
+    deck = RING.replace("{points}", " ".join(f"{v:.4f}" for v in points))
+    deck = deck.replace("{range1}", "{vdd}" if range11 else "0")
+    output = run("ring11" if range11 else "ring", deck)
+    return [value(output, f"ring_{v:.4f}") for v in points]
+
+
+def ring_lock(range11=False, target=4.092e6):
+    """vtune where the ring runs at target, and the ring's gain there in Hz/V."""
+    coarse = [0.78, 0.84]
+    vlock = measure.lock_point(coarse, ring_frequencies(coarse, range11), target)
+    fine = [vlock - 0.01, vlock + 0.01]
+    freqs = ring_frequencies(fine, range11)
+    return measure.lock_point(fine, freqs, target), (freqs[1] - freqs[0]) / 0.02
