@@ -55,8 +55,18 @@ Power-down current
 ------------------
 The first ``pd`` run gave 1.87 uA at the fast corner against 1 uA. With the node outputs
 floating high in power-down, each cmfb's tails sat alone across the supply and leaked about
-40 nA; a footer switch on pdb removed that. The rest is the sequencer's 40 flip-flops, about
-1.0 uA at 1.32 V and 85 C by an operating point of the netlist alone.
+40 nA; a footer switch on pdb removed that, and the run gave 1.55 uA. The rest is mostly the
+sequencer's 40 flip-flops, about 1.0 uA at 1.32 V and 85 C by an operating point of the
+netlist alone (a kit flip-flop leaks about 21 nA there, against the 5 nA a cell of the first
+budget).
+
+A header switch on the loop logic's supply, with the reset held 15 ns past the end
+of pd, brought the ``pd`` run to 0.41 uA at the fast corner. The kit cells then powered up from
+a collapsed supply inside the transient, and every whole-macro run stopped with 'timestep too
+small' between 10 and 700 ns after pd was released, at all three corners (the logic and the header alone did
+the same). The header was taken out again, so the power-down current stays at 1.55 uA and the
+row stands open. Fewer flip-flops in the sequencer, or a header with a power-up the simulator
+can follow, are the ways left.
 
 Unit B and the cmfb
 -------------------
@@ -66,10 +76,12 @@ quarter loads on the cmfb line, which leaves it 30 mV low.
 
 Whole-macro transient
 ---------------------
-With the kit-cell sequencer in the circuit, every run with reltol of 1e-3 stopped with
-'timestep too small' at one of the input pins (ref or pd) between 0.4 and 1.8 us, whatever the
-integration method, shunt resistance, shunt capacitance, solver or pin capacitance. The same
-happened to the sequencer netlist on its own. 
+With the kit-cell sequencer in the circuit, every run with a reltol of 1e-3 stopped with
+'timestep too small' at one of the input pins (ref or pd) between 0.4 and 1.9 us, whatever the
+integration method (gear, trap, backward Euler), shunt resistance or capacitance, solver, step
+limit or pin capacitance we tried. The sequencer netlist did the same on its own. A reltol of
+1e-4 with gear ran through, at about four times the CPU time, so the whole-macro testbenches
+use it.
 
 Tuning loop margin
 ------------------

@@ -5,12 +5,11 @@ XBIAS pd range1 range0 nba nbb pba pbb nbc vcm vdd vss bias
 XIN iip iin iqp iqn xip xin xqp xqn vcm pre tovr vdd vss incouple
 XF xip xin xqp xqn oip oin oqp oqn vtf vtc ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd vss filter
 
-* tuning loop, its logic on a supply that power-down switches off
-XLP pd pdl vddl vdd vss logicpwr
+* tuning loop
 XSQ ringp ringn cco nbc pdb vdd vss squarer
 XREF ref pd pdb refdiv vdd vss refbuf
-XPFD refdiv cco pdl up upb dn dnb clean vddl vss pfd
+XPFD refdiv cco pd up upb dn dnb clean vdd vss pfd
 XCP up dn pre tovr vtc nbc vdd vss chargepump
 XLF vtc vtf pre tovr vtune_x pd vdd vss loopfilter
-XSEQ refdiv pdl en cco clean pre ready vddl vss sequencer
+XSEQ refdiv pd en cco clean pre ready vdd vss sequencer
 .ends allif
