@@ -7,8 +7,11 @@ ALLIF power-down current with the reference running
 .include $ROOT/spice/allif.spice
 .option method=gear reltol=1e-4 rshunt=1e12
 
+* Logic drivers idle 20 mV below ground, as in the system testbench.
+.param vlow=-0.02
+
 Vdd vdd 0 {vdd}
-Vref refs 0 pulse(0 {vdd} 10n 1n 1n 29.55n 61.095n)
+Vref refs 0 pulse({vlow} {vdd} 10n 1n 1n 29.55n 61.095n)
 Rref refs ref 1k
 Cref ref 0 50f
 
@@ -17,11 +20,11 @@ Vpd pds 0 {vdd}
 Rpd pds pd 1k
 Ven ens 0 {vdd}
 Ren ens en 1k
-Vr1 r1s 0 0
+Vr1 r1s 0 {vlow}
 Rr1 r1s range1 1k
 Vr0 r0s 0 {vdd}
 Rr0 r0s range0 1k
-Vto tos 0 0
+Vto tos 0 {vlow}
 Rto tos tovr 1k
 Vvx vxs 0 0
 Rvx vxs vtune_x 1k

@@ -76,12 +76,21 @@ quarter loads on the cmfb line, which leaves it 30 mV low.
 
 Whole-macro transient
 ---------------------
-With the kit-cell sequencer in the circuit, every run with a reltol of 1e-3 stopped with
-'timestep too small' at one of the input pins (ref or pd) between 0.4 and 1.9 us, whatever the
-integration method (gear, trap, backward Euler), shunt resistance or capacitance, solver, step
-limit or pin capacitance we tried. The sequencer netlist did the same on its own. A reltol of
-1e-4 with gear ran through, at about four times the CPU time, so the whole-macro testbenches
-use it.
+With the kit-cell logic in the circuit, whole-macro runs stopped with 'timestep too small' at
+one of the logic pins driven through 1 kOhm (ref or pd), between 0.2 and 1.9 us, whatever the
+integration method (gear, trap, backward Euler), reltol (1e-3 or 1e-4), shunt resistance or
+capacitance, solver, step limit or pin capacitance we tried. Cut down to the reference buffer
+with the PFD or the sequencer behind it, it still stopped. It ran through with the first gate
+behind a buffer, with 2 ns edges, or with the driver's low level at -20 mV, and stopped again
+with the low level at +20 mV, so the trouble sits in the gate charge of the first gate near
+0 V. The whole-macro testbenches drive their logic pins from -20 mV to vdd and run with a
+reltol of 1e-4, the combination that went furthest; even so the relaxed tolerances of
+reltol 5e-3, vntol 50 uV and abstol 10 pA only moved the stop to 3.1 us.
+
+The system testbench also gave its pd, en and input sources DC values that differed from
+their values at time zero. ngspice 45 takes the DC value for the transient's operating point,
+so the run started enabled and was thrown into power-down at the first step. The DC values
+now equal the starting values and are changed with alter before the AC map.
 
 Tuning loop margin
 ------------------
