@@ -23,7 +23,7 @@ def vdd_level(folder):
 
 def main(folder):
     t, (vtf, ready, idd, yi, yq) = measure.read_wrdata(os.path.join(folder, "tran.txt"), 5)
-    _, (lock,) = measure.read_wrdata(os.path.join(folder, "lock.txt"), 1)
+    _, (lock,) = measure.read_wrdata(os.path.join(folder, "lock.txt"), 1, rows=1)
     vlock = float(lock[-1])
 
     idle = (T_DESIRED - 1.5e-6, T_DESIRED - 0.1e-6)

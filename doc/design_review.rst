@@ -19,85 +19,85 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - The 0.3 pF pin load on each output adds 0.15 pF to C3 and moves the centre 3.5 % low.
      - high
      - The pin load is part of C3; the node 3 MIM is sized with it.
-     - ``system`` bench with the pin loads, ``fc_mhz`` at every corner (RESULT_R1).
+     - ``system`` bench with the pin loads, ``fc_mhz`` at every corner (3.858 MHz at fast, 5.7 % low; at tt and slow the system transient stops (design notes), so fc stands open. A development AC run at tt gave 4.10 MHz at the vtune where the ring ran at 4.11 MHz).
    * - R2
      - A 16 MHz ring cannot track the filter's g/C.
      - high
      - The ring runs at 4.092 MHz; each stage is a node of C1/2 with a unit load cell.
        The reference is divided by four.
-     - ``fc_mhz`` at every corner; ``cco_tone_mv`` prints the ring's tone at the outputs (RESULT_R2).
+     - ``fc_mhz`` at every corner; ``cco_tone_mv`` prints the ring's tone at the outputs (open with fc; the ring's tone at the outputs is below 0.1 uV at fast).
    * - R3
      - A dead ring at high vtune locks the loop up.
      - high
      - Gain cells are degenerated cells on the same vtune; pre holds until the ring toggles 8
        times; no ring edge for 2 reference cycles counts as unclean.
      - ``ringcheck`` bench sweeps vtune from 0 to vdd and counts dead points above the first
-       running one (RESULT_R3).
+       running one (at tt the ring runs from 0.46 V to 1.11 V and stops at vdd; 3 dead points at fast, none at slow. At high vtune the gain and load cells lose their degeneration together and the gain ratio falls towards 1. The row ring_alive stands open, and the sequencer's retry after 255 cycles is the way out of a lock-up).
    * - R4
      - The ring's gain was 3 to 6 times the estimate and the loop crossed at 1.4 to 2.8 MHz.
      - high
      - Pump and filter sized from the measured gain: 1 uA, 100 kOhm, 30 pF and 1.2 pF, and 500 kOhm from the ring's vtune to the filter's triode gates.
      - ``stability`` bench: ring gain, pump current, crossover and margin at ranges 01 and 11
-       (RESULT_R4). The confirming vtune step is not run yet and is listed as pending.
+       (tuning loop 50.5 to 56.8 degrees over corners and ranges, crossover 198 to 350 kHz, after the change in the design notes). The confirming vtune step is not run yet and is listed as pending.
    * - R5
      - The cmfb loops had no dominant pole.
      - high
      - Diode-output cmfb mirrored by a quarter of each load, and part of every node capacitor
        placed as grounded MIM, which takes the dominant pole.
-     - ``stability`` bench, every cmfb at ranges 01 and 11 (RESULT_R5).
+     - ``stability`` bench, every cmfb at ranges 01 and 11 (cmfb loops 54.8 to 60.9 degrees at the three corners and both ranges).
    * - R6
      - The input common mode and cmfb offsets move the triode overdrive.
      - high
      - AC-coupled inputs onto vcm (2 pF, 1.6 MOhm, bypassed during pre); cmfb sense pairs
        of 8 um2.
-     - ``imrr`` bench with I pins at 0.3 V and Q pins at 0.9 V (RESULT_R6).
+     - ``imrr`` bench with I pins at 0.3 V and Q pins at 0.9 V (worst sample 25.8 dB at tt and 25.9 dB at fast).
    * - R7
      - Node losses cost up to 3 dB at the centre and erode rej10.
      - medium
      - Node 1 and 3 losses are taken out of their terminations. Node 2 stays at about
        4 uS, not 1 uS, because the pair's drain conductance dominates (see the design notes).
-     - ``ota_gm`` prints ``gout_us``; ``rej_db`` at every corner (RESULT_R7).
+     - ``ota_gm`` prints ``gout_us``; ``rej_db`` at every corner (0.58 uS a cell at the slow corner; rej10 open with fc).
    * - R8
      - Floating gates leak in power-down, and the logic was not simulated.
      - high
      - pd forces every mirror gate; cmfb tails get a footer; the sequencer runs as kit-cell
        transistors in the ``pd`` and ``system`` benches.
-     - ``pd`` bench at the fast corner (RESULT_R8).
+     - ``pd`` bench at the fast corner (1.55 uA at fast, open (design notes)).
    * - R9
      - ready is no lock indicator when the reference stops.
      - medium
      - A watchdog clocked by the ring clears ready after 8 ring cycles with no reference edge.
-     - Icarus testbench of the sequencer, case with the reference stopped (RESULT_R9).
+     - Icarus testbench of the sequencer, case with the reference stopped (the testbench case passes (failures = 0)).
    * - R10
      - The wake window is about +-5 mV of vtune.
      - medium
      - Wake is timed on the filter's vtune; the ripple on it is printed; precharge near lock.
-     - ``system`` bench: ``wake_us``, ``ripple_mv`` and the window from the AC map (RESULT_R10).
+     - ``system`` bench: ``wake_us``, ``ripple_mv`` and the window from the AC map (at fast vtune settles 10 mV below the window, as fc is low; ripple 8 uV; not measured at tt and slow).
    * - R11
      - The lock point was placed without the pair's source voltage.
      - high
      - vtune at lock is printed by every bench that finds it.
-     - ``imrr`` and ``system`` print ``vtune_lock_v`` (RESULT_R11).
+     - ``imrr`` and ``system`` print ``vtune_lock_v`` (0.69 to 0.86 V over corners and samples).
    * - C1
      - Gain and load cells compress together, so the swing sets the ring frequency.
      - high
      - The gain cell has twice the triode at the unit's tail current, so it limits first.
        A gain cell at half the tail current did not start (see the design notes).
-     - ``fc_mhz`` at every corner tracks what is left (RESULT_C1).
+     - ``fc_mhz`` at every corner tracks what is left (open with fc).
    * - C2
      - The clean bit cannot see a ring that is early or too fast.
      - high
      - Pulse width is checked on both sides: up sampled 3 ns after the reference edge, dn
        sampled 3 ns after the ring edge.
      - ``pfd`` bench rows ``pfd_early``, ``pfd_late``, ``pfd_fast`` and ``pfd_locked`` in the
-       project's configuration (RESULT_C2).
+       project's configuration (met at the three corners by the pfd testbench).
    * - C3
      - Range 11 breaks V_ov and the current budget.
      - high
      - Unit B is a fifth of unit A; range 10 is decoded as 01. The pump is not rescaled
        because the ring gain rises by only a fifth.
      - ``ota_gm`` prints ``gm_dev_pct`` at range 11 as well; ``stability`` runs both ranges
-       (RESULT_C3). idd and imrr at range 11 are not run yet and are listed as pending.
+       (1.6 % at range 11, slow corner). idd and imrr at range 11 are not run yet and are listed as pending.
    * - C4
      - The centre frequency is never measured with the extracted core.
      - high

@@ -20,14 +20,14 @@ def run_cli(main, tag):
         sys.exit(1)
 
 
-def read_wrdata(path, vectors, complex_values=False):
+def read_wrdata(path, vectors, complex_values=False, rows=2):
     """Columns of an ngspice wrdata file: the scale, then one array per vector."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as err:
         raise MeasureError(f"{path}: {err}") from err
     width = 3 if complex_values else 2
-    if data.shape[0] < 2 or data.shape[1] != width * vectors:
+    if data.shape[0] < rows or data.shape[1] != width * vectors:
         raise MeasureError(f"{path}: expected {vectors} vectors, found {data.shape[1]} columns and {data.shape[0]} rows")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not numbers")

@@ -159,3 +159,10 @@ def test_pll_margin_needs_a_crossover():
         measure.pll_margin(freq, np.full(freq.shape, 1e-3 + 0j), 1e-6, 1e7, 0)
     with pytest.raises(measure.MeasureError):
         measure.pll_margin(freq, np.full(freq.shape, 1e5 + 0j), -1e-6, 1e7, 0)
+
+
+def test_read_wrdata_of_a_single_value():
+    _, (value,) = measure.read_wrdata(os.path.join(CASES, "single_value.txt"), 1, rows=1)
+    assert value[0] == pytest.approx(0.7547)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "single_value.txt"), 1)
