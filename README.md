@@ -30,14 +30,15 @@ Figures come from one `signoff run signoff/allif.toml` on the commit that added 
 loads. Nothing is extracted and there is no model yet. The whole-macro transient of the system
 testbench stops in ngspice at tt (3.2 us) and slow (1.0 us) before its figures are made, and
 runs through at fast, so the rows that it feeds are open; the design notes say what was tried.
-The slow corner's image rejection and start-up runs had not finished when this table was
-written, and the fast corner's system figures were taken from that run's files by
+Seven of the ten image-rejection samples at slow did not finish within the testbench's 30
+minutes under the full parallel run, and the start-up transient stops at tt and slow as the
+system one does. The fast corner's system figures were taken from that run's files by
 benches/system_post.py after a fix to its reading of the lock file.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Centre frequency (system) | 3.969 to 4.215 MHz | not measured | not measured | 3.858 MHz | open |
-| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 25.8 | 27.0 (3 of 10 samples) | 25.9 | met at tt and fast |
+| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 25.8 | 27.0 (3 of 10 samples) | 25.9 | open |
 | Rejection at 10.092 MHz (system) | at least 22 dB | not measured | not measured | 23.4 dB | open |
 | OTA gm flatness over +-150 mV (ota_gm) | at most 3 % | | 0.42 % | | met |
 | OTA gm flatness at range 11 (ota_gm) | at most 3 % | | 1.62 % | | met |
@@ -46,8 +47,8 @@ benches/system_post.py after a fix to its reading of the lock file.
 | Wake-up (system) | at most 20 us | not measured | not measured | outside the window | open |
 | Whole macro, desired over image (system) | at least 25 dB | not measured | not measured | 31.9 dB, ready low | open |
 | Worst loop phase margin (stability) | at least 45 deg | 55.5 | 50.5 | 55.8 | met |
-| Bias settling after pd (startup) | at most 2 us | not measured | running | 1.02 us | open |
-| Ring at full swing after pd (startup) | at most 2 us | not measured | running | 0.12 us | open |
+| Bias settling after pd (startup) | at most 2 us | not measured | not measured | 1.02 us | open |
+| Ring at full swing after pd (startup) | at most 2 us | not measured | not measured | 0.12 us | open |
 | Sequencer testbench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | | met |
 | Ring dead above its first running vtune (ringcheck) | 0 points | 1 | 0 | 3 | open |
 | Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 28.0 | 30.1 (3 of 10 samples) | 29.1 | printed |
@@ -74,10 +75,10 @@ Tests, as CI runs them (pytest on the measurement code, then `signoff run signof
 One testbench at one corner while designing: `make bench-imrr CORNER=slow`.
 
 Wall times in that run, on 8 cores with every run in parallel: system 25 min at tt and 8 min
-at slow before they stopped, about 60 min at fast; imrr 1 to 25 min a sample; startup about
+at slow before they stopped, about 60 min at fast; imrr 1 to 27 min a sample, over 30 min for 7 samples at slow; startup about
 25 min a corner; stability and ringcheck 2 to 4 min a corner; pd, ota_gm, bias and logic a
-minute or less; pfd 5 min a corner. The whole run takes about 90 minutes, three times the
-30 minutes aimed at.
+minute or less; pfd 5 min a corner. The whole run took 65 minutes, twice the 30 minutes aimed
+at.
 
 ## Layout of the repository
 
