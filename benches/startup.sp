@@ -4,6 +4,7 @@ ALLIF start-up from power-down with en already high
 .include $ROOT/spice/pole2.spice
 .include $ROOT/spice/pole3.spice
 .include $ROOT/spice/filter.spice
+.include $ROOT/spice/allif_aon.spice
 .include $ROOT/spice/allif.spice
 .option method=gear reltol=1e-4 rshunt=1e12
 

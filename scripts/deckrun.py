@@ -7,7 +7,7 @@ import subprocess
 import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEVELS = ["cco_stage", "core", "pole2", "pole3", "filter", "allif"]
+LEVELS = ["cco_stage", "core", "pole2", "pole3", "filter", "allif_aon", "allif"]
 
 
 class DeckError(measure.MeasureError):
