@@ -1,4 +1,4 @@
-"""Image rejection of one mismatch sample: lock point on the ring alone, then AC of the macro there."""
+"""Image rejection of one mismatch sample: lock point on the ring alone, then AC of the filter there."""
 
 import os
 import sys
@@ -9,17 +9,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import deckrun  # noqa: E402
 import measure  # noqa: E402
 
-MACRO = """
+FILTER = """
 .option method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
-Vref ref 0 0
 Vpd pd 0 0
-Ven en 0 {vdd}
+Vpdb pdb 0 {vdd}
 Vr1 range1 0 0
 Vr0 range0 0 {vdd}
-Vto tovr 0 {vdd}
-Vvx vtune_x 0 {vlock}
-* I pins at 0.3 V and Q pins at 0.9 V, 1 kOhm each
+XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
+
+* I pins at 0.3 V and Q pins at 0.9 V, 1 kOhm each, coupler in test mode
 VIP ips 0 dc 0.3 ac 0.5
 VIN ins 0 dc 0.3 ac 0.5 180
 VQP qps 0 dc 0.9 ac 0.5 -90
@@ -28,7 +27,14 @@ RIP ips iip 1k
 RIN ins iin 1k
 RQP qps iqp 1k
 RQN qns iqn 1k
-XA iip iin iqp iqn oip oin oqp oqn ref en pd range1 range0 tovr vtune_x ready vdd 0 allif
+Vto tovr 0 {vdd}
+Vpre pre 0 0
+XIN iip iin iqp iqn xip xin xqp xqn vcm pre tovr vdd 0 incouple
+
+* filter and ring at the ring's lock point, the squarer on the ring
+Vt vt 0 {vlock}
+XF xip xin xqp xqn oip oin oqp oqn vt vt ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 filter
+XSQ ringp ringn cco nbc pdb vdd 0 squarer
 CLIP oip 0 0.3p
 CLIN oin 0 0.3p
 CLQP oqp 0 0.3p
@@ -53,7 +59,7 @@ def main():
     vlock, _ = deckrun.ring_lock()
     print(f"vtune_lock_v = {vlock:.4f}")
 
-    deckrun.run("macro", MACRO.replace("{vlock}", f"{vlock:.5f}"))
+    deckrun.run("filter", FILTER.replace("{vlock}", f"{vlock:.5f}"))
     freq, (di, dq) = measure.read_wrdata(os.path.join(folder, "desired.txt"), 2, complex_values=True)
     _, (ii, iq) = measure.read_wrdata(os.path.join(folder, "image.txt"), 2, complex_values=True)
     rejection = measure.power_ratio_db(di, dq, ii, iq)
