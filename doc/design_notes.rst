@@ -99,3 +99,13 @@ its 300 kHz corner that branch added 5 pF to the 1.2 pF on the ring's vtune, put
 the crossover and left 46 degrees at tt. A 500 kOhm rhigh into the gates alone (about 2.3 pF)
 gives 57 degrees at range 01 and 56 at range 11 with a crossover of 215 to 245 kHz, and still
 attenuates the 4.092 MHz ripple 29 times.
+
+Image rejection runs at the slow corner
+---------------------------------------
+In the first sign-off run seven of the ten ``imrr`` samples at slow did not finish within 30
+minutes. Almost all of that time went into the operating point of the whole macro in test mode,
+which failed gmin and source stepping at slow. The AC now runs on the filter alone, with its
+bias, the input coupler in test mode, the squarer on the ring and both triode gates on a source
+at the ring's lock point. That is the same circuit as the macro in test mode at DC, because
+vtf follows vtune_x through a resistor that carries no current. The operating point and both
+AC sweeps take about 7 s at slow, and a whole sample about 40 s.
