@@ -109,3 +109,30 @@ bias, the input coupler in test mode, the squarer on the ring and both triode ga
 at the ring's lock point. That is the same circuit as the macro in test mode at DC, because
 vtf follows vtune_x through a resistor that carries no current. The operating point and both
 AC sweeps take about 7 s at slow, and a whole sample about 40 s.
+
+Stops in long transients: the gate-current model
+------------------------------------------------
+The whole-macro transients kept stopping with 'timestep too small' after one to a few
+microseconds, at a node of a resting logic gate (the inner node of a pin buffer, the
+reset line of the reference divider's flip-flops) or of a bias cascode. The stop does not
+depend on the circuit's function. The tuning loop alone (ring, squarer, reference divider,
+PFD, pump and loop filter behind kit-cell drivers) stopped between 0.3 and 2.5 us at tt
+whatever we changed: integration method (gear, trap, gear of order 1), reltol (1e-3 and
+1e-4), abstol (1e-12 to 1e-9), vntol, chgtol, gmin, rshunt, itl4, KLU, logic pins driven by
+tie cells or buffers, and 2 to 10 fF of wire load on every logic net. The smallest deck
+that shows it is ``tests/cases/refbuf_stop.sp``: two pin buffers and the reference divider
+stop at 12.7 us at tt.
+
+The stop goes away when only the gate-current switch of the kit's MOS cards (swigate) is
+set to 0: the same small deck runs through 20 us, and the loop alone runs through 6.5 us
+and locks. Setting the GIDL switch to 0 instead does not help. The step falls to the limit
+of double precision at the stop, so the model most likely returns a value that Newton
+cannot settle at a resting device whose drain and source are nearly equal. We did not
+find a setting of ngspice that avoids it with the kit's cards as they are.
+
+The sign-off runs the kit's cards as they are, so the rows that need a long transient
+(fc, rej10, idd, wake, function_tt, function, startup_bias, startup_cco) stay open with a
+reason that starts with 'tool:'. ``scripts/standin.py BENCH CORNER`` runs the same deck
+that the sign-off writes, with copies of the kit's cards in which only swigate is 0, and
+prints its figures as a stand-in. Gate current matters in the power-down current, which is
+always run with the kit's cards, and is far below the pump current on the loop filter.

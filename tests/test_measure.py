@@ -166,3 +166,13 @@ def test_read_wrdata_of_a_single_value():
     assert value[0] == pytest.approx(0.7547)
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(os.path.join(CASES, "single_value.txt"), 1)
+
+
+def test_standin_swaps_the_mos_cards_only():
+    import standin
+
+    deck = ".lib /opt/kit/models/cornerMOSlv.lib mos_ff\n.lib /opt/kit/models/cornerRES.lib res_bcs\n"
+    swapped = standin.swap_models(deck, "/build/models")
+    assert swapped.splitlines() == [".lib /build/models/cornerMOSlv.lib mos_ff", ".lib /opt/kit/models/cornerRES.lib res_bcs"]
+    with pytest.raises(standin.StandinError):
+        standin.swap_models(".lib /opt/kit/models/cornerRES.lib res_bcs\n", "/build/models")
