@@ -139,38 +139,11 @@ echo "pm_cmfb_deg = $&pmmin"
 .endc
 """
 
-# pump current and loop filter impedance at the lock point
-PLL = """
-.option method=gear reltol=1e-4
-Vdd vdd 0 {vdd}
-Vpd pd 0 0
-Vr1 range1 0 0
-Vr0 range0 0 {vdd}
-XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
-XPU vdd 0 0 0 pu nbc vdd 0 chargepump
-XPN 0 vdd 0 0 pn nbc vdd 0 chargepump
-VPU pu 0 {vlock}
-VPN pn 0 {vlock}
-XLF lf lff 0 0 0 0 vdd 0 loopfilter
-RLF lf lfb 1e12
-VLF lfb 0 {vlock}
-ILF 0 lf dc 0 ac 1
-.control
-op
-let icp = (abs(i(vpu)) + abs(i(vpn)))/2
-echo "icp = $&icp"
-ac dec 50 1e4 1e8
-let z = v(lf)
-wrdata z.txt z
-.endc
-"""
-
 # the PFD acts half a period after the phase error on average
 DELAY = 0.5 / measure.F_CENTRE
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     margins = []
     for name, range11 in (("01", False), ("11", True)):
         vlock, gain = deckrun.ring_lock(range11)
@@ -183,9 +156,7 @@ def main():
         cmfb = deckrun.value(output, "pm_cmfb_deg")
         print(f"pm_cmfb_{name}_deg = {cmfb:.2f}")
 
-        output = deckrun.run(f"pll{name}", PLL.replace("{vlock}", f"{vlock:.5f}"))
-        icp = deckrun.value(output, "icp")
-        freq, (impedance,) = measure.read_wrdata(os.path.join(folder, "z.txt"), 1, complex_values=True)
+        icp, freq, impedance = deckrun.loop_impedance(vlock, f"pll{name}")
         crossover, margin = measure.pll_margin(freq, impedance, icp, gain, DELAY)
         print(f"pll_crossover_{name}_khz = {crossover / 1e3:.1f}")
         print(f"pm_pll_{name}_deg = {margin:.2f}")

@@ -94,3 +94,40 @@ def ring_lock(range11=False, target=4.092e6):
     fine = [vlock - 0.01, vlock + 0.01]
     freqs = ring_frequencies(fine, range11)
     return measure.lock_point(fine, freqs, target), (freqs[1] - freqs[0]) / 0.02
+
+
+# pump current and loop filter impedance at the lock point
+PUMP = """
+.option method=gear reltol=1e-4
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vr1 range1 0 0
+Vr0 range0 0 {vdd}
+XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
+XPU vdd 0 0 0 pu nbc vdd 0 chargepump
+XPN 0 vdd 0 0 pn nbc vdd 0 chargepump
+VPU pu 0 {vlock}
+VPN pn 0 {vlock}
+XLF lf lff 0 0 0 0 vdd 0 loopfilter
+* the filter's triode gates, about 2.3 pF
+XCF lff 0 cap_cmim w=39u l=39u
+RLF lf lfb 1e12
+VLF lfb 0 {vlock}
+ILF 0 lf dc 0 ac 1
+.control
+op
+let icp = (abs(i(vpu)) + abs(i(vpn)))/2
+echo "icp = $&icp"
+ac dec 50 1e4 1e8
+let z = v(lf)
+wrdata {name}_z.txt z
+.endc
+"""
+
+
+def loop_impedance(vlock, name="pump"):
+    """Pump current and the loop filter's impedance at the pump node, at vlock."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    output = run(name, PUMP.replace("{vlock}", f"{vlock:.5f}").replace("{name}", name))
+    freq, (impedance,) = measure.read_wrdata(os.path.join(folder, f"{name}_z.txt"), 1, complex_values=True)
+    return value(output, "icp"), freq, impedance

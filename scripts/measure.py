@@ -183,3 +183,31 @@ def pll_margin(freq, impedance, icp, gain_hz_per_v, delay):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     margin = 180 + np.interp(np.log(crossover), np.log(freq), phase)
     return crossover, float((margin + 180) % 360 - 180)
+
+
+def packet_response(freq, impedance, icp, gain_hz_per_v, delay, charge, times, step=20e3, top=100e6):
+    """Voltage on the pump node after a charge packet lands there at t = 0, by the linear loop model:
+    V = Q Z / (1 + L), with L the loop gain of pll_margin. impedance is sampled at freq, rising."""
+    if icp <= 0 or gain_hz_per_v <= 0:
+        raise MeasureError("the pump current and the ring gain must be positive")
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the impedance needs a rising frequency scale")
+    grid = np.arange(1, int(top / step) + 1) * step
+    # j w Z tends to 1/C at both ends, so it is interpolated and held there
+    admittance = 2j * np.pi * np.asarray(freq) * np.asarray(impedance)
+    logf = np.log(np.clip(grid, freq[0], freq[-1]))
+    held = np.interp(logf, np.log(freq), admittance.real) + 1j * np.interp(logf, np.log(freq), admittance.imag)
+    z = held / (2j * np.pi * grid)
+    loop = icp * z * gain_hz_per_v / (2j * np.pi * grid) * np.exp(-2j * np.pi * grid * delay)
+    h = z / (1 + loop)
+    phases = np.exp(2j * np.pi * np.outer(np.asarray(times), grid))
+    return charge * 2 * step * np.real(phases @ h)
+
+
+def period_average(t, y, period, times):
+    """Mean of y over the period that ends at each of times."""
+    ends = np.atleast_1d(times)
+    if np.any(ends - period < t[0]) or np.any(ends > t[-1]):
+        raise MeasureError("an averaging period lies outside the record")
+    midpoints = (np.arange(200) + 0.5) / 200 * period
+    return np.array([float(np.mean(np.interp(end - period + midpoints, t, y))) for end in ends])

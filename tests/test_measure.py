@@ -176,3 +176,35 @@ def test_standin_swaps_the_mos_cards_only():
     assert swapped.splitlines() == [".lib /build/models/cornerMOSlv.lib mos_ff", ".lib /opt/kit/models/cornerRES.lib res_bcs"]
     with pytest.raises(standin.StandinError):
         standin.swap_models(".lib /opt/kit/models/cornerRES.lib res_bcs\n", "/build/models")
+
+
+def test_packet_response_of_a_damped_capacitor_loop():
+    # Z = 1/(sC + G) gives V/Q = s / (C s^2 + G s + icp K), a damped cosine of known form
+    c, g, icp, k = 30e-12, 12e-6, 1e-6, 15e6
+    freq = np.logspace(3, 9, 601)
+    impedance = 1 / (2j * np.pi * freq * c + g)
+    times = np.array([0.5e-6, 2e-6, 5e-6, 9e-6])
+    alpha = g / (2 * c)
+    wd = np.sqrt(icp * k / c - alpha ** 2)
+    expected = 1e-13 / c * np.exp(-alpha * times) * (np.cos(wd * times) - alpha / wd * np.sin(wd * times))
+    found = measure.packet_response(freq, impedance, icp, k, 0, 1e-13, times, step=5e3)
+    assert found == pytest.approx(expected, abs=0.02 * 1e-13 / c)
+    doubled = measure.packet_response(freq, impedance, icp, 2 * k, 0, 1e-13, times, step=5e3)
+    assert np.max(np.abs(doubled - expected)) > 0.2 * 1e-13 / c
+
+
+def test_packet_response_needs_positive_loop_figures():
+    freq = np.logspace(3, 9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.packet_response(freq, 1 / (2j * np.pi * freq * 30e-12), -1e-6, 15e6, 0, 1e-13, [1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.packet_response(freq[::-1], 1 / (2j * np.pi * freq * 30e-12), 1e-6, 15e6, 0, 1e-13, [1e-6])
+
+
+def test_period_average_removes_the_ripple():
+    t = np.linspace(0, 2e-6, 20001)
+    y = 0.75 + 0.01 * np.sin(2 * np.pi * 4.092e6 * t) + np.where(t > 1e-6, 0.002, 0)
+    found = measure.period_average(t, y, 1 / 4.092e6, [0.8e-6, 1.9e-6])
+    assert found == pytest.approx([0.75, 0.752], abs=2e-5)
+    with pytest.raises(measure.MeasureError):
+        measure.period_average(t, y, 1 / 4.092e6, [2.5e-6])

@@ -1,0 +1,86 @@
+"""Tuning loop margin confirmed in transient: a charge packet on the locked loop's pump node,
+against the linear loop model that the stability bench uses."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import deckrun  # noqa: E402
+import measure  # noqa: E402
+
+T_STEP = 3.0e-6
+T_END = 5.5e-6
+CHARGE = 60e-15
+WINDOW = 2.0e-6
+
+# ring, squarer, reference divider, PFD, pump and loop filter, logic levels from kit cells
+LOOP = """
+.option method=gear reltol=1e-4 rshunt=1e12
+Vdd vdd 0 {vdd}
+Vpd pds 0 pwl(0 {vdd} 0.2u {vdd} 0.201u -0.02)
+XPD pd pds vdd 0 sg13g2_buf_1
+XPDB pdb pd vdd 0 sg13g2_inv_1
+XLOW low vdd 0 sg13g2_tielo
+XR1 range1 vdd 0 sg13g2_tielo
+XR0 range0 vdd 0 sg13g2_tiehi
+XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
+Vref refs 0 pulse(-0.02 {vdd} 10n 1n 1n 29.55n 61.095n)
+XRB ref refs vdd 0 sg13g2_buf_1
+XREF ref pd pdb refdiv vdd 0 refbuf
+XR ringp ringn vtc nba nbb pba pbb nbc vcm pd pdb vdd 0 ring
+XSQ ringp ringn cco nbc pdb vdd 0 squarer
+XPFD refdiv cco pd up upb dn dnb clean vdd 0 pfd
+XCP up dn low low vtc nbc vdd 0 chargepump
+XLF vtc vtf low low low low vdd 0 loopfilter
+* the filter's triode gates, about 2.3 pF
+XCF vtf 0 cap_cmim w=39u l=39u
+Ipk 0 vtc pulse(0 1u {tstep} 1n 1n {width} 1)
+.ic v(xlf.z)={vlock} v(vtc)={vlock} v(vtf)={vlock}
+.save v(vtc)
+.tran 2n {tend} 0 2n
+.control
+run
+wrdata step.txt v(vtc)
+.endc
+"""
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vlock, gain = deckrun.ring_lock()
+    icp, freq, impedance = deckrun.loop_impedance(vlock)
+    delay = 0.5 / measure.F_CENTRE
+    crossover, margin = measure.pll_margin(freq, impedance, icp, gain, delay)
+    print(f"vtune_lock_v = {vlock:.4f}")
+    print(f"pm_model_deg = {margin:.2f}")
+
+    deck = LOOP
+    for key, value in (("vlock", f"{vlock:.5f}"), ("tstep", f"{T_STEP:g}"), ("tend", f"{T_END:g}"),
+                       ("width", f"{CHARGE / 1e-6:g}")):
+        deck = deck.replace("{" + key + "}", value)
+    deckrun.run("loop", deck)
+    t, (vtc,) = measure.read_wrdata(os.path.join(folder, "step.txt"), 1)
+
+    # response against the loop model, with the ring's gain scaled to fit it
+    period = 1 / measure.F_CENTRE
+    times = T_STEP + np.arange(period, WINDOW, period / 4)
+    before = measure.period_average(t, vtc, 4 * period, [T_STEP])[0]
+    measured = measure.period_average(t, vtc, period, times) - before
+    scales = np.geomspace(0.3, 3, 49)
+    errors = []
+    for scale in scales:
+        model = measure.packet_response(freq, impedance, icp, gain * scale, delay, CHARGE, times - T_STEP)
+        model = np.array([np.mean(model[max(0, k - 3):k + 1]) for k in range(len(model))])
+        errors.append(np.sqrt(np.mean((measured - model) ** 2)))
+    best = scales[int(np.argmin(errors))]
+    _, fitted = measure.pll_margin(freq, impedance, icp, gain * best, delay)
+    print(f"peak_mv = {1e3 * np.max(np.abs(measured)):.3f}")
+    print(f"gain_scale = {best:.3f}")
+    print(f"fit_rms_mv = {1e3 * min(errors):.4f}")
+    print(f"pm_step_deg = {fitted:.2f}")
+
+
+if __name__ == "__main__":
+    measure.run_cli(main, "pllstep")
