@@ -109,8 +109,11 @@ XPN 0 vdd 0 0 pn nbc vdd 0 chargepump
 VPU pu 0 {vlock}
 VPN pn 0 {vlock}
 XLF lf lff 0 0 0 0 vdd 0 loopfilter
-* the filter's triode gates, about 2.3 pF
-XCF lff 0 cap_cmim w=39u l=39u
+* the filter and its ring load both vtune nodes with their triode gates
+Vpdb pdb 0 {vdd}
+EIN xi 0 vcm 0 1
+XF xi xi xi xi oip oin oqp oqn lff lf ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 filter
+XSQ ringp ringn cco nbc pdb vdd 0 squarer
 RLF lf lfb 1e12
 VLF lfb 0 {vlock}
 ILF 0 lf dc 0 ac 1

@@ -1,9 +1,10 @@
 * loopfilter: second-order filter of the ring's vtune, the filter's extra RC, precharge, clamp and test access
 .subckt loopfilter cp vtf pre tovr vtune_x pd vdd vss
-* zero, 100 kOhm and 30 pF
-XR cp z vss rppd w=0.5u l=192u
+* zero at 44 kHz, 120 kOhm and 30 pF
+XR cp z vss rppd w=0.5u l=230u
 XC1 z vss cap_cmim w=141u l=141u
-XC2 cp vss cap_cmim w=28u l=28u
+* 0.6 pF, the pole stays above 2 MHz with the ring's triode gates beside it
+XC2 cp vss cap_cmim w=20u l=20u
 
 * Filter side, 500 kOhm into the 2.3 pF of triode gates, a pole at 140 kHz. A MIM here or a
 * smaller resistor loads cp near the crossover and cost 10 degrees of the loop's margin.
