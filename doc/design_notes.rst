@@ -136,3 +136,14 @@ reason that starts with 'tool:'. ``scripts/standin.py BENCH CORNER`` runs the sa
 that the sign-off writes, with copies of the kit's cards in which only swigate is 0, and
 prints its figures as a stand-in. Gate current matters in the power-down current, which is
 always run with the kit's cards, and is far below the pump current on the loop filter.
+
+Tuning loop with the two-stage ring
+-----------------------------------
+The two-stage ring's gain at lock is 12.7 to 26.3 MHz/V over the corners and both range
+settings, highest at the slow corner with range 11. With the first cut's 1 uA pump and
+100 kOhm the loop crossed at up to 460 kHz there and kept 42 degrees. The loop filter's AC
+had also left out the triode gates on both vtune nodes (the ring's on vtc and the filter's
+behind the 500 kOhm), which sit beside C2. The AC now loads the loop filter with the filter
+itself. Half the pump current (0.49 to 0.71 uA over the corners), 120 kOhm and a C2 of
+0.6 pF give crossovers of 151 to 239 kHz and 56 to 59 degrees after the PFD's half-period
+delay at every corner and range (schematic, ring gains from the ring alone).
