@@ -18,20 +18,40 @@ Vr0 range0 0 {vdd}
 XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
 Vt vtune 0 {vlock}
 
-* ring stage: gain and load cell, the next gain cell and a squarer replica read it
-XRG vcm vcm rp rn vtune nba nbb pba pbb rcl vdd 0 gm_cell wt=2u
-XRL rn rp rp rn vtune nba nbb pba pbb rcl vdd 0 gm_cell
-XRN rp rn rxp rxn vtune nba nbb pba pbb rxc vdd 0 gm_cell wt=2u
-XRDP 0 rp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XRDN 0 rn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+* ring node: two gyrator cells into it, two more and two dummies read it, four unbiased
+* dummy outputs, the negative cell and the squarer
+XRG1 vcm vcm rp rn vtune nba nbb pba pbb rcl vdd 0 gm_cell
+XRG2 vcm vcm rp rn vtune nba nbb pba pbb rcl vdd 0 gm_cell
+XRN1 rp rn rxp rxn vtune nba nbb pba pbb rxc vdd 0 gm_cell
+XRN2 rp rn rxp rxn vtune nba nbb pba pbb rxc vdd 0 gm_cell
+XRD1 rp rn rh1 rh1 vtune nba nbb pba pbb rh1 vdd 0 gm_cell wt=0.635u
+XRD2 rp rn rh2 rh2 vtune nba nbb pba pbb rh2 vdd 0 gm_cell wt=1.083u
+XRO1 rp 0 0 0 sg13_lv_nmos w=64u l=0.5u ng=8
+XRO2 rn 0 0 0 sg13_lv_nmos w=64u l=0.5u ng=8
+XRO3 rp 0 0 0 sg13_lv_nmos w=12.8u l=0.5u ng=1
+XRO4 rn 0 0 0 sg13_lv_nmos w=12.8u l=0.5u ng=1
+XRO5 rp vdd vdd vdd sg13_lv_pmos w=12u l=2u ng=1
+XRO6 rn vdd vdd vdd sg13_lv_pmos w=12u l=2u ng=1
+XRO7 rp vdd vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XRO8 rn vdd vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XRO9 rp vdd vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1
+XRO10 rn vdd vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1
+XRO11 rp vdd vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
+XRO12 rn vdd vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
+CROP rp 0 12f
+CRON rn 0 12f
+XRNG rp rn rctl nbc pba pdb vdd 0 negcell
+XRSQ rp rn rsq nbc pdb vdd 0 squarer
 VRX1 rxp vcm 0
 VRX2 rxn vcm 0
 VRXC rxc pba 0
-XRC rp rn vcm rco nbc pdb vdd 0 cmfb kt=1
-XRCA rp rn cap_cmim w=10.6u l=10.6u
-XRCB rn rp cap_cmim w=10.6u l=10.6u
-XRGP rp 0 cap_cmim w=10u l=10u
-XRGN rn 0 cap_cmim w=10u l=10u
+XRC rp rn vcm rco nbc pdb vdd 0 cmfb kt=3
+XRCA rp rn cap_cmim w=9.7u l=9.7u
+XRCB rn rp cap_cmim w=9.7u l=9.7u
+XRGP rp 0 cap_cmim w=17.3u l=17.3u
+XRGN rn 0 cap_cmim w=17.3u l=17.3u
+CRWP rp 0 30f
+CRWN rn 0 30f
 LR rco rcl 1e9
 CR rcl rinj 1e3
 VRI rinj 0 dc 0 ac 1

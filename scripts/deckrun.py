@@ -5,9 +5,10 @@ import re
 import subprocess
 
 import measure
+import ringmeasure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEVELS = ["cco_stage", "core", "pole2", "pole3", "filter", "allif_aon", "allif"]
+LEVELS = ["negcell", "ring", "core", "pole2", "pole3", "filter", "allif_aon", "allif"]
 
 
 class DeckError(measure.MeasureError):
@@ -48,48 +49,62 @@ def value(output, name):
         raise DeckError(f"{name} is not a number: {found[-1]}") from err
 
 
+# The ring starts from its power-down state, as in the macro, and is timed from 20 cycles of
+# 4.092 MHz after the release on.
 RING = """
 .option method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
-Vpd pd 0 0
-Vpdb pdb 0 {vdd}
+Vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
+Vpdb pdb 0 pwl(0 0 0.2u 0 0.21u {vdd})
 Vr1 range1 0 {range1}
 Vr0 range0 0 {vdd}
 XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
 Vt vt 0 0.75
-XS1 q4n q4p q1p q1n vt nba nbb pba pbb nbc vcm pdb vdd 0 cco_stage
-XS2 q1p q1n q2p q2n vt nba nbb pba pbb nbc vcm pdb vdd 0 cco_stage
-XS3 q2p q2n q3p q3n vt nba nbb pba pbb nbc vcm pdb vdd 0 cco_stage
-XS4 q3p q3n q4p q4n vt nba nbb pba pbb nbc vcm pdb vdd 0 cco_stage
-XSQ q4p q4n cco nbc pdb vdd 0 squarer
-.ic v(q1p)=0.6 v(q1n)=0.5
+XR ringp ringn vt nba nbb pba pbb nbc vcm pd pdb vdd 0 ring
+XSQ ringp ringn cco nbc pdb vdd 0 squarer
+.save v(ringp) v(ringn)
 .control
 foreach vt {points}
   alter vt dc=$vt
-  tran 1n 2.2u 0 2n
-  let d = v(q4p) - v(q4n)
-  meas tran ta when d=0 rise=3
-  meas tran tb when d=0 rise=7
-  let f = 4/(tb - ta)
-  echo "ring_$vt = $&f"
+  tran 2n {stop} 0 2n
+  let d = v(ringp) - v(ringn)
+  wrdata {name}_{$vt}.txt d
   destroy all
 end
 .endc
 """
+RELEASE = 0.21e-6
 
+
+def ring_tones(points, range11=False, name="ring", stop=8.3e-6):
+    """Settled frequency and amplitude (half the differential peak-to-peak) of the ring alone,
+    with its squarer and the bias, at each vtune."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    deck = RING.replace("{points}", " ".join(f"{v:.4f}" for v in points))
+    deck = deck.replace("{range1}", "{vdd}" if range11 else "0").replace("{name}", name)
+    deck = deck.replace("{stop}", f"{stop:g}")
+    for v in points:
+        path = os.path.join(folder, f"{name}_{v:.4f}.txt")
+        if os.path.exists(path):
+            os.remove(path)
+    run(name, deck)
+    tones = []
+    for v in points:
+        t, (d,) = measure.read_wrdata(os.path.join(folder, f"{name}_{v:.4f}.txt"), 1)
+        freq, amplitude, _ = ringmeasure.settled_tone(t, d, RELEASE + 20 / measure.F_CENTRE, skip=0)
+        tones.append((freq, amplitude))
+    return tones
 
 
 def ring_frequencies(points, range11=False):
-    """Ring frequency at each vtune, from the ring alone with its squarer and the bias."""
-    deck = RING.replace("{points}", " ".join(f"{v:.4f}" for v in points))
-    deck = deck.replace("{range1}", "{vdd}" if range11 else "0")
-    output = run("ring11" if range11 else "ring", deck)
-    return [value(output, f"ring_{v:.4f}") for v in points]
+    """Settled ring frequency at each vtune."""
+    tag = "ring11" if range11 else "ring"
+    return [freq for freq, _ in ring_tones(points, range11, tag)]
 
 
 def ring_lock(range11=False, target=4.092e6):
-    """vtune where the ring runs at target, and the ring's gain there in Hz/V."""
-    coarse = [0.78, 0.84]
+    """vtune where the settled ring runs at target, and the ring's gain there in Hz/V."""
+    coarse = [0.70, 0.80]
     vlock = measure.lock_point(coarse, ring_frequencies(coarse, range11), target)
     fine = [vlock - 0.01, vlock + 0.01]
     freqs = ring_frequencies(fine, range11)

@@ -27,21 +27,34 @@ XQCB v1qn v1qp cap_cmim w=9.7u l=9.7u
 XQGP v1qp vss cap_cmim w=17.3u l=17.3u
 XQGN v1qn vss cap_cmim w=17.3u l=17.3u
 
-* tuning ring, one inversion in the wiring from stage 4 to stage 1
-XR1 ringn ringp r1p r1n vtc nba nbb pba pbb nbc vcm pdb vdd vss cco_stage
-XR2 r1p r1n r2p r2n vtc nba nbb pba pbb nbc vcm pdb vdd vss cco_stage
-XR3 r2p r2n r3p r3n vtc nba nbb pba pbb nbc vcm pdb vdd vss cco_stage
-XR4 r3p r3n ringp ringn vtc nba nbb pba pbb nbc vcm pdb vdd vss cco_stage
+* tuning ring, a copy of this node pair
+XRING ringp ringn vtc nba nbb pba pbb nbc vcm pd pdb vdd vss ring
 
-* start imbalance, stage 1 pulled apart in power-down
-XSP r1p pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XSN r1n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* squarer input replicas on stages 1 to 3, so every stage is loaded alike
-XD1P vss r1p vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XD1N vss r1n vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XD2P vss r2p vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XD2N vss r2n vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XD3P vss r3p vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XD3N vss r3n vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* squarer and detector input replicas, as the ring nodes carry them
+XIS1 isx v1ip ist vss sg13_lv_nmos w=2u l=0.5u ng=1
+XIS2 isx v1in ist vss sg13_lv_nmos w=2u l=0.5u ng=1
+XIST ist nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
+XISX isx isx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XID1 vdd v1ip ipk vss sg13_lv_nmos w=1u l=0.5u ng=1
+XID2 vdd v1in ipk vss sg13_lv_nmos w=1u l=0.5u ng=1
+XIDS ipk nbc vss vss sg13_lv_nmos w=2u l=2u ng=1
+XIR1 vdd v1ip irp vss sg13_lv_nmos w=1.2u l=0.5u ng=1
+XIR2 vdd v1in irn vss sg13_lv_nmos w=1.2u l=0.5u ng=1
+XIRS1 irp nbc vss vss sg13_lv_nmos w=1u l=2u ng=1
+XIRS2 irn nbc vss vss sg13_lv_nmos w=1u l=2u ng=1
+XIRR1 irp irf vss rhigh w=0.5u l=368u
+XIRR2 irn irf vss rhigh w=0.5u l=368u
+XQS1 qsx v1qp qst vss sg13_lv_nmos w=2u l=0.5u ng=1
+XQS2 qsx v1qn qst vss sg13_lv_nmos w=2u l=0.5u ng=1
+XQST qst nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
+XQSX qsx qsx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XQD1 vdd v1qp qpk vss sg13_lv_nmos w=1u l=0.5u ng=1
+XQD2 vdd v1qn qpk vss sg13_lv_nmos w=1u l=0.5u ng=1
+XQDS qpk nbc vss vss sg13_lv_nmos w=2u l=2u ng=1
+XQR1 vdd v1qp qrp vss sg13_lv_nmos w=1.2u l=0.5u ng=1
+XQR2 vdd v1qn qrn vss sg13_lv_nmos w=1.2u l=0.5u ng=1
+XQRS1 qrp nbc vss vss sg13_lv_nmos w=1u l=2u ng=1
+XQRS2 qrn nbc vss vss sg13_lv_nmos w=1u l=2u ng=1
+XQRR1 qrp qrf vss rhigh w=0.5u l=368u
+XQRR2 qrn qrf vss rhigh w=0.5u l=368u
 .ends core

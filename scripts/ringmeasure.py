@@ -1,0 +1,49 @@
+"""Frequency and amplitude of the tuning ring, timed once its amplitude has settled."""
+
+import numpy as np
+
+from measure import MeasureError
+
+
+def rising_crossings(t, y):
+    """Times where y rises through zero, interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or len(t) < 2 or not np.all(np.isfinite(y)):
+        raise MeasureError("the record is empty, short or holds values that are not numbers")
+    index = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    return t[index] - y[index] * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
+
+
+def settled_tone(t, y, t0, skip=20, cycles=8, tolerance=2e-3):
+    """Frequency over cycles whole cycles after the first skip from t0, half the peak-to-peak
+    there, and the relative drift of the frequency between the window's two halves.
+
+    A drift above tolerance fails, because an amplitude still moving moves the frequency.
+    """
+    crossings = rising_crossings(t, y)
+    crossings = crossings[crossings >= t0]
+    if len(crossings) < skip + cycles + 1:
+        raise MeasureError(f"{max(len(crossings) - 1, 0)} whole cycles after {t0:g} s, {skip + cycles} needed")
+    crossings = crossings[skip : skip + cycles + 1]
+    freq = cycles / (crossings[-1] - crossings[0])
+    half = cycles // 2
+    first = half / (crossings[half] - crossings[0])
+    second = (cycles - half) / (crossings[-1] - crossings[half])
+    drift = (second - first) / freq
+    if abs(drift) > tolerance:
+        raise MeasureError(f"the ring is not settled, its frequency moves {100 * drift:.3f} % within the window")
+    t = np.asarray(t, dtype=float)
+    window = (t >= crossings[0]) & (t <= crossings[-1])
+    values = np.asarray(y, dtype=float)[window]
+    return float(freq), float((values.max() - values.min()) / 2), float(drift)
+
+
+def tracking_ratios(centres, rings):
+    """Filter centre over ring frequency at each point, and the worst deviation from 1 in percent."""
+    centres = np.asarray(centres, dtype=float)
+    rings = np.asarray(rings, dtype=float)
+    if len(centres) == 0 or centres.shape != rings.shape or np.any(rings <= 0) or np.any(centres <= 0):
+        raise MeasureError("tracking needs one positive filter centre for each ring frequency")
+    ratios = centres / rings
+    return ratios, float(100 * np.max(np.abs(ratios - 1)))

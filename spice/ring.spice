@@ -1,0 +1,74 @@
+* ring: two-stage CCO, a copy of pole 1's I and Q nodes with their gyrators
+.subckt ring ringp ringn vtune nba nbb pba pbb nbc vcm pd pdb vdd vss
+* node A (ringp, ringn) from node B, inverted
+XGA1 bn bp ringp ringn vtune nba nbb pba pbb cma vdd vss gm_cell
+XGA2 bn bp ringp ringn vtune nba nbb pba pbb cma vdd vss gm_cell
+XCMA ringp ringn vcm cma nbc pdb vdd vss cmfb kt=3
+XNA ringp ringn ctl nbc pba pdb vdd vss negcell
+* C1 as on pole 1
+XACA ringp ringn cap_cmim w=9.7u l=9.7u
+XACB ringn ringp cap_cmim w=9.7u l=9.7u
+XAGP ringp vss cap_cmim w=17.3u l=17.3u
+XAGN ringn vss cap_cmim w=17.3u l=17.3u
+CWAP ringp vss 30f
+CWAN ringn vss 30f
+
+* node B from node A
+XGB1 ringp ringn bp bn vtune nba nbb pba pbb cmb vdd vss gm_cell
+XGB2 ringp ringn bp bn vtune nba nbb pba pbb cmb vdd vss gm_cell
+XCMB bp bn vcm cmb nbc pdb vdd vss cmfb kt=3
+XNB bp bn ctl nbc pba pdb vdd vss negcell
+XBCA bp bn cap_cmim w=9.7u l=9.7u
+XBCB bn bp cap_cmim w=9.7u l=9.7u
+XBGP bp vss cap_cmim w=17.3u l=17.3u
+XBGN bn vss cap_cmim w=17.3u l=17.3u
+CWBP bp vss 30f
+CWBN bn vss 30f
+
+* dummy inputs, termination and pole 2 readers of pole 1, outputs on a held load
+XDIA1 ringp ringn ha1 ha1 vtune nba nbb pba pbb ha1 vdd vss gm_cell wt=0.635u
+XDIA2 ringp ringn ha2 ha2 vtune nba nbb pba pbb ha2 vdd vss gm_cell wt=1.083u
+XDIB1 bp bn hb1 hb1 vtune nba nbb pba pbb hb1 vdd vss gm_cell wt=0.635u
+XDIB2 bp bn hb2 hb2 vtune nba nbb pba pbb hb2 vdd vss gm_cell wt=1.083u
+
+* Dummy outputs, the drains of four cells on each side, unbiased.
+* An off device keeps the junctions and overlap of a biased one, so they load the node alike.
+XDOA1 ringp vss vss vss sg13_lv_nmos w=64u l=0.5u ng=8 $ four unit A pairs
+XDOA2 ringn vss vss vss sg13_lv_nmos w=64u l=0.5u ng=8
+XDOA3 ringp vss vss vss sg13_lv_nmos w=12.8u l=0.5u ng=1 $ four unit B pairs
+XDOA4 ringn vss vss vss sg13_lv_nmos w=12.8u l=0.5u ng=1
+XDOA5 ringp vdd vdd vdd sg13_lv_pmos w=12u l=2u ng=1 $ four unit A fixed loads
+XDOA6 ringn vdd vdd vdd sg13_lv_pmos w=12u l=2u ng=1
+XDOA7 ringp vdd vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ four unit A steered loads
+XDOA8 ringn vdd vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XDOA9 ringp vdd vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1 $ four unit B fixed loads
+XDOA10 ringn vdd vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1
+XDOA11 ringp vdd vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1 $ four unit B steered loads
+XDOA12 ringn vdd vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
+CDOAP ringp vss 12f
+CDOAN ringn vss 12f
+XDOB1 bp vss vss vss sg13_lv_nmos w=64u l=0.5u ng=8
+XDOB2 bn vss vss vss sg13_lv_nmos w=64u l=0.5u ng=8
+XDOB3 bp vss vss vss sg13_lv_nmos w=12.8u l=0.5u ng=1
+XDOB4 bn vss vss vss sg13_lv_nmos w=12.8u l=0.5u ng=1
+XDOB5 bp vdd vdd vdd sg13_lv_pmos w=12u l=2u ng=1
+XDOB6 bn vdd vdd vdd sg13_lv_pmos w=12u l=2u ng=1
+XDOB7 bp vdd vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XDOB8 bn vdd vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XDOB9 bp vdd vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1
+XDOB10 bn vdd vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1
+XDOB11 bp vdd vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
+XDOB12 bn vdd vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
+CDOBP bp vss 12f
+CDOBN bn vss 12f
+
+* squarer input replica on node B
+XSRP sx bp st vss sg13_lv_nmos w=2u l=0.5u ng=1
+XSRN sx bn st vss sg13_lv_nmos w=2u l=0.5u ng=1
+XSRT st nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
+XSRX sx sx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+
+* node B pulled apart in power-down, a defined start
+XSP bp pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSN bn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends ring

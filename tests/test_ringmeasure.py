@@ -1,0 +1,58 @@
+import numpy as np
+import pytest
+
+import ringmeasure
+from measure import MeasureError
+
+
+def ring(freq, amplitude, duration=8e-6, step=2e-9, sign=1):
+    t = np.arange(0, duration, step)
+    return t, sign * amplitude * np.sin(2 * np.pi * freq * t + 0.3)
+
+
+def test_settled_tone_of_a_known_ring():
+    t, y = ring(4.092e6, 0.1)
+    freq, amplitude, drift = ringmeasure.settled_tone(t, y, 0.2e-6)
+    assert freq == pytest.approx(4.092e6, rel=1e-5)
+    assert amplitude == pytest.approx(0.1, rel=1e-3)
+    assert abs(drift) < 1e-4
+
+
+def test_settled_tone_counts_cycles_not_crossings():
+    t, y = ring(4.092e6, 0.1, sign=-1)
+    freq, _, _ = ringmeasure.settled_tone(t, y, 0.2e-6)
+    assert freq == pytest.approx(4.092e6, rel=1e-5)
+
+
+def test_settled_tone_refuses_a_drifting_ring():
+    t = np.arange(0, 8e-6, 1e-9)
+    phase = 2 * np.pi * 4.092e6 * t * (1 + 0.02 * t / 8e-6)
+    with pytest.raises(MeasureError):
+        ringmeasure.settled_tone(t, 0.1 * np.sin(phase), 0.2e-6)
+
+
+def test_settled_tone_needs_enough_cycles():
+    t, y = ring(4.092e6, 0.1, duration=6e-6)
+    with pytest.raises(MeasureError):
+        ringmeasure.settled_tone(t, y, 0.2e-6)
+    with pytest.raises(MeasureError):
+        ringmeasure.settled_tone(t, np.full_like(t, np.nan), 0)
+
+
+def test_tracking_ratios_and_worst_deviation():
+    ratios, worst = ringmeasure.tracking_ratios([4.0e6, 4.1e6, 4.2e6], [4.0e6, 4.0e6, 4.2e6])
+    assert list(ratios) == pytest.approx([1.0, 1.025, 1.0])
+    assert worst == pytest.approx(2.5)
+    _, worst = ringmeasure.tracking_ratios([3.9e6], [4.0e6])
+    assert worst == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        ringmeasure.tracking_ratios([4.0e6, 4.1e6], [4.0e6])
+    with pytest.raises(MeasureError):
+        ringmeasure.tracking_ratios([], [])
+
+
+def test_settled_tone_skips_the_start():
+    t = np.arange(0, 8e-6, 1e-9)
+    y = np.sin(2 * np.pi * np.where(t < 2e-6, 3e6 * t, 3e6 * 2e-6 + 4.092e6 * (t - 2e-6)))
+    freq, _, _ = ringmeasure.settled_tone(t, y, 0, skip=20)
+    assert freq == pytest.approx(4.092e6, rel=1e-4)
