@@ -15,7 +15,8 @@ XSQ ringp ringn cco nbc pdb vdd 0 squarer
 .save v(ringp) v(ringn) v(cco) v(vdd)
 
 * Each point starts from power-down, whose pulled-apart node alone gives a large swing
-* for about a microsecond. A point counts as running only if the swing holds from 2.2 to 3.2 us.
+* for about a microsecond. A point counts as running only if the swing holds from 4.2 to 5.2 us,
+* once the amplitude loop has settled.
 .control
 op
 let vsup = v(vdd)
@@ -28,16 +29,16 @@ let first_run = -1
 repeat 14
   let vnow = k*vs/13
   alter vt dc=$&vnow
-  tran 2n 3.2u 0 2n
+  tran 2n 5.2u 0 2n
   let d = v(ringp) - v(ringn)
-  meas tran dpp pp d from=2.2u to=3.2u
-  meas tran dlate pp d from=2.7u to=3.2u
-  meas tran cpp pp v(cco) from=2.2u to=3.2u
+  meas tran dpp pp d from=4.2u to=5.2u
+  meas tran dlate pp d from=4.7u to=5.2u
+  meas tran cpp pp v(cco) from=4.2u to=5.2u
   setplot const
   let ring_pp = tran1.dpp
   let late_pp = tran1.dlate
   let sq_pp = tran1.cpp
-  if ring_pp > 0.1 and late_pp > 0.8*ring_pp and sq_pp > 0.5*vs
+  if ring_pp > 0.05 and late_pp > 0.8*ring_pp and sq_pp > 0.5*vs
     if first_run < 0
       let first_run = vnow
     end

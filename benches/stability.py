@@ -26,21 +26,21 @@ XRN1 rp rn rxp rxn vtune nba nbb pba pbb rxc vdd 0 gm_cell
 XRN2 rp rn rxp rxn vtune nba nbb pba pbb rxc vdd 0 gm_cell
 XRD1 rp rn rh1 rh1 vtune nba nbb pba pbb rh1 vdd 0 gm_cell wt=0.635u
 XRD2 rp rn rh2 rh2 vtune nba nbb pba pbb rh2 vdd 0 gm_cell wt=1.083u
-XRO1 rp 0 0 0 sg13_lv_nmos w=64u l=0.5u ng=8
-XRO2 rn 0 0 0 sg13_lv_nmos w=64u l=0.5u ng=8
-XRO3 rp 0 0 0 sg13_lv_nmos w=12.8u l=0.5u ng=1
-XRO4 rn 0 0 0 sg13_lv_nmos w=12.8u l=0.5u ng=1
-XRO5 rp vdd vdd vdd sg13_lv_pmos w=12u l=2u ng=1
-XRO6 rn vdd vdd vdd sg13_lv_pmos w=12u l=2u ng=1
-XRO7 rp vdd vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-XRO8 rn vdd vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-XRO9 rp vdd vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1
-XRO10 rn vdd vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1
-XRO11 rp vdd vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
-XRO12 rn vdd vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
+XRO1 rp 0 rof1 0 sg13_lv_nmos w=64u l=0.5u ng=8
+XRO2 rn 0 rof2 0 sg13_lv_nmos w=64u l=0.5u ng=8
+XRO3 rp 0 rof3 0 sg13_lv_nmos w=12.8u l=0.5u ng=1
+XRO4 rn 0 rof4 0 sg13_lv_nmos w=12.8u l=0.5u ng=1
+XRO5 rp vdd rof5 vdd sg13_lv_pmos w=12u l=2u ng=1
+XRO6 rn vdd rof6 vdd sg13_lv_pmos w=12u l=2u ng=1
+XRO7 rp vdd rof7 vdd sg13_lv_pmos w=4u l=2u ng=1
+XRO8 rn vdd rof8 vdd sg13_lv_pmos w=4u l=2u ng=1
+XRO9 rp vdd rof9 vdd sg13_lv_pmos w=2.4u l=2u ng=1
+XRO10 rn vdd rof10 vdd sg13_lv_pmos w=2.4u l=2u ng=1
+XRO11 rp vdd rof11 vdd sg13_lv_pmos w=0.8u l=2u ng=1
+XRO12 rn vdd rof12 vdd sg13_lv_pmos w=0.8u l=2u ng=1
 CROP rp 0 12f
 CRON rn 0 12f
-XRNG rp rn rctl nbc pba pdb vdd 0 negcell
+XRNG rp rn rctl nba nbc pba pdb vdd 0 negcell
 XRSQ rp rn rsq nbc pdb vdd 0 squarer
 VRX1 rxp vcm 0
 VRX2 rxn vcm 0

@@ -30,31 +30,28 @@ XQGN v1qn vss cap_cmim w=17.3u l=17.3u
 * tuning ring, a copy of this node pair
 XRING ringp ringn vtc nba nbb pba pbb nbc vcm pd pdb vdd vss ring
 
-* squarer and detector input replicas, as the ring nodes carry them
+* Squarer and detector input replicas, as the ring nodes carry them. The divider's replica
+* has both ends on the node, for its capacitance without its loss.
 XIS1 isx v1ip ist vss sg13_lv_nmos w=2u l=0.5u ng=1
 XIS2 isx v1in ist vss sg13_lv_nmos w=2u l=0.5u ng=1
 XIST ist nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
 XISX isx isx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XID1 vdd v1ip ipk vss sg13_lv_nmos w=1u l=0.5u ng=1
-XID2 vdd v1in ipk vss sg13_lv_nmos w=1u l=0.5u ng=1
-XIDS ipk nbc vss vss sg13_lv_nmos w=2u l=2u ng=1
-XIR1 vdd v1ip irp vss sg13_lv_nmos w=1.2u l=0.5u ng=1
-XIR2 vdd v1in irn vss sg13_lv_nmos w=1.2u l=0.5u ng=1
-XIRS1 irp nbc vss vss sg13_lv_nmos w=1u l=2u ng=1
-XIRS2 irn nbc vss vss sg13_lv_nmos w=1u l=2u ng=1
-XIRR1 irp irf vss rhigh w=0.5u l=368u
-XIRR2 irn irf vss rhigh w=0.5u l=368u
+XIRM1 v1ip v1ip vss rhigh w=0.5u l=368u
+XIRM2 v1in v1in vss rhigh w=0.5u l=368u
+XID1 vdd v1ip idt vss sg13_lv_nmos w=1u l=1u ng=1
+XID2 vdd v1in idt vss sg13_lv_nmos w=1u l=1u ng=1
+XID3 vdd vcm idt vss sg13_lv_nmos w=1.2u l=1u ng=1
+XID4 vdd vcm idt vss sg13_lv_nmos w=1.2u l=1u ng=1
+XIDT idt nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
 XQS1 qsx v1qp qst vss sg13_lv_nmos w=2u l=0.5u ng=1
 XQS2 qsx v1qn qst vss sg13_lv_nmos w=2u l=0.5u ng=1
 XQST qst nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
 XQSX qsx qsx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XQD1 vdd v1qp qpk vss sg13_lv_nmos w=1u l=0.5u ng=1
-XQD2 vdd v1qn qpk vss sg13_lv_nmos w=1u l=0.5u ng=1
-XQDS qpk nbc vss vss sg13_lv_nmos w=2u l=2u ng=1
-XQR1 vdd v1qp qrp vss sg13_lv_nmos w=1.2u l=0.5u ng=1
-XQR2 vdd v1qn qrn vss sg13_lv_nmos w=1.2u l=0.5u ng=1
-XQRS1 qrp nbc vss vss sg13_lv_nmos w=1u l=2u ng=1
-XQRS2 qrn nbc vss vss sg13_lv_nmos w=1u l=2u ng=1
-XQRR1 qrp qrf vss rhigh w=0.5u l=368u
-XQRR2 qrn qrf vss rhigh w=0.5u l=368u
+XQRM1 v1qp v1qp vss rhigh w=0.5u l=368u
+XQRM2 v1qn v1qn vss rhigh w=0.5u l=368u
+XQD1 vdd v1qp qdt vss sg13_lv_nmos w=1u l=1u ng=1
+XQD2 vdd v1qn qdt vss sg13_lv_nmos w=1u l=1u ng=1
+XQD3 vdd vcm qdt vss sg13_lv_nmos w=1.2u l=1u ng=1
+XQD4 vdd vcm qdt vss sg13_lv_nmos w=1.2u l=1u ng=1
+XQDT qdt nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
 .ends core

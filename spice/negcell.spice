@@ -1,39 +1,36 @@
 * negcell: negative conductance of one ring node, with its share of the amplitude loop
-.subckt negcell inp inn ctl nbc pba pdb vdd vss
+.subckt negcell inp inn ctl nba nbc pba pdb vdd vss
 * cross-coupled pair, small so its capacitance barely moves with ctl
 XN1 inn inp s1 vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 XN2 inp inn s2 vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-* degeneration on ctl, sets -g from zero to about 3 uS and keeps it linear at 100 mV
+* degeneration on ctl, sets -g from zero to about 3.5 uS and keeps it linear at 100 mV
 XNT s1 ctl s2 vss sg13_lv_nmos w=0.5u l=12u ng=1
-* tails, 1 uA each, as the nbc replica
-XNS1 s1 nbc vss vss sg13_lv_nmos w=2u l=2u ng=1
-XNS2 s2 nbc vss vss sg13_lv_nmos w=2u l=2u ng=1
-* loads, 1 uA each from the unit A load line
-XNL1 inn pba vdd vdd sg13_lv_pmos w=0.667u l=2u ng=1
-XNL2 inp pba vdd vdd sg13_lv_pmos w=0.667u l=2u ng=1
+* Tails and loads from the unit A lines, the loads 0.3 uA short. The ring node's cmfb
+* steers only two cells, and this sink brings its common mode within 2.5 mV of pole 1's at
+* every corner (1 mV is 0.36 % of gm).
+XNS1 s1 nba vss vss sg13_lv_nmos w=1u l=2u ng=1 $ 1 uA
+XNS2 s2 nba vss vss sg13_lv_nmos w=1u l=2u ng=1
+XNL1 inn pba vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1 $ 0.7 uA
+XNL2 inp pba vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1
 
-* detector, the larger of the two sides less one Vgs
-XD1 vdd inp pk vss sg13_lv_nmos w=1u l=0.5u ng=1
-XD2 vdd inn pk vss sg13_lv_nmos w=1u l=0.5u ng=1
-XDS pk nbc vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 0.5 uA a side at rest
-* Reference, the node's own common mode less one Vgs. Taken from the node rather than
-* vcm, because the node sits up to 30 mV off vcm with the cmfb's finite gain.
-XR1 vdd inp rp vss sg13_lv_nmos w=1.2u l=0.5u ng=1 $ 1.2 times wider, sets about 100 mV peak
-XR2 vdd inn rn vss sg13_lv_nmos w=1.2u l=0.5u ng=1
-XRS1 rp nbc vss vss sg13_lv_nmos w=1u l=2u ng=1
-XRS2 rn nbc vss vss sg13_lv_nmos w=1u l=2u ng=1
-XRR1 rp rf vss rhigh w=0.5u l=368u $ 1 MOhm, keeps the followers linear
-XRR2 rn rf vss rhigh w=0.5u l=368u
+* The node's common mode, and a fixed loss of 0.5 uS that lets the loop damp the ring.
+* Without a loss the amplitude falls only through the node's own, below 0.1 uS at the slow corner.
+XRM1 inp cm vss rhigh w=0.5u l=368u $ 1 MOhm
+XRM2 inn cm vss rhigh w=0.5u l=368u
 
-* error amplifier, pk above rf pulls ctl down
-XOT ot nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
-XOA oa rf ot vss sg13_lv_nmos w=4u l=1u ng=1
-XOB ctl pk ot vss sg13_lv_nmos w=4u l=1u ng=1
-XOPA oa oa vdd vdd sg13_lv_pmos w=1u l=2u ng=1
-XOPB ctl oa vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+* Detector and error amplifier in one. In weak inversion the two devices on the node
+* sides draw cosh(v/2nVt) times their rest current, against 1.2 times as much width at the
+* common mode, so the pair balances near 100 mV of differential peak.
+XOT ot nbc vss vss sg13_lv_nmos w=4u l=2u ng=1 $ 2 uA
+XO1 ctl inp ot vss sg13_lv_nmos w=1u l=1u ng=1
+XO2 ctl inn ot vss sg13_lv_nmos w=1u l=1u ng=1
+XO3 ob cm ot vss sg13_lv_nmos w=1.2u l=1u ng=1
+XO4 ob cm ot vss sg13_lv_nmos w=1.2u l=1u ng=1
+XOPB ob ob vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+XOPC ctl ob vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 
 * loop filter, zero for the amplitude loop's phase margin
-XRZ ctl cz vss rhigh w=0.5u l=88u
+XRZ ctl cz vss rhigh w=0.5u l=176u
 XCZ cz vss cap_cmim w=26u l=26u
 XCP ctl vss cap_cmim w=10u l=10u
 
