@@ -15,16 +15,20 @@ def rising_crossings(t, y):
     return t[index] - y[index] * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
 
 
-def settled_tone(t, y, t0, skip=20, cycles=8, tolerance=2e-3):
-    """Frequency over cycles whole cycles after the first skip from t0, half the peak-to-peak
-    there, and the relative drift of the frequency between the window's two halves.
+def settled_tone(t, y, t0, skip=20, cycles=None, least=4, tolerance=2e-3):
+    """Frequency over whole cycles after the first skip from t0 (cycles of them, or all that the
+    record holds), half the peak-to-peak there, and the relative drift of the frequency between
+    the window's two halves.
 
     A drift above tolerance fails, because an amplitude still moving moves the frequency.
     """
     crossings = rising_crossings(t, y)
     crossings = crossings[crossings >= t0]
-    if len(crossings) < skip + cycles + 1:
-        raise MeasureError(f"{max(len(crossings) - 1, 0)} whole cycles after {t0:g} s, {skip + cycles} needed")
+    available = len(crossings) - skip - 1
+    needed = least if cycles is None else cycles
+    if available < needed:
+        raise MeasureError(f"{max(available, 0)} whole cycles after the first {skip}, {needed} needed")
+    cycles = available if cycles is None else cycles
     crossings = crossings[skip : skip + cycles + 1]
     freq = cycles / (crossings[-1] - crossings[0])
     half = cycles // 2

@@ -4,7 +4,7 @@
 XN1 inn inp s1 vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 XN2 inp inn s2 vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 * degeneration on ctl, sets -g from zero to about 3.5 uS and keeps it linear at 100 mV
-XNT s1 ctl s2 vss sg13_lv_nmos w=0.5u l=12u ng=1
+XNT s1 ctl s2 vss sg13_lv_nmos w=0.5u l=6u ng=1
 * Tails and loads from the unit A lines, the loads 0.3 uA short. The ring node's cmfb
 * steers only two cells, and this sink brings its common mode within 2.5 mV of pole 1's at
 * every corner (1 mV is 0.36 % of gm).
@@ -22,12 +22,12 @@ XRM2 inn cm vss rhigh w=0.5u l=368u
 * sides draw cosh(v/2nVt) times their rest current, against 1.2 times as much width at the
 * common mode, so the pair balances near 100 mV of differential peak.
 XOT ot nbc vss vss sg13_lv_nmos w=4u l=2u ng=1 $ 2 uA
-XO1 ctl inp ot vss sg13_lv_nmos w=1u l=1u ng=1
-XO2 ctl inn ot vss sg13_lv_nmos w=1u l=1u ng=1
-XO3 ob cm ot vss sg13_lv_nmos w=1.2u l=1u ng=1
-XO4 ob cm ot vss sg13_lv_nmos w=1.2u l=1u ng=1
-XOPB ob ob vdd vdd sg13_lv_pmos w=1u l=2u ng=1
-XOPC ctl ob vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+XO1 ctl inp ot vss sg13_lv_nmos w=2u l=2u ng=1
+XO2 ctl inn ot vss sg13_lv_nmos w=2u l=2u ng=1
+XO3 ob cm ot vss sg13_lv_nmos w=2.2u l=2u ng=1
+XO4 ob cm ot vss sg13_lv_nmos w=2.2u l=2u ng=1
+XOPB ob ob vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ weak inversion, so ctl reaches vdd - 0.1 V
+XOPC ctl ob vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 
 * loop filter, zero for the amplitude loop's phase margin
 XRZ ctl cz vss rhigh w=0.5u l=176u

@@ -34,7 +34,9 @@ def test_settled_tone_refuses_a_drifting_ring():
 def test_settled_tone_needs_enough_cycles():
     t, y = ring(4.092e6, 0.1, duration=6e-6)
     with pytest.raises(MeasureError):
-        ringmeasure.settled_tone(t, y, 0.2e-6)
+        ringmeasure.settled_tone(t, y, 0.2e-6, cycles=8)
+    with pytest.raises(MeasureError):
+        ringmeasure.settled_tone(t, y, 0.2e-6, skip=22)
     with pytest.raises(MeasureError):
         ringmeasure.settled_tone(t, np.full_like(t, np.nan), 0)
 
