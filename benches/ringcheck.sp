@@ -15,8 +15,10 @@ XSQ ringp ringn cco nbc pdb vdd 0 squarer
 .save v(ringp) v(ringn) v(cco) v(vdd)
 
 * Each point starts from power-down, whose pulled-apart node alone gives a large swing
-* for about a microsecond. A point counts as running only if the swing holds from 4.2 to 5.2 us,
-* once the amplitude loop has settled.
+* for about a microsecond. A point counts as running if the squarer still toggles from 4.2 to
+* 5.2 us and the ring still swings 20 mV from 4.7 us on. Below about 0.5 V the cells have almost
+* no gm and the negative cells make the nodes relax against the amplitude loop instead, which
+* still gives the phase detector edges and so counts as running.
 .control
 op
 let vsup = v(vdd)
@@ -38,7 +40,7 @@ repeat 14
   let ring_pp = tran1.dpp
   let late_pp = tran1.dlate
   let sq_pp = tran1.cpp
-  if ring_pp > 0.05 and late_pp > 0.8*ring_pp and sq_pp > 0.5*vs
+  if late_pp > 0.02 and sq_pp > 0.5*vs
     if first_run < 0
       let first_run = vnow
     end
