@@ -27,21 +27,31 @@ XQCB v1qn v1qp cap_cmim w=9.7u l=9.7u
 XQGP v1qp vss cap_cmim w=17.3u l=17.3u
 XQGN v1qn vss cap_cmim w=17.3u l=17.3u
 
-* tuning ring, one inversion in the wiring from stage 4 to stage 1
-XR1 ringn ringp r1p r1n vtc nba nbb pba pbb nbc vcm pdb vdd vss cco_stage
-XR2 r1p r1n r2p r2n vtc nba nbb pba pbb nbc vcm pdb vdd vss cco_stage
-XR3 r2p r2n r3p r3n vtc nba nbb pba pbb nbc vcm pdb vdd vss cco_stage
-XR4 r3p r3n ringp ringn vtc nba nbb pba pbb nbc vcm pdb vdd vss cco_stage
+* tuning ring, a copy of this node pair
+XRING ringp ringn vtc nba nbb pba pbb nbc vcm pd pdb vdd vss ring
 
-* start imbalance, stage 1 pulled apart in power-down
-XSP r1p pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XSN r1n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* squarer input replicas on stages 1 to 3, so every stage is loaded alike
-XD1P vss r1p vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XD1N vss r1n vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XD2P vss r2p vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XD2N vss r2n vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XD3P vss r3p vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XD3N vss r3n vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* Squarer and detector input replicas, as the ring nodes carry them. The divider's replica
+* has both ends on the node, for its capacitance without its loss.
+XIS1 isx v1ip ist vss sg13_lv_nmos w=2u l=0.5u ng=1
+XIS2 isx v1in ist vss sg13_lv_nmos w=2u l=0.5u ng=1
+XIST ist nbc vss vss sg13_lv_nmos w=4u l=2u ng=1 $ as the squarer's tail
+XISX isx isx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XIRM1 v1ip v1ip vss rhigh w=0.5u l=368u $ as the ring's divider
+XIRM2 v1in v1in vss rhigh w=0.5u l=368u
+XID1 vdd v1ip idt vss sg13_lv_nmos w=1u l=1u ng=1
+XID2 vdd v1in idt vss sg13_lv_nmos w=1u l=1u ng=1
+XID3 vdd vcm idt vss sg13_lv_nmos w=1.2u l=1u ng=1
+XID4 vdd vcm idt vss sg13_lv_nmos w=1.2u l=1u ng=1
+XIDT idt nbc vss vss sg13_lv_nmos w=4u l=2u ng=1 $ as the detector's tail
+XQS1 qsx v1qp qst vss sg13_lv_nmos w=2u l=0.5u ng=1
+XQS2 qsx v1qn qst vss sg13_lv_nmos w=2u l=0.5u ng=1
+XQST qst nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
+XQSX qsx qsx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XQRM1 v1qp v1qp vss rhigh w=0.5u l=368u
+XQRM2 v1qn v1qn vss rhigh w=0.5u l=368u
+XQD1 vdd v1qp qdt vss sg13_lv_nmos w=1u l=1u ng=1
+XQD2 vdd v1qn qdt vss sg13_lv_nmos w=1u l=1u ng=1
+XQD3 vdd vcm qdt vss sg13_lv_nmos w=1.2u l=1u ng=1
+XQD4 vdd vcm qdt vss sg13_lv_nmos w=1.2u l=1u ng=1
+XQDT qdt nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
 .ends core
