@@ -1,5 +1,5 @@
 ALLIF power-down current with the reference running
-.include $ROOT/spice/cco_stage.spice
+.include $ROOT/spice/ring.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/pole2.spice
 .include $ROOT/spice/pole3.spice

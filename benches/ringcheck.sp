@@ -1,5 +1,4 @@
 ALLIF ring: vtune sweep from 0 to vdd, counting points where the ring does not run
-.include $ROOT/spice/negcell.spice
 .include $ROOT/spice/ring.spice
 .option method=gear reltol=1e-4
 

@@ -1,5 +1,5 @@
 ALLIF start-up from power-down with en already high
-.include $ROOT/spice/cco_stage.spice
+.include $ROOT/spice/ring.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/pole2.spice
 .include $ROOT/spice/pole3.spice

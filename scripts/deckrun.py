@@ -8,7 +8,7 @@ import measure
 import ringmeasure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEVELS = ["negcell", "ring", "core", "pole2", "pole3", "filter", "allif_aon", "allif"]
+LEVELS = ["ring", "core", "pole2", "pole3", "filter", "allif_aon", "allif"]
 
 
 class DeckError(measure.MeasureError):
