@@ -22,9 +22,10 @@ Vdd vdd 0 {vdd}
 Vpd pds 0 pwl(0 {vdd} 0.2u {vdd} 0.201u -0.02)
 XPD pd pds vdd 0 sg13g2_buf_1
 XPDB pdb pd vdd 0 sg13g2_inv_1
-XLOW low vdd 0 sg13g2_tielo
-XR1 range1 vdd 0 sg13g2_tielo
-XR0 range0 vdd 0 sg13g2_tiehi
+Vlow lows 0 -0.02
+XLOW low lows vdd 0 sg13g2_buf_1
+XR1 range1 lows vdd 0 sg13g2_buf_1
+XR0 range0 vdd vdd 0 sg13g2_buf_1
 XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
 Vref refs 0 pulse(-0.02 {vdd} 10n 1n 1n 29.55n 61.095n)
 XRB ref refs vdd 0 sg13g2_buf_1

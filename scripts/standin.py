@@ -15,6 +15,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,38 +51,58 @@ def swap_models(deck, models):
     return text
 
 
+def bench_entry(bench):
+    with open(ROOT / CONFIG, "rb") as config:
+        entries = [entry for entry in tomllib.load(config).get("bench", []) if entry.get("name") == bench]
+    if len(entries) != 1:
+        raise StandinError(f"{CONFIG} has no bench {bench}")
+    return entries[0]
+
+
+def run_command(command, folder, env):
+    result = subprocess.run(command, shell=True, cwd=ROOT, env=env, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise StandinError(f"{command} failed: {result.stderr.strip()[-400:]}")
+    return result.stdout.splitlines()
+
+
 def main(bench, corner="tt"):
     if corner not in CORNERS:
         raise StandinError(f"unknown corner {corner}")
+    entry = bench_entry(bench)
     out = ROOT / "build" / "standin" / f"{bench}-{corner}"
     models = gate_free_models(ROOT / "build" / "standin" / "models")
 
-    # signoff writes the deck, its cells and start-up file; its own run is expected to stop
+    # signoff writes the decks, cells and start-up file; its own run is expected to stop
     subprocess.run(["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner, "--out", str(out)],
                    cwd=ROOT, capture_output=True, text=True)
-    decks = list(out.glob(f"spec/{bench}/{corner}/run.sp"))
-    if len(decks) != 1:
-        raise StandinError(f"signoff wrote no deck for {bench} at {corner} under {out}")
-    folder = decks[0].parent
+    folder = out / "spec" / bench / corner
+    if not folder.is_dir():
+        raise StandinError(f"signoff wrote no run folder for {bench} at {corner} under {out}")
     shutil.copy(out / "spice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "standin.sp").write_text(swap_models(decks[0].read_text(), models))
+    vdd, temp = CORNERS[corner]
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp))
 
-    result = subprocess.run(["ngspice", "-b", "standin.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "standin.log").write_text(log)
-    if result.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted", log):
-        raise StandinError(f"the stand-in run stopped too, see {folder / 'standin.log'}")
-    figures = [line for line in log.splitlines() if re.match(r"^\w+ = \S+$", line.strip())]
-
-    post = re.search(rf'name = "{bench}"[^\[]*?post = "([^"]+)"', (ROOT / CONFIG).read_text(), re.S)
-    if post:
-        vdd, temp = CORNERS[corner]
-        env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner,
-                   SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp))
-        result = subprocess.run(post.group(1).split(), cwd=ROOT, env=env, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise StandinError(f"{post.group(1)} failed: {result.stderr.strip()}")
-        figures += result.stdout.splitlines()
+    if "command" in entry:
+        header = folder / "header.spice"
+        if not header.exists():
+            raise StandinError(f"no corner header in {folder}")
+        (folder / "standin_header.spice").write_text(swap_models(header.read_text(), models))
+        env.update(SIGNOFF_HEADER=str(folder / "standin_header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"))
+        figures = run_command(entry["command"], folder, env)
+    else:
+        deck = folder / "run.sp"
+        if not deck.exists():
+            raise StandinError(f"signoff wrote no deck in {folder}")
+        (folder / "standin.sp").write_text(swap_models(deck.read_text(), models))
+        result = subprocess.run(["ngspice", "-b", "standin.sp"], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / "standin.log").write_text(log)
+        if result.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted", log):
+            raise StandinError(f"the stand-in run stopped too, see {folder / 'standin.log'}")
+        figures = [line for line in log.splitlines() if re.match(r"^\w+ = \S+$", line.strip())]
+        if "post" in entry:
+            figures += run_command(entry["post"], folder, env)
     print(f"{bench} at {corner}, schematic, kit MOS cards with swigate = 0 (stand-in, not a sign-off)")
     print("\n".join(figures))
 
