@@ -1,18 +1,33 @@
 * seqpower: the sequencer's supply header, reset and output isolation
 .subckt seqpower pd en pre_g ready_g rst_g vddg pre prech ready vdd vss
-* header, open in power-down
-XH vddg pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XPDB pdb pd vdd vss sg13g2_inv_1
 
-* reset
-XRST rst_g pd vdd vss sg13g2_buf_1
+* Power-up in two steps. The weak header lifts vddg as a ramp, and the strong one follows
+* only once the rail has passed the detector, with its gate let down slowly. A header that
+* switched the whole rail at once stopped ngspice with 'timestep too small'.
+XHW vddg pd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1                 $ ramp of about 0.1 us
+XHS vddg gs vdd vdd sg13_lv_pmos w=5u l=0.25u ng=8                $ 40 um, drop and leakage
+XCG vddg vss cap_cmim w=30u l=30u                                 $ 1.35 pF, holds the rail at clock edges
 
-* Isolation on the always-on side. Each gate's pd input cuts its series stack, so a gated
-* output left between the rails draws no crowbar current in power-down.
-XPRE pre_b pre_g pd vdd vss sg13g2_nor2_1
+* rail detector
+* gs stays high until vddg is within about a PMOS threshold of vdd, then falls at the
+* rate of the long pull-down, which sets the strong header's turn-on.
+XDP gs vddg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                $ high trip point
+XDPB gs pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1              $ holds gs in power-down
+XDN gs vddg dn vss sg13_lv_nmos w=0.15u l=2u ng=1                 $ slow fall of gs
+XDNB dn pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1              $ no path in power-down
+
+* Reset, held until the strong header is on
+XRB rstb gs vdd vss sg13g2_inv_1
+XRST rst_g rstb vdd vss sg13g2_inv_1
+
+* Isolation on the always-on side
+* Each gate is forced by the reset, which covers pd and the rail's rise, and its forcing
+* input cuts the series stack, so a gated output between the rails draws no current.
+XPRE pre_b pre_g rst_g vdd vss sg13g2_nor2_1
 XPREI pre pre_b vdd vss sg13g2_inv_1
 XENB en_b en vdd vss sg13g2_inv_1
 XPRECH prech pre_b en_b vdd vss sg13g2_nor2_1
-XPDB pdb pd vdd vss sg13g2_inv_1
-XRDY ready_b ready_g pdb vdd vss sg13g2_nand2_1
+XRDY ready_b ready_g rstb vdd vss sg13g2_nand2_1
 XRDYI ready ready_b vdd vss sg13g2_inv_1
 .ends seqpower
