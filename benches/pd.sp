@@ -8,7 +8,7 @@ ALLIF power-down current with the reference running, then power-up of the gated 
 .include $ROOT/spice/allif.spice
 .option method=gear reltol=1e-4 rshunt=1e12
 
-.param tpd=1u tend=1.8u
+.param tpd=0.6u tend=1.3u
 Vdd vdd 0 {vdd}
 
 * Logic pins driven by kit buffers on their own supply, so Vdd carries the macro alone. The
@@ -41,15 +41,19 @@ RQP qps iqp 1k
 RQN qns iqn 1k
 
 XA iip iin iqp iqn oip oin oqp oqn ref en pd range1 range0 tovr vtune_x ready vdd 0 allif
+
+* The gated rail floats in power-down. At the slow corner its leakage paths are so weak that
+* the operating point failed every method from zero, and it converges from this start.
+.nodeset v(xa.vddg)=0.1
 CLIP oip 0 0.3p
 CLIN oin 0 0.3p
 CLQP oqp 0 0.3p
 CLQN oqn 0 0.3p
 
-* The step is held at 0.25 ns, because with 2 ns ngspice stopped with 'timestep too small'
+* The step is held at 0.1 ns, because with 2 ns ngspice stopped with 'timestep too small'
 * at single edges of the gated logic (power-up, reset release, cco falling).
 .save i(Vdd) v(vdd) v(pd) v(ready) v(xa.vddg) v(xa.rst_g) v(xa.pre_g) v(xa.ready_g) v(xa.pre) v(xa.prech)
-.tran 0.1n {tend} 0 0.25n
+.tran 0.1n {tend} 0 0.1n
 .control
 run
 let idd = -i(Vdd)
@@ -58,11 +62,11 @@ let half = vsup/2
 let top = 0.9*vsup
 
 * power-down
-meas tran ipd avg idd from=0.5u to=1u
-meas tran rail_pd avg v(xa.vddg) from=0.5u to=1u
-meas tran pre_pd min v(xa.pre) from=0.5u to=1u
-meas tran prech_pd min v(xa.prech) from=0.5u to=1u
-meas tran ready_pd max v(ready) from=0.5u to=1u
+meas tran ipd avg idd from=0.3u to=0.6u
+meas tran rail_pd avg v(xa.vddg) from=0.3u to=0.6u
+meas tran pre_pd min v(xa.pre) from=0.3u to=0.6u
+meas tran prech_pd min v(xa.prech) from=0.3u to=0.6u
+meas tran ready_pd max v(ready) from=0.3u to=0.6u
 let ipd_ua = ipd*1e6
 echo "ipd_ua = $&ipd_ua"
 echo "rail_pd_v = $&rail_pd"

@@ -11,7 +11,7 @@ Vdrv vdrv 0 {vdd}
 * Drivers on their own supply, so Vdd carries the sequencer and seqpower alone. Their inputs
 * idle 20 mV below ground, as in the whole-macro testbenches.
 .param vlow=-0.02
-Vpd pds 0 pwl(0 {vdd} 50n {vdd} 51n {vlow})
+Vpd pds 0 pwl(0 {vdd} 20n {vdd} 21n {vlow})
 XDPD pd pds vdrv 0 sg13g2_buf_1
 Ven ens 0 {vdd}
 XDEN en ens vdrv 0 sg13g2_buf_1
@@ -25,18 +25,22 @@ XDCCO cco ccos vdrv 0 sg13g2_buf_1
 XPWR pd en pre_g ready_g rst_g vddg pre prech ready vdd 0 seqpower
 XSEQ refdiv rst_g en cco clean pre_g ready_g vddg 0 sequencer
 
-* The step is held at 0.25 ns. With 2 ns, ngspice stopped with 'timestep too small' at
+* start of the floating rail's operating point, as in the pd testbench
+.nodeset v(vddg)=0.1
+
+* The step is held at 0.1 ns. With 2 ns, ngspice stopped with 'timestep too small' at
 * single edges of the gated logic (power-up, reset release, cco falling).
 .save i(Vdd) v(vdd) v(vddg) v(pd) v(rst_g)
-.tran 0.1n 1.5u 0 0.25n
+.tran 0.1n 1.2u 0 0.1n
 .control
 run
 let idd = -i(Vdd)
 let vsup = v(vdd)[0]
 let half = vsup/2
 let top = 0.9*vsup
-meas tran idd_avg avg idd from=0.5u to=1.4775u
-meas tran rail_min min v(vddg) from=0.5u to=1.4775u
+* two reference periods, once the rail is up and the reset released at every corner
+meas tran idd_avg avg idd from=0.7u to=1.18876u
+meas tran rail_min min v(vddg) from=0.7u to=1.18876u
 meas tran t_pd when v(pd)=$&half fall=1
 meas tran t_rail when v(vddg)=$&top rise=1
 meas tran t_rst when v(rst_g)=$&half fall=1
