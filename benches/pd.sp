@@ -96,7 +96,7 @@ meas tran pre_min min v(xa.pre) from=$&t_check to=$&t_end
 meas tran ready_max max v(ready) from=$&t_check to=$&t_end
 let high = 0.9*vsup
 let low = 0.1*vsup
-let powerup_ok = (pre_g_min > high) & (ready_g_max < low) & (pre_min > high) & (ready_max < low)
+let powerup_ok = (pre_g_min gt high) * (ready_g_max lt low) * (pre_min gt high) * (ready_max lt low)
 echo "pre_g_min_v = $&pre_g_min"
 echo "ready_g_max_v = $&ready_g_max"
 echo "powerup_ok = $&powerup_ok"
