@@ -17,8 +17,8 @@ XDN gs vddg dn vss sg13_lv_nmos w=0.15u l=2u ng=1                 $ weak, sets t
 XDNB dn pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1              $ no path in power-down
 
 * Reset, held until the strong header is on
-* rstb rises through a weak pull-up into a small MIM, which holds the reset about 10 ns
-* longer while the strong header brings the rail up.
+* rstb rises through a weak pull-up into a small MIM, so the reset is released a few
+* nanoseconds after the strong header turns on, with the rail at 0.79 to 0.92 of vdd.
 XRBP rstb gs vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1               $ slow release
 XRBN rstb gs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1             $ fast assert
 XRBC rstb vss cap_cmim w=5u l=5u                                  $ 37 fF
