@@ -14,24 +14,32 @@ module sequencer (
     output logic ready
 );
 
+  // Reset
+  // The flops below see pd through always_comb, which runs once at time zero after every
+  // process has started. An event simulator that starts with pd already high then still
+  // sees a rising reset, where pd itself brings no edge and would leave every flop unknown.
+  logic reset;
+
+  always_comb reset = pd;
+
   // Enable synchroniser
   // Its output also resets the rest of the clk domain, so pd clears everything at once and
   // the release always lands on a clk edge.
   logic en_meta, en_sync;
 
-  always_ff @(posedge clk or posedge pd)
-    if (pd) {en_sync, en_meta} <= '0;
+  always_ff @(posedge clk or posedge reset)
+    if (reset) {en_sync, en_meta} <= '0;
     else    {en_sync, en_meta} <= {en_meta, en};
 
   // CCO domain reset
   // The CCO side runs on the falling edge of cco. At lock the PFD lines up the rising edges
   // of cco and clk, and this keeps every crossing sample half a period away from the edge
-  // that launched it. The chain loads !pd rather than a constant to save a tie cell.
+  // that launched it. The chain loads !reset rather than a constant to save a tie cell.
   logic cco_meta, cco_run;
 
-  always_ff @(negedge cco or posedge pd)
-    if (pd) {cco_run, cco_meta} <= '0;
-    else    {cco_run, cco_meta} <= {cco_meta, !pd};
+  always_ff @(negedge cco or posedge reset)
+    if (reset) {cco_run, cco_meta} <= '0;
+    else       {cco_run, cco_meta} <= {cco_meta, !reset};
 
   // CCO edge counter
   // Six Johnson states, so the reference sees it move without aliasing up to five CCO edges
