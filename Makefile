@@ -9,11 +9,16 @@ export TMPDIR ?= /tmp
 
 all: build
 
-build: build/sequencer.spice
+build: build/sequencer.spice build/sequencer.vvp
 
 build/sequencer.spice: rtl/sequencer.sv flow/synth.ys scripts/synth_sequencer.py
 	mkdir -p build
 	yosys -q -s flow/synth.ys
+
+# RTL for d_cosim in the long whole-macro transients
+build/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/sequencer.sv
 
 # main job: the whole macro at one corner
 system: build
