@@ -15,30 +15,22 @@ xreset reset_b up dn pd vdd vss sg13g2_a21oi_1
 creset reset_b vss 2f
 
 * sampling delays
-* Eight stages of nand4_1 and nor4_1 with tied inputs delay the rising edge, the only one the
-* samples use, by 2.7 ns at tt (2.0 to 4.1 ns over the corners). We avoid dlygate4sd3_1 because
-* it gives only 0.36 ns and leaks 13 nA at ff and 85 C. These gates rest with every series stack
-* off and leak about 1 nA each.
-* pd_b on the first stage holds each chain in that resting state whatever ref and cco do in
-* power-down.
-xrefdelay1 ref_delay1 ref ref ref pd_b vdd vss sg13g2_nand4_1
-xrefdelay2 ref_delay2 ref_delay1 ref_delay1 ref_delay1 ref_delay1 vdd vss sg13g2_nor4_1
-xrefdelay3 ref_delay3 ref_delay2 ref_delay2 ref_delay2 ref_delay2 vdd vss sg13g2_nand4_1
-xrefdelay4 ref_delay4 ref_delay3 ref_delay3 ref_delay3 ref_delay3 vdd vss sg13g2_nor4_1
-xrefdelay5 ref_delay5 ref_delay4 ref_delay4 ref_delay4 ref_delay4 vdd vss sg13g2_nand4_1
-xrefdelay6 ref_delay6 ref_delay5 ref_delay5 ref_delay5 ref_delay5 vdd vss sg13g2_nor4_1
-xrefdelay7 ref_delay7 ref_delay6 ref_delay6 ref_delay6 ref_delay6 vdd vss sg13g2_nand4_1
-xrefdelay8 ref_sample ref_delay7 ref_delay7 ref_delay7 ref_delay7 vdd vss sg13g2_nor4_1
+* A gate, an RC of rppd and MIM, and a second gate delay the rising edge, the only one the
+* samples use, by about 3 ns. Two gate edges a chain instead of eight keep the whole-macro
+* transients short, and the kit's delay cells give only 0.3 to 0.7 ns.
+* pd_b on the first gate holds each chain at rest whatever ref and cco do in power-down.
+xrefgate ref_gate ref ref ref pd_b vdd vss sg13g2_nand4_1
+* 14 kOhm and 200 fF, a 2.9 ns time constant
+xrefres ref_gate ref_rc vss rppd w=0.5u l=27.5u
+xrefcap ref_rc vss cap_cmim w=11.5u l=11.5u
+xrefinv ref_sample ref_rc vdd vss sg13g2_inv_1
 
 * matching chain for cco
-xccodelay1 cco_delay1 cco cco cco pd_b vdd vss sg13g2_nand4_1
-xccodelay2 cco_delay2 cco_delay1 cco_delay1 cco_delay1 cco_delay1 vdd vss sg13g2_nor4_1
-xccodelay3 cco_delay3 cco_delay2 cco_delay2 cco_delay2 cco_delay2 vdd vss sg13g2_nand4_1
-xccodelay4 cco_delay4 cco_delay3 cco_delay3 cco_delay3 cco_delay3 vdd vss sg13g2_nor4_1
-xccodelay5 cco_delay5 cco_delay4 cco_delay4 cco_delay4 cco_delay4 vdd vss sg13g2_nand4_1
-xccodelay6 cco_delay6 cco_delay5 cco_delay5 cco_delay5 cco_delay5 vdd vss sg13g2_nor4_1
-xccodelay7 cco_delay7 cco_delay6 cco_delay6 cco_delay6 cco_delay6 vdd vss sg13g2_nand4_1
-xccodelay8 cco_sample cco_delay7 cco_delay7 cco_delay7 cco_delay7 vdd vss sg13g2_nor4_1
+xccogate cco_gate cco cco cco pd_b vdd vss sg13g2_nand4_1
+* as on ref
+xccores cco_gate cco_rc vss rppd w=0.5u l=27.5u
+xccocap cco_rc vss cap_cmim w=11.5u l=11.5u
+xccoinv cco_sample cco_rc vdd vss sg13g2_inv_1
 
 * pulse-width samples
 * A CCO that leads shows only as a long dn pulse, which the ref edge ends, so dn is sampled
