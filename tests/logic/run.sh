@@ -13,3 +13,31 @@ for bench in sequencer_tb sequencer_reset_tb; do
   iverilog -g2012 -o "$out/$bench.vvp" $design "tests/logic/$bench.sv"
   vvp -n "$out/$bench.vvp"
 done
+
+# Bridge check
+# The RTL behind the d_cosim bridges of the whole-macro testbenches must switch its outputs
+# within 2 ns of the same RTL in Icarus alone.
+if [ "${GATES:-0}" != 1 ]; then
+  iverilog -g2012 -o "$out/sequencer.vvp" rtl/sequencer.sv
+  iverilog -g2012 -o "$out/sequencer_cosim_tb.vvp" rtl/sequencer.sv tests/logic/sequencer_cosim_tb.sv
+  vvp -n "$out/sequencer_cosim_tb.vvp" > "$out/cosim_rtl.log"
+  sed "s#\$ROOT/build/sequencer.vvp#$PWD/$out/sequencer.vvp#" benches/sequencer_rtl.spice > "$out/sequencer_rtl.spice"
+  cp tests/logic/sequencer_cosim.sp "$out/"
+  (cd "$out" && ngspice -b sequencer_cosim.sp > cosim.log 2>&1)
+  grep -h "_us = " "$out/cosim_rtl.log" "$out/cosim.log"
+  python3 - "$out/cosim_rtl.log" "$out/cosim.log" <<'PY'
+import re
+import sys
+
+values = {}
+for path in sys.argv[1:]:
+    for name, number in re.findall(r"^(\w+)_us = ([-\d.e+]+)", open(path).read(), re.M):
+        values[name] = float(number)
+mismatches = 0
+for signal in ("pre", "ready"):
+    rtl, cosim = values.get(f"rtl_{signal}"), values.get(f"cosim_{signal}")
+    if rtl is None or cosim is None or abs(rtl - cosim) > 2e-3:
+        mismatches += 1
+print(f"cosim_mismatches = {mismatches}")
+PY
+fi
