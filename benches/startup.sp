@@ -5,29 +5,32 @@ ALLIF start-up from power-down with en already high
 .include $ROOT/spice/pole3.spice
 .include $ROOT/spice/filter.spice
 .include $ROOT/spice/allif_aon.spice
-.include $ROOT/spice/allif.spice
-.option method=gear reltol=1e-4 rshunt=1e12
+.include $ROOT/benches/sequencer_rtl.spice
+.include $ROOT/benches/drive.spice
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
-* Logic drivers idle 20 mV below ground, as in the system testbench.
-.param vlow=-0.02
-.param trel=0.2u tend=3.5u
+.param trel=0.2u tend=3.2u
 
 Vdd vdd 0 {vdd}
-Vref refs 0 pulse({vlow} {vdd} 10n 1n 1n 29.55n 61.095n)
-Rref refs ref 1k
-Cref ref 0 50f
-Vpd pds 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} {vlow})
-Rpd pds pd 1k
+
+* logic pins, each from a kit buffer on the digital core's own supply
+Vcore core 0 {vdd}
+Vref refs 0 pulse(0 {vdd} 10n 1n 1n 29.55n 61.095n)
+XDREF refs ref core 0 drive
+Vpd pds 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
+XDPD pds pd core 0 drive
 Ven ens 0 {vdd}
-Ren ens en 1k
-Vr1 r1s 0 {vlow}
-Rr1 r1s range1 1k
+XDEN ens en core 0 drive
+Vr1 r1s 0 0
+XDR1 r1s range1 core 0 drive
 Vr0 r0s 0 {vdd}
-Rr0 r0s range0 1k
-Vto tos 0 {vlow}
-Rto tos tovr 1k
+XDR0 r0s range0 core 0 drive
+Vto tos 0 0
+XDTO tos tovr core 0 drive
 Vvx vxs 0 0
 Rvx vxs vtune_x 1k
+
+* inputs at the common mode
 VIP ips 0 0.6
 VIN ins 0 0.6
 VQP qps 0 0.6
@@ -37,18 +40,27 @@ RIN ins iin 1k
 RQP qps iqp 1k
 RQN qns iqn 1k
 
-XA iip iin iqp iqn oip oin oqp oqn ref en pd range1 range0 tovr vtune_x ready vdd 0 allif
+* macro, with the sequencer as RTL
+XAON iip iin iqp iqn oip oin oqp oqn ref en pd range1 range0 tovr vtune_x refdiv cco clean pre prech vdd 0 allif_aon
+XPWR pd en pre_g ready_g rst_g vddg pre prech ready vdd 0 seqpower
+XSEQ refdiv rst_g en cco clean pre_g ready_g vddg 0 sequencer_rtl
+
+* output pins, 0.3 pF each
 CLIP oip 0 0.3p
 CLIN oin 0 0.3p
 CLQP oqp 0 0.3p
 CLQN oqn 0 0.3p
 
-.save v(xa.vcm) v(xa.nba) v(xa.pba) v(xa.ringp) v(xa.ringn)
+.save v(xaon.vcm) v(xaon.nba) v(xaon.pba) v(xaon.ringp) v(xaon.ringn)
 .tran 1n {tend} 0 2n
 .control
+* With XSPICE devices present ngspice drops trtol from 7 to 1, which doubles the timesteps
+* on every logic edge. xtrtol puts the default back. Larger values stopped the run at the
+* first reference edges.
+set xtrtol=7
 run
-let ring = v(xa.ringp) - v(xa.ringn)
-wrdata startup.txt v(xa.vcm) v(xa.nba) v(xa.pba) ring
+let ring = v(xaon.ringp) - v(xaon.ringn)
+wrdata startup.txt v(xaon.vcm) v(xaon.nba) v(xaon.pba) ring
 quit
 .endc
 .end

@@ -5,52 +5,50 @@ ALLIF whole-macro testbench: wake-up, lock, selectivity and AC map
 .include $ROOT/spice/pole3.spice
 .include $ROOT/spice/filter.spice
 .include $ROOT/spice/allif_aon.spice
-.include $ROOT/spice/allif.spice
-.option method=gear reltol=1e-4 rshunt=1e12
+.include $ROOT/benches/sequencer_rtl.spice
+.include $ROOT/benches/drive.spice
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
-* tone and timeline
-.param ftone=4.592e6 atone=0.05 vin=0.6
-.param ten=0.5u tdes=7.5u timg=9.25u tend=11u
-.param phimg={360*ftone*(timg-tdes)}
+* tones and timeline
+.param ftone=4.592e6 vin=0.6
+.param adesired=0.02 aimage=0.06
+.param trel=0.2u ten=0.5u tend=24u
 
 Vdd vdd 0 {vdd}
 
-* Logic drivers idle 20 mV below ground. At exactly 0 V the gate charge of the first gate
-* stopped ngspice with 'timestep too small' behind the 1 kOhm pins.
-.param vlow=-0.02
-
-* reference, 16.368 MHz with 1 ns edges
-Vref refs 0 pulse({vlow} {vdd} 10n 1n 1n 29.55n 61.095n)
-Rref refs ref 1k
-Cref ref 0 50f
-
-* control pins, 1 kOhm each
-Vpd pds 0 dc {vdd} pwl(0 {vdd} 0.2u {vdd} 0.201u {vlow})
-Rpd pds pd 1k
-Ven ens 0 dc {vlow} pwl(0 {vlow} {ten} {vlow} {ten+1n} {vdd})
-Ren ens en 1k
-Vr1 r1s 0 {vlow}
-Rr1 r1s range1 1k
+* logic pins, each from a kit buffer on the digital core's own supply
+Vcore core 0 {vdd}
+Vref refs 0 pulse(0 {vdd} 10n 1n 1n 29.55n 61.095n)
+XDREF refs ref core 0 drive
+Vpd pds 0 dc {vdd} pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
+XDPD pds pd core 0 drive
+Ven ens 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+XDEN ens en core 0 drive
+Vr1 r1s 0 0
+XDR1 r1s range1 core 0 drive
 Vr0 r0s 0 {vdd}
-Rr0 r0s range0 1k
-Vto tos 0 dc {vlow}
-Rto tos tovr 1k
+XDR0 r0s range0 core 0 drive
+Vto tos 0 dc 0
+XDTO tos tovr core 0 drive
 Vvx vxs 0 dc 0
 Rvx vxs vtune_x 1k
 
-* inputs: I = cos, Q = +sin from tdes (desired), Q = -sin from timg (image)
-VIP ips 0 dc {vin} ac 0.5 sin({vin} {atone} {ftone} {tdes} 0 90)
-VIN ins 0 dc {vin} ac 0.5 180 sin({vin} {-atone} {ftone} {tdes} 0 90)
-VQP qps 0 dc {vin} ac 0.5 -90 sin({vin} {atone} {ftone} {tdes} 0 0)
-VQP2 qps2 qps dc 0 sin(0 {-2*atone} {ftone} {timg} 0 {phimg})
-VQN qns 0 dc {vin} ac 0.5 90 sin({vin} {-atone} {ftone} {tdes} 0 0)
-VQN2 qns2 qns dc 0 sin(0 {2*atone} {ftone} {timg} 0 {phimg})
+* Inputs
+* The desired tone (I = cos, Q = sin) and its image (Q = -sin), three times larger, run
+* together from the start, so the run can end one window after ready.
+VIP ips 0 dc {vin} ac 0.5 sin({vin} {adesired+aimage} {ftone} 0 0 90)
+VIN ins 0 dc {vin} ac 0.5 180 sin({vin} {-adesired-aimage} {ftone} 0 0 90)
+VQP qps 0 dc {vin} ac 0.5 -90 sin({vin} {adesired-aimage} {ftone} 0 0 0)
+VQN qns 0 dc {vin} ac 0.5 90 sin({vin} {aimage-adesired} {ftone} 0 0 0)
 RIP ips iip 1k
 RIN ins iin 1k
-RQP qps2 iqp 1k
-RQN qns2 iqn 1k
+RQP qps iqp 1k
+RQN qns iqn 1k
 
-XA iip iin iqp iqn oip oin oqp oqn ref en pd range1 range0 tovr vtune_x ready vdd 0 allif
+* macro, with the sequencer as RTL
+XAON iip iin iqp iqn oip oin oqp oqn ref en pd range1 range0 tovr vtune_x refdiv cco clean pre prech vdd 0 allif_aon
+XPWR pd en pre_g ready_g rst_g vddg pre prech ready vdd 0 seqpower
+XSEQ refdiv rst_g en cco clean pre_g ready_g vddg 0 sequencer_rtl
 
 * output pins, 0.3 pF each
 CLIP oip 0 0.3p
@@ -58,27 +56,62 @@ CLIN oin 0 0.3p
 CLQP oqp 0 0.3p
 CLQN oqn 0 0.3p
 
-.save v(xa.pre) v(xa.vtf) v(ready) v(oip) v(oin) v(oqp) v(oqn) v(vdd) i(Vdd)
+.save v(pre) v(xaon.vtf) v(ready) v(oip) v(oin) v(oqp) v(oqn) v(vdd) i(Vdd)
 .tran 0.5n {tend} 0 2n
 
+* bench constants for the control section
+.csparam tend = {tend}
+
 .control
+* With XSPICE devices present ngspice drops trtol from 7 to 1, which doubles the timesteps
+* on every logic edge. xtrtol puts the default back. Larger values stopped the run at the
+* first reference edges.
+set xtrtol=7
+* Stop at ready, then run on for one measurement window. Without ready the run ends at tend.
+* A stop with 'timestep too small' is resumed from the last accepted point, a few times at
+* most. Such stops come at single logic edges and move with small changes of the deck.
+let window = 2.2u
+let tries = 0
+stop when v(ready) > 0.5
 run
-let yi = v(oip)-v(oin)
-let yq = v(oqp)-v(oqn)
-let idd = -i(vdd)
-let vtf = v(xa.vtf)
-let rdy = v(ready)
-wrdata tran.txt vtf rdy idd yi yq
-meas tran vlock avg v(xa.vtf) from=6u to=7.4u
+let last = length(time) - 1
+while v(ready)[last] < 0.5 and time[last] < tend - 1n and tries < 5
+  resume
+  let last = length(time) - 1
+  let tries = tries + 1
+end
+let tlast = time[last] + window
+delete all
+stop when time > $&tlast
+resume
+let last = length(time) - 1
+while time[last] < tlast and time[last] < tend - 1n and tries < 10
+  resume
+  let last = length(time) - 1
+  let tries = tries + 1
+end
+echo "resumed = $&tries"
+
+let tune_filter = v(xaon.vtf)
+let ready_level = v(ready)
+let supply_current = -i(vdd)
+let out_i = v(oip)-v(oin)
+let out_q = v(oqp)-v(oqn)
+let pre_level = v(pre)
+wrdata tran.txt tune_filter ready_level supply_current out_i out_q pre_level
+let tfinal = time[length(time) - 1]
+let tfrom = tfinal - window
+meas tran vlock avg v(xaon.vtf) from=$&tfrom to=$&tfinal
 let vsup = v(vdd)[0]
 setplot const
 let lockv = tran1.vlock
-wrdata lock.txt lockv
+let finalt = tran1.tfinal
+wrdata lock.txt lockv finalt
 
 * AC map in test mode, 15 mV apart around the settled vtune, pd low and en high
 alter vto dc=$&tran1.vsup
 alter ven dc=$&tran1.vsup
-alter vpd dc=-0.02
+alter vpd dc=0
 foreach idx 0 1 2 3 4
   let vmapx = const.lockv + ($idx - 2)*0.015
   alter vvx dc=$&vmapx

@@ -8,39 +8,49 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import measure  # noqa: E402
 
-# timeline of benches/system.sp
+# timeline and tones of benches/system.sp
 T_EN = 0.5e-6
-T_DESIRED = 7.5e-6
-T_IMAGE = 9.25e-6
-T_END = 11e-6
+WINDOW = 2.2e-6
 F_TONE = 4.592e6
+A_DESIRED = 0.02
+A_IMAGE = 0.06
 MAP_STEP = 0.015
 
 
-def vdd_level(folder):
+def vdd_level():
     return float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 
 def main(folder):
-    t, (vtf, ready, idd, yi, yq) = measure.read_wrdata(os.path.join(folder, "tran.txt"), 5)
-    _, (lock,) = measure.read_wrdata(os.path.join(folder, "lock.txt"), 1, rows=1)
+    t, (vtf, ready, idd, yi, yq, pre) = measure.read_wrdata(os.path.join(folder, "tran.txt"), 6)
+    _, (lock, final_time) = measure.read_wrdata(os.path.join(folder, "lock.txt"), 2, rows=1)
     vlock = float(lock[-1])
+    end = float(final_time[-1])
+    start = end - WINDOW
 
-    idle = (T_DESIRED - 1.5e-6, T_DESIRED - 0.1e-6)
-    print(f"idd_ma = {measure.mean_in(t, idd, *idle) * 1e3:.4f}")
-    print(f"vtune_lock_v = {vlock:.4f}")
-    print(f"ripple_mv = {measure.ripple(t, vtf, *idle) * 1e3:.3f}")
-    cco = measure.tone(t, yi, yq, measure.F_CENTRE, *idle)
-    print(f"cco_tone_mv = {abs(cco) * 1e3:.4f}")
     try:
-        print(f"ready_us = {(measure.first_rise(t, ready, 0.5 * vdd_level(folder), T_EN) - T_EN) * 1e6:.3f}")
+        ready_us = (measure.first_rise(t, ready, 0.5 * vdd_level(), T_EN) - T_EN) * 1e6
+        print(f"ready_us = {ready_us:.3f}")
     except measure.MeasureError:
-        print("system_post: ready never rose", file=sys.stderr)
+        print("system_post: ready never rose, figures are from the end of the run", file=sys.stderr)
+    try:
+        print(f"pre_us = {(t[np.nonzero((t > T_EN) & (pre < 0.5 * vdd_level()))[0][0]] - T_EN) * 1e6:.3f}")
+    except IndexError:
+        print("system_post: pre never fell", file=sys.stderr)
 
-    desired = measure.tone(t, yi, yq, F_TONE, T_DESIRED + 1e-6, T_IMAGE)
-    image = measure.tone(t, yi, yq, -F_TONE, T_IMAGE + 1e-6, T_END)
+    # locked window
+    print(f"idd_ma = {measure.mean_in(t, idd, start, end) * 1e3:.4f}")
+    print(f"vtune_lock_v = {vlock:.4f}")
+    print(f"ripple_mv = {measure.ripple(t, vtf, start, end) * 1e3:.3f}")
+    cco = max(abs(measure.tone(t, yi, yq, f, start, end)) for f in (measure.F_CENTRE, -measure.F_CENTRE))
+    print(f"cco_tone_mv = {cco * 1e3:.4f}")
+
+    # Whole periods of the tone make the desired and image projections orthogonal.
+    desired = measure.tone(t, yi, yq, F_TONE, start, end) / A_DESIRED
+    image = measure.tone(t, yi, yq, -F_TONE, start, end) / A_IMAGE
     print(f"sel_db = {20 * np.log10(abs(desired) / abs(image)):.3f}")
 
+    # AC map
     vtunes, centres = [], []
     for index in range(5):
         freq, (hi, hq) = measure.read_wrdata(os.path.join(folder, f"ac{index}.txt"), 2, complex_values=True)
