@@ -59,38 +59,25 @@ CLQN oqn 0 0.3p
 .save v(pre) v(xaon.vtf) v(ready) v(oip) v(oin) v(oqp) v(oqn) v(vdd) i(Vdd)
 .tran 0.5n {tend} 0 2n
 
-* bench constants for the control section
-.csparam tend = {tend}
-
 .control
 * With XSPICE devices present ngspice drops trtol from 7 to 1, which doubles the timesteps
 * on every logic edge. xtrtol puts the default back. Larger values stopped the run at the
 * first reference edges.
 set xtrtol=7
+
 * Stop at ready, then run on for one measurement window. Without ready the run ends at tend.
-* A stop with 'timestep too small' is resumed from the last accepted point, a few times at
-* most. Such stops come at single logic edges and move with small changes of the deck.
+* Never resume after 'timestep too small': ngspice then starts the run again from time zero
+* and the d_cosim instance comes back with no ports.
 let window = 2.2u
-let tries = 0
 stop when v(ready) > 0.5
 run
 let last = length(time) - 1
-while v(ready)[last] < 0.5 and time[last] < tend - 1n and tries < 5
+if v(ready)[last] > 0.5
+  let tlast = time[last] + window
+  delete all
+  stop when time > $&tlast
   resume
-  let last = length(time) - 1
-  let tries = tries + 1
 end
-let tlast = time[last] + window
-delete all
-stop when time > $&tlast
-resume
-let last = length(time) - 1
-while time[last] < tlast and time[last] < tend - 1n and tries < 10
-  resume
-  let last = length(time) - 1
-  let tries = tries + 1
-end
-echo "resumed = $&tries"
 
 let tune_filter = v(xaon.vtf)
 let ready_level = v(ready)
