@@ -52,9 +52,7 @@ CLQP oqp 0 0.3p
 CLQN oqn 0 0.3p
 
 .save v(xaon.vcm) v(xaon.nba) v(xaon.pba) v(xaon.ringp) v(xaon.ringn)
-* A 0.5 ns step limit keeps long steps from running into logic edges, where ngspice stopped
-* with 'timestep too small' and no node named. It costs no time here.
-.tran 0.5n {tend} 0 0.5n
+.tran 1n {tend} 0 2n
 .control
 * With XSPICE devices present ngspice drops trtol from 7 to 1, which doubles the timesteps
 * on every logic edge. xtrtol puts the default back. Larger values stopped the run at the

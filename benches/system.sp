@@ -57,9 +57,7 @@ CLQP oqp 0 0.3p
 CLQN oqn 0 0.3p
 
 .save v(pre) v(xaon.vtf) v(ready) v(oip) v(oin) v(oqp) v(oqn) v(vdd) i(Vdd)
-* A 0.5 ns step limit keeps long steps from running into logic edges, where ngspice stopped
-* with 'timestep too small' and no node named. It costs no time here.
-.tran 0.5n {tend} 0 0.5n
+.tran 0.5n {tend} 0 2n
 
 .control
 * With XSPICE devices present ngspice drops trtol from 7 to 1, which doubles the timesteps
