@@ -7,7 +7,7 @@ ALLIF start-up from power-down with en already high
 .include $ROOT/spice/allif_aon.spice
 .include $ROOT/benches/sequencer_rtl.spice
 .include $ROOT/benches/drive.spice
-.option method=gear reltol=1e-4 rshunt=1e12 klu
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .param trel=0.2u tend=3.2u
 
@@ -54,10 +54,6 @@ CLQN oqn 0 0.3p
 .save v(xaon.vcm) v(xaon.nba) v(xaon.pba) v(xaon.ringp) v(xaon.ringn)
 .tran 1n {tend} 0 2n
 .control
-* With XSPICE devices present ngspice drops trtol from 7 to 1, which doubles the timesteps
-* on every logic edge. xtrtol puts the default back. Larger values stopped the run at the
-* first reference edges.
-set xtrtol=7
 run
 let ring = v(xaon.ringp) - v(xaon.ringn)
 wrdata startup.txt v(xaon.vcm) v(xaon.nba) v(xaon.pba) ring
