@@ -40,7 +40,7 @@ XCF vtf 0 cap_cmim w=39u l=39u
 Ipk 0 vtc pulse(0 1u {tstep} 1n 1n {width} 1)
 .ic v(xlf.z)={vlock} v(vtc)={vlock} v(vtf)={vlock}
 .save v(vtc)
-.tran 2n {tend} 0 2n
+.tran 0.1n {tend} 0 0.1n
 .control
 run
 wrdata step.txt v(vtc)
