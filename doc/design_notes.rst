@@ -110,40 +110,90 @@ at the ring's lock point. That is the same circuit as the macro in test mode at 
 vtf follows vtune_x through a resistor that carries no current. The operating point and both
 AC sweeps take about 7 s at slow, and a whole sample about 40 s.
 
-Stops in long transients: the gate-current model
-------------------------------------------------
-The whole-macro transients kept stopping with 'timestep too small' after one to a few
-microseconds, at a node of a resting logic gate (the inner node of a pin buffer, the
-reset line of the reference divider's flip-flops) or of a bias cascode. The stop does not
-depend on the circuit's function. The tuning loop alone (ring, squarer, reference divider,
-PFD, pump and loop filter behind kit-cell drivers) stopped between 0.3 and 2.5 us at tt
-whatever we changed: integration method (gear, trap, gear of order 1), reltol (1e-3 and
-1e-4), abstol (1e-12 to 1e-9), vntol, chgtol, gmin, rshunt, itl4, KLU, logic pins driven by
-tie cells or buffers, and 2 to 10 fF of wire load on every logic net. The smallest deck
-that shows it is ``tests/cases/refbuf_stop.sp``: two pin buffers and the reference divider
-stop at 12.7 us at tt.
+Stops in long transients: a NaN at resting logic nodes
+------------------------------------------------------
+The long transients stop with 'timestep too small' after one to a few microseconds, at a
+node of a resting logic gate (the inner node of a pin buffer, the reset line of the
+reference divider's flip-flops, the sequencer's gated rail) or of a bias cascode. With
+ngspice's debug output the message is a NaN at that node, so a device model returns a
+value that no timestep can settle. The smallest deck that shows it is
+``tests/cases/refbuf_stop.sp``: two pin buffers and the reference divider stop at 12.7 us
+at tt. The stop moves with every change of the deck and does not depend on the circuit's
+function.
 
-The stop goes away when only the gate-current switch of the kit's MOS cards (swigate) is
-set to 0: the same small deck runs through 20 us, and the loop alone runs through 6.5 us
-and locks. Setting the GIDL switch to 0 instead does not help. The step falls to the limit
-of double precision at the stop, so the model most likely returns a value that Newton
-cannot settle at a resting device whose drain and source are nearly equal. We did not
-find a setting of ngspice that avoids it with the kit's cards as they are.
+What we tried on the tuning loop alone (ring, squarer, reference divider, PFD, pump and
+loop filter behind kit-cell drivers, a charge packet at 3 us), each run at tt:
 
-The sign-off runs the kit's cards as they are, so the rows that need a long transient
-(fc, rej10, idd, wake, function_tt, function, startup_bias, startup_cco) stay open with a
-reason that starts with 'tool:'. ``scripts/standin.py BENCH CORNER`` runs the same deck
-that the sign-off writes, with copies of the kit's cards in which only swigate is 0, and
-prints its figures as a stand-in. Gate current matters in the power-down current, which is
-always run with the kit's cards, and is far below the pump current on the loop filter.
+- integration method (gear, trap, gear of order 1), reltol 1e-3 and 1e-4, abstol 1e-12
+  to 1e-9, vntol, chgtol, gmin, rshunt, itl4, KLU, pivrel and pivtol: stops between 0.3
+  and 2.5 us;
+- logic pins from tie cells or buffers, and 2 to 10 fF of wire load on every logic net:
+  stops between 1.0 and 2.5 us;
+- the kit's MOS gate-current switch (swigate) set to 0 in a copy of the model cards: the
+  small deck ran 20 us and the loop 6.5 us once, but the loop stopped at 1.46 us after the
+  ring's final changes, so this is no cure and the cards stay the kit's;
+- a maximum step of 1, 0.5 and 0.25 ns: the small deck ran through at 0.25 ns, the loop
+  stopped at 0.29 us;
+- a maximum step of 0.1 ns: the power-down bench, whose gated rail showed the NaN at
+  every corner, runs through at all three corners.
 
-Tuning loop with the two-stage ring
+The pd and step benches therefore run at a 0.1 ns step. The whole-macro benches cannot
+afford it: at about 44 ms a step, a system run would take over an hour a corner. They
+keep their own settings and stop, and the rows they feed stand open with a reason that
+starts with 'tool:'. ``scripts/standin.py`` reruns any bench with the gate-current switch
+off, for a look at a case outside the sign-off.
+
+Sequencer RTL in an event simulator
 -----------------------------------
-The two-stage ring's gain at lock is 12.7 to 26.3 MHz/V over the corners and both range
-settings, highest at the slow corner with range 11. With the first cut's 1 uA pump and
-100 kOhm the loop crossed at up to 460 kHz there and kept 42 degrees. The loop filter's AC
-had also left out the triode gates on both vtune nodes (the ring's on vtc and the filter's
-behind the 500 kOhm), which sit beside C2. The AC now loads the loop filter with the filter
-itself. Half the pump current (0.49 to 0.71 uA over the corners), 120 kOhm and a C2 of
-0.6 pF give crossovers of 151 to 239 kHz and 56 to 59 degrees after the PFD's half-period
-delay at every corner and range (schematic, ring gains from the ring alone).
+The RTL's resets were edge-triggered (posedge pd, negedge cco_run). A bench that starts in
+power-down has pd high from time zero, no edge arrives, and the Johnson counter stays
+unknown, so pre never fell. The flops now reset from a signal that an ``always_comb`` copies
+from pd. SystemVerilog runs ``always_comb`` once at time zero, so a pd that is already high
+still resets every flop. The reset test starts with pd high at time zero, en high and no
+cco edge, with the reference stopped and running; the old RTL left 5 unknown outputs there.
+
+d_cosim bridges
+---------------
+An adc_bridge level between its low and high thresholds reads as unknown, and Verilog counts
+0 to x and x to 1 as two clock edges. The bridges use one threshold at vdd/2. With XSPICE
+devices in a deck ngspice lowers trtol from 7 to 1, which doubles the timesteps at every
+logic edge; ``set xtrtol=7`` restores it. After a stop, ``resume`` restarts the run from
+time zero and d_cosim comes back with no ports, so the benches never resume.
+
+Clean-bit delay
+---------------
+Each sampling delay of the PFD was eight nand4 and nor4 stages, and their edges took a large
+share of the whole-macro timesteps. Each is now a nand4, 14 kOhm of rppd into 200 fF of MIM,
+and an inverter: 3.24 ns at tt, 4.74 ns at slow and 2.64 ns at fast, with the reset pulse at
+0.30 to 0.67 ns. The four pfd rows stay met.
+
+Sequencer supply header
+-----------------------
+A single header that switched the rail at once stopped ngspice, as did every other rail we
+tried, even through 1 mOhm: the gated cells on a rail that is a circuit node show the NaN
+above. The header is now a weak 0.6/1 um device that ramps the rail with a 5.4 pF MIM, and a
+40/0.25 um device that a rail detector turns on once the rail is near vdd. The 0.25 um length
+leaks about four times less than 0.13 um for the same resistance. With 1.35 pF on the rail it
+dropped 181 mV at fast while clocked, with 5.4 pF 76 mV. The operating point of the floating
+rail at slow needed a nodeset. The reset is released with the rail at 0.79 of vdd at slow,
+0.87 at tt and 0.92 at fast, a little early; a larger capacitor on the release node is the
+fix not yet run.
+
+Ring amplitude loop
+-------------------
+A detector referenced to vcm saw the ring nodes 25 to 30 mV above it, so the reference is
+now the node's own common mode, taken from a rhigh divider across the node. That divider is
+also a fixed 0.5 uS loss, without which the amplitude took over 7 us to settle at slow. An
+NMOS amplifier after NMOS followers had no tail voltage at slow, so detector and amplifier
+are one weak-inversion pair. Dummy cell outputs with their sources on the rails leaked at
+fast and pulled the node 26 mV down, so their sources float. A mirror in strong inversion
+capped the control at 0.75 V and the ring died above 1.1 V of vtune. The amplitude held is
+69 mV at slow, 111 mV at tt and 141 mV at fast, because the detector's offset is a
+weak-inversion width ratio, and the ring's frequency falls with the square of amplitude.
+
+Filter nodes 2 and 3 against pole 1
+-----------------------------------
+With the ring a copy of pole 1, the whole filter sat 5 to 7 % below the ring at the same
+vtune. By AC of each pole alone at tt, pole 2 was 7.4 % and pole 3 2.7 % below pole 1, because
+their floating MIMs had been sized without the same device share. The node 2 MIMs went from
+18.6 to 17.63 um and the node 3 MIMs from 12.2 to 11.93 um.
