@@ -3,7 +3,7 @@
 * node A (ringp, ringn) from node B, inverted
 XGA1 bn bp ringp ringn vtune nba nbb pba pbb cma vdd vss gm_cell
 XGA2 bn bp ringp ringn vtune nba nbb pba pbb cma vdd vss gm_cell
-XCMA ringp ringn vcm cma nbc pdb vdd vss cmfb kt=3
+XCMA ringp ringn vcmr cma nbc pdb vdd vss cmfb kt=3
 XNA ringp ringn ctl nba nbc pba pdb vdd vss negcell
 * C1 as on pole 1
 XACA ringp ringn cap_cmim w=9.7u l=9.7u
@@ -16,7 +16,7 @@ CWAN ringn vss 30f
 * node B from node A
 XGB1 ringp ringn bp bn vtune nba nbb pba pbb cmb vdd vss gm_cell
 XGB2 ringp ringn bp bn vtune nba nbb pba pbb cmb vdd vss gm_cell
-XCMB bp bn vcm cmb nbc pdb vdd vss cmfb kt=3
+XCMB bp bn vcmr cmb nbc pdb vdd vss cmfb kt=3
 XNB bp bn ctl nba nbc pba pdb vdd vss negcell
 XBCA bp bn cap_cmim w=9.7u l=9.7u
 XBCB bn bp cap_cmim w=9.7u l=9.7u
@@ -24,6 +24,12 @@ XBGP bp vss cap_cmim w=17.3u l=17.3u
 XBGN bn vss cap_cmim w=17.3u l=17.3u
 CWBP bp vss 30f
 CWBN bn vss 30f
+
+* With vcm as their reference the ring's nodes sit about 11 mV above pole 1's at every
+* corner, which is 4 % of gm. Their cmfb compares against vcm less 2.1 % instead, from a
+* divider that draws 0.14 uA from vcm.
+XRV1 vcm vcmr vss rhigh w=0.5u l=31.6u $ 2.1 % of the pair
+XRV2 vcmr vss vss rhigh w=0.5u l=1472u $ 4 MOhm, a light load on vcm
 
 * dummy inputs, termination and pole 2 readers of pole 1, outputs on a held load
 XDIA1 ringp ringn ha1 ha1 vtune nba nbb pba pbb ha1 vdd vss gm_cell wt=0.635u
