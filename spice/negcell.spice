@@ -20,14 +20,15 @@ XRM1 inp cm vss rhigh w=0.5u l=368u $ 1 MOhm, a loss below the -g at full ctl
 XRM2 inn cm vss rhigh w=0.5u l=368u
 
 * Detector and error amplifier in one. In weak inversion the two devices on the node
-* sides draw cosh(v/2nVt) times their rest current, against 1.03 times as much width at the
-* common mode. The drains' unequal voltages add to that ratio, more so at high vdd, so the
-* peak held is about 40 mV at the slow corner and 120 mV at the fast one.
+* sides draw cosh(v/2nVt) times their rest current, against 1.1 times as much width at the
+* common mode. The drains' unequal voltages move that ratio with vdd and ctl, so the peak held
+* is 70 mV at the slow corner and 140 mV at the fast one. Keep the ratio: at 1.08 the ring
+* dies away at the slow corner with vtune at vdd, where ctl is high.
 XOT ot nbc vss vss sg13_lv_nmos w=4u l=2u ng=1 $ 2 uA
 XO1 ctl inp ot vss sg13_lv_nmos w=2u l=2u ng=1 $ long, so the balance barely moves with ctl
 XO2 ctl inn ot vss sg13_lv_nmos w=2u l=2u ng=1
-XO3 ob cm ot vss sg13_lv_nmos w=2.06u l=2u ng=1 $ 1.03 times, sets the amplitude
-XO4 ob cm ot vss sg13_lv_nmos w=2.06u l=2u ng=1
+XO3 ob cm ot vss sg13_lv_nmos w=2.2u l=2u ng=1 $ 1.1 times, sets the amplitude
+XO4 ob cm ot vss sg13_lv_nmos w=2.2u l=2u ng=1
 XOPB ob ob vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ weak inversion, so ctl reaches vdd - 0.1 V
 XOPC ctl ob vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 
