@@ -11,7 +11,7 @@ import deckrun  # noqa: E402
 import measure  # noqa: E402
 
 T_STEP = 3.0e-6
-T_END = 5.5e-6
+T_END = 5.05e-6
 CHARGE = 60e-15
 WINDOW = 2.0e-6
 
@@ -64,18 +64,23 @@ def main():
     deckrun.run("loop", deck)
     t, (vtc,) = measure.read_wrdata(os.path.join(folder, "step.txt"), 1)
 
-    # response against the loop model, with the ring's gain scaled to fit it
+    # Response against the loop model, both averaged over each reference period. The loop's
+    # slow tail is still settling at the packet, so the trend of the microsecond before it is
+    # taken off.
     period = 1 / measure.F_CENTRE
     times = T_STEP + np.arange(period, WINDOW, period / 4)
-    before = measure.period_average(t, vtc, 4 * period, [T_STEP])[0]
-    measured = measure.period_average(t, vtc, period, times) - before
+    quiet = (t > T_STEP - 1e-6) & (t < T_STEP)
+    trend = np.polyfit(t[quiet], vtc[quiet], 1)
+    measured = measure.period_average(t, vtc - np.polyval(trend, t), period, times)
+    fine = np.arange(0, WINDOW + period / 40, period / 40)
     scales = np.geomspace(0.3, 3, 49)
     errors = []
     for scale in scales:
-        model = measure.packet_response(freq, impedance, icp, gain * scale, delay, CHARGE, times - T_STEP)
-        model = np.array([np.mean(model[max(0, k - 3):k + 1]) for k in range(len(model))])
-        errors.append(np.sqrt(np.mean((measured - model) ** 2)))
+        model = measure.packet_response(freq, impedance, icp, gain * scale, delay, CHARGE, fine)
+        errors.append(np.sqrt(np.mean((measured - measure.period_average(fine, model, period, times - T_STEP)) ** 2)))
     best = scales[int(np.argmin(errors))]
+    if best in (scales[0], scales[-1]):
+        raise measure.MeasureError(f"the fitted gain scale {best:.2f} lies at the end of the search")
     _, fitted = measure.pll_margin(freq, impedance, icp, gain * best, delay)
     print(f"peak_mv = {1e3 * np.max(np.abs(measured)):.3f}")
     print(f"gain_scale = {best:.3f}")

@@ -207,7 +207,8 @@ def packet_response(freq, impedance, icp, gain_hz_per_v, delay, charge, times, s
 def period_average(t, y, period, times):
     """Mean of y over the period that ends at each of times."""
     ends = np.atleast_1d(times)
-    if np.any(ends - period < t[0]) or np.any(ends > t[-1]):
+    slack = 1e-6 * period
+    if np.any(ends - period < t[0] - slack) or np.any(ends > t[-1] + slack):
         raise MeasureError("an averaging period lies outside the record")
     midpoints = (np.arange(200) + 0.5) / 200 * period
     return np.array([float(np.mean(np.interp(end - period + midpoints, t, y))) for end in ends])
