@@ -1,11 +1,11 @@
 # ALLIF: build, testbenches and sign-off
 CONFIG := signoff/allif.toml
 CORNER ?= tt
-BENCHES := system imrr ota_gm pd stability startup logic
+BENCHES := system startup imrr tracking ota_gm pd seqidd stability pllstep ringcheck bias pfd logic
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build system test pytest signoff logic $(BENCHES:%=bench-%) clean
+.PHONY: all build system test pytest signoff logic $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) clean
 
 all: build
 
@@ -38,6 +38,10 @@ logic:
 # one testbench at one corner, e.g. make bench-imrr CORNER=slow
 $(BENCHES:%=bench-%): bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# the same bench with the kit's MOS gate-current switch off, outside the sign-off
+$(BENCHES:%=standin-%): standin-%: build
+	python3 scripts/standin.py $* $(CORNER)
 
 clean:
 	rm -rf build

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and again by a second reading that added
-four cases (C1 to C4). Each finding below names the failing case, how it was settled in the
+four cases (C1 to C4). The first transistor cut was then reviewed by reading its netlists and
+running its decks, which gave R12 to R23 and changed the plan (two-stage ring, the sequencer
+as RTL in the long transients and gated in power-down, a time budget). Each finding below names the failing case, how it was settled in the
 first transistor cut, and the testbench or run that shows the result. Figures come from the
 schematic (transistors with junction areas and estimated wire loads), with the run named.
 
@@ -104,3 +106,63 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - Not built yet: the core's layout comes later, with a configuration of kind analog
        whose bench joins the extracted core to poles 2 and 3 and the loop.
      - Listed as pending until the layout exists.
+   * - R12
+     - The four-stage ring's frequency moves with excess phase and losses, so it does not track the filter over corners.
+     - high
+     - Two-stage ring of integrators, a copy of pole 1's node pair with dummy loading and pole 1's replicas of the squarer and detector; its common mode matched to pole 1's; node 2 and 3 MIMs matched to pole 1.
+     - ``tracking`` bench, row tracking at every corner (worst 0.17 % at tt, 0.25 % at slow, 0.40 % at fast).
+   * - R13
+     - The four-stage ring barely sustains at the fast corner.
+     - high
+     - Negative-conductance cells started at full current, with an amplitude loop.
+     - ``ringcheck`` from 0 to vdd (no dead point at any corner); ``tracking`` prints the amplitude (110 mV at tt, 70 mV at slow, 140 mV at fast).
+   * - R14
+     - The whole-macro transient stops at tt and slow, and the kit-cell logic takes most of its time.
+     - high
+     - Logic pins driven by kit buffers; the sequencer runs as RTL through d_cosim in system and startup; fewer logic edges in the PFD. The stops remain: a device model returns a NaN at resting logic nodes (design notes, with a minimal deck).
+     - ``system`` and ``startup`` at every corner: they still stop, so their rows stand open with a 'tool:' reason.
+   * - R15
+     - The lock search times the ring while its amplitude is still growing.
+     - medium
+     - The ring is timed from 20 cycles after its release on.
+     - ``tracking``, ``imrr`` and ``stability`` use the settled timing.
+   * - R16
+     - Power-down current is 1.55 uA at fast, 1.0 uA of it the sequencer's flip-flops.
+     - high
+     - PMOS header on the sequencer's supply, two steps with a rail detector and a reset hold.
+     - ``pd`` at fast: 0.542 uA, and the gated logic comes up in its reset state at every corner.
+   * - R17
+     - CI takes 65 minutes against 30.
+     - high
+     - imrr's AC on the filter alone; the long transients cut short by their stops for now.
+     - The README records each bench's time from the last full run.
+   * - R18
+     - The plan's kit delay cell is far shorter than the clean bit's 3 ns.
+     - high
+     - Each sampling delay is a nand4, an rppd-MIM section and an inverter (2.64 to 4.74 ns).
+     - ``pfd`` rows pfd_early, pfd_late, pfd_fast and pfd_locked at every corner.
+   * - R19
+     - The ring's dummy cells, as first written, load nothing.
+     - high
+     - Biased dummy inputs with outputs on a held load, unbiased dummy outputs on the nodes, replicas of the squarer and detector on pole 1.
+     - ``tracking`` at every corner; fc on the extracted core waits for the layout.
+   * - R20
+     - Without the sequencer the whole-macro transient still misses an 8-minute budget.
+     - high
+     - Both tones applied together and separated by projection, so the system run ends one window after ready.
+     - ``system``: not measured, its transient stops (R14).
+   * - R21
+     - The gated sequencer's outputs float into always-on gates and the ready pin.
+     - high
+     - Isolation gates on the always-on side, forced by the sequencer's reset, which covers pd and the rail's rise.
+     - ``pd`` prints the gated rail (1.7 to 29 mV) and the isolated outputs in power-down (pre and prech at vdd, ready below 5 uV).
+   * - R22
+     - Precharge waits for the sequencer, so the ring has no gm for about 1 us after en.
+     - medium
+     - Precharge is (sequencer's pre or reset) and en, formed on the always-on side.
+     - ``startup`` and ``system``: not measured, their transients stop (R14).
+   * - R23
+     - The sequencer's RTL, started in power-down, never leaves precharge in an event simulator.
+     - high
+     - Flops reset from an always_comb copy of pd, which SystemVerilog evaluates at time zero.
+     - Reset test from pd high at time zero with en high and no cco edge (0 unknown outputs); the bridge check agrees with Icarus alone within 1.4 ns.
