@@ -138,10 +138,11 @@ loop filter behind kit-cell drivers, a charge packet at 3 us), each run at tt:
   every corner, runs through at all three corners.
 
 The pd and step benches therefore run at a 0.1 ns step. The whole-macro benches cannot
-afford it: at about 44 ms a step, a system run would take over an hour a corner. They
+afford it in CI: at about 44 ms a step, a system run would take over an hour a corner. They
 keep their own settings and stop, and the rows they feed stand open with a reason that
-starts with 'tool:'. ``scripts/standin.py`` reruns any bench with the gate-current switch
-off, for a look at a case outside the sign-off.
+starts with 'tool:'. ``scripts/standin.py BENCH CORNER`` (``make standin-system``) reruns the
+deck that the sign-off writes with the kit's models as they are and only the step limit set
+to 0.1 ns, outside the sign-off, and prints its figures as a stand-in.
 
 Sequencer RTL in an event simulator
 -----------------------------------

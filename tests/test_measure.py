@@ -168,14 +168,15 @@ def test_read_wrdata_of_a_single_value():
         measure.read_wrdata(os.path.join(CASES, "single_value.txt"), 1)
 
 
-def test_standin_swaps_the_mos_cards_only():
+def test_standin_limits_the_step_only():
     import standin
 
-    deck = ".lib /opt/kit/models/cornerMOSlv.lib mos_ff\n.lib /opt/kit/models/cornerRES.lib res_bcs\n"
-    swapped = standin.swap_models(deck, "/build/models")
-    assert swapped.splitlines() == [".lib /build/models/cornerMOSlv.lib mos_ff", ".lib /opt/kit/models/cornerRES.lib res_bcs"]
+    deck = "* deck\n.tran 0.5n {tend} 0 2n\n.save v(a)\n"
+    assert standin.limit_step(deck).splitlines() == ["* deck", ".tran 0.1n {tend} 0 0.1n", ".save v(a)"]
     with pytest.raises(standin.StandinError):
-        standin.swap_models(".lib /opt/kit/models/cornerRES.lib res_bcs\n", "/build/models")
+        standin.limit_step("* deck\n.tran 1n 2u\n")
+    with pytest.raises(standin.StandinError):
+        standin.limit_step("* deck\n.op\n")
 
 
 def test_packet_response_of_a_damped_capacitor_loop():
