@@ -34,13 +34,18 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - Gain cells are degenerated cells on the same vtune; pre holds until the ring toggles 8
        times; no ring edge for 2 reference cycles counts as unclean.
      - ``ringcheck`` bench sweeps vtune from 0 to vdd and counts dead points above the first
-       running one (at tt the ring runs from 0.46 V to 1.11 V and stops at vdd; 3 dead points at fast, none at slow. At high vtune the gain and load cells lose their degeneration together and the gain ratio falls towards 1. The row ring_alive stands open, and the sequencer's retry after 255 cycles is the way out of a lock-up).
+       running one (none at any corner with the two-stage ring and its negative cells, row
+       ring_alive).
    * - R4
      - The ring's gain was 3 to 6 times the estimate and the loop crossed at 1.4 to 2.8 MHz.
      - high
-     - Pump and filter sized from the measured gain: 1 uA, 100 kOhm, 30 pF and 1.2 pF, and 500 kOhm from the ring's vtune to the filter's triode gates.
+     - Pump and filter sized from the measured gain of the two-stage ring (12.7 to 26.3 MHz/V):
+       0.49 to 0.71 uA, 120 kOhm, 30 pF and 0.6 pF, and 500 kOhm from the ring's vtune to the
+       filter's triode gates.
      - ``stability`` bench: ring gain, pump current, crossover and margin at ranges 01 and 11
-       (tuning loop 50.5 to 56.8 degrees over corners and ranges, crossover 198 to 350 kHz, after the change in the design notes). The confirming vtune step is not run yet and is listed as pending.
+       (tuning loop 56 to 59 degrees over corners and ranges, crossover 151 to 239 kHz, by AC
+       with the filter loading both vtune nodes); ``pllstep`` fits the loop model to a charge
+       packet in transient (gain scale 0.95 and 59.6 degrees at tt).
    * - R5
      - The cmfb loops had no dominant pole.
      - high
@@ -64,7 +69,8 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - high
      - pd forces every mirror gate; cmfb tails get a footer; the sequencer runs as kit-cell
        transistors in the ``pd`` and ``system`` benches.
-     - ``pd`` bench at the fast corner (1.55 uA at fast, open (design notes)).
+     - ``pd`` bench at the fast corner (1.55 uA in the first cut; 0.542 uA with the
+       sequencer's supply header, R16).
    * - R9
      - ready is no lock indicator when the reference stops.
      - medium
@@ -83,9 +89,9 @@ schematic (transistors with junction areas and estimated wire loads), with the r
    * - C1
      - Gain and load cells compress together, so the swing sets the ring frequency.
      - high
-     - The gain cell has twice the triode at the unit's tail current, so it limits first.
-       A gain cell at half the tail current did not start (see the design notes).
-     - ``fc_mhz`` at every corner tracks what is left (open with fc).
+     - Superseded by R12: the two-stage ring has no gain cell, and an amplitude loop keeps
+       its negative cells nearly linear.
+     - ``tracking`` at every corner.
    * - C2
      - The clean bit cannot see a ring that is early or too fast.
      - high
