@@ -14,6 +14,8 @@ T_STEP = 3.0e-6
 T_END = 5.05e-6
 CHARGE = 60e-15
 WINDOW = 2.0e-6
+# R C1 of the loop filter, 120 kOhm and 30 pF
+TAIL = 3.6e-6
 
 # ring, squarer, reference divider, PFD, pump and loop filter, logic levels from kit cells
 LOOP = """
@@ -64,25 +66,26 @@ def main():
     deckrun.run("loop", deck)
     t, (vtc,) = measure.read_wrdata(os.path.join(folder, "step.txt"), 1)
 
-    # Response against the loop model, both averaged over each reference period. The loop's
-    # slow tail is still settling at the packet, so the trend of the microsecond before it is
-    # taken off.
+    # Response against the loop model, both averaged over each reference period. The loop is
+    # still settling on its slow pole, near the zero of R and C1, when the packet lands, so a
+    # level and that decay are fitted out together with each trial of the model.
     period = 1 / measure.F_CENTRE
     times = T_STEP + np.arange(period, WINDOW, period / 4)
-    quiet = (t > T_STEP - 1e-6) & (t < T_STEP)
-    trend = np.polyfit(t[quiet], vtc[quiet], 1)
-    measured = measure.period_average(t, vtc - np.polyval(trend, t), period, times)
+    measured = measure.period_average(t, vtc, period, times)
+    tail = np.column_stack([np.ones(len(times)), np.exp(-(times - T_STEP) / TAIL)])
     fine = np.arange(0, WINDOW + period / 40, period / 40)
     scales = np.geomspace(0.3, 3, 49)
     errors = []
     for scale in scales:
         model = measure.packet_response(freq, impedance, icp, gain * scale, delay, CHARGE, fine)
-        errors.append(np.sqrt(np.mean((measured - measure.period_average(fine, model, period, times - T_STEP)) ** 2)))
+        rest = measured - measure.period_average(fine, model, period, times - T_STEP)
+        level, *_ = np.linalg.lstsq(tail, rest, rcond=None)
+        errors.append(np.sqrt(np.mean((rest - tail @ level) ** 2)))
     best = scales[int(np.argmin(errors))]
     if best in (scales[0], scales[-1]):
         raise measure.MeasureError(f"the fitted gain scale {best:.2f} lies at the end of the search")
     _, fitted = measure.pll_margin(freq, impedance, icp, gain * best, delay)
-    print(f"peak_mv = {1e3 * np.max(np.abs(measured)):.3f}")
+    print(f"peak_mv = {1e3 * np.max(np.abs(measured - measured[-1])):.3f}")
     print(f"gain_scale = {best:.3f}")
     print(f"fit_rms_mv = {1e3 * min(errors):.4f}")
     print(f"pm_step_deg = {fitted:.2f}")
