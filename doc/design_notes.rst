@@ -198,3 +198,12 @@ With the ring a copy of pole 1, the whole filter sat 5 to 7 % below the ring at 
 vtune. By AC of each pole alone at tt, pole 2 was 7.4 % and pole 3 2.7 % below pole 1, because
 their floating MIMs had been sized without the same device share. The node 2 MIMs went from
 18.6 to 17.63 um and the node 3 MIMs from 12.2 to 11.93 um.
+
+Ring in power-down
+------------------
+The ring's node B was pulled apart to the rails in power-down, as the first ring's first
+stage was. With the negative cell's 2 MOhm divider across the node that put 1.1 uA on the
+supply at the fast corner, and the pd bench read 1.94 uA. Node B is now held low on one side
+only, which leaves the other near 1.5 mV, enough of a start imbalance: the ring still reaches
+full swing at fast from a pd release (tracking bench). The pd bench then reads 0.794 uA at
+fast. The ring alone still draws 0.39 uA there, against 0.35 uA of margin in the plan.

@@ -27,7 +27,43 @@ wake-up from power-down.
 
 ## Results
 
-RESULTS
+Figures come from one `signoff run signoff/allif.toml` on 23 December 2026, on the commit
+before the one that added this table, on the schematic: transistors with junction areas and
+estimated wire loads. Nothing is extracted and there is no model yet. The power-down figure
+is from a `make bench-pd CORNER=fast` run after the ring's power-down change in the next
+commit, and the step margins from the step files of the same full run, refitted by the
+bench's present fit.
+
+The whole-macro transients of the system and start-up benches stop in ngspice with
+'timestep too small' on a NaN from a device model at a resting logic node (design notes,
+stops in long transients). The system rows are therefore not measured at any corner, and
+stand open with a reason that starts with 'tool:'.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Centre frequency (system) | 3.969 to 4.215 MHz | not measured | not measured | not measured | open, tool |
+| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 27.32 | 27.61 | 26.46 | met |
+| Rejection at 10.092 MHz (system) | at least 22 dB | not measured | not measured | not measured | open, tool |
+| OTA gm flatness over +-150 mV (ota_gm) | at most 3 % | | 0.42 % | | met |
+| OTA gm flatness at range 11 (ota_gm) | at most 3 % | | 1.62 % | | met |
+| Enabled supply current (system) | at most 0.9 mA | not measured | | | open, tool |
+| Power-down current (pd) | at most 1 uA | | | 0.794 uA | met |
+| Wake-up (system) | at most 20 us | not measured | not measured | not measured | open, tool |
+| Whole macro, desired over image (system) | at least 25 dB | not measured | not measured | not measured | open, tool |
+| Worst loop phase margin (stability) | at least 45 deg | 56.83 | 55.68 | 56.86 | met |
+| Tuning loop margin fitted to a charge packet (pllstep) | at least 45 deg | 58.97 | 61.31 | 55.10 | met |
+| Bias settling after pd (startup) | at most 2 us | 1.110 us | stopped at 0.98 us | 1.026 us | open, tool |
+| Ring at full swing after pd (startup) | at most 2 us | 0.523 us | stopped at 0.98 us | 0.731 us | open, tool |
+| Filter centre over ring frequency (tracking) | at most 1 % | 0.171 % | 0.249 % | 0.399 % | met |
+| Ring dead above its first running vtune (ringcheck) | 0 points | 0 | 0 | 0 | met |
+| Sequencer testbench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | | met |
+| Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 30.33 | 30.11 | 29.87 | printed |
+
+Other figures of the same run: vtune at lock 0.756 V (tt), 0.691 V (slow), 0.834 V (fast);
+ring gain 16.2, 22.9 and 12.7 MHz/V; ring amplitude 110, 70 and 140 mV; tuning loop
+crossover 152 to 241 kHz over corners and both ranges; cmfb margins 55.7 to 62.1 degrees.
+The sequencer's enabled current on its gated rail, beside idd, is 3.76 uA at tt and 6.77 uA at
+fast from its transistor netlist (seqidd, run before this table's run; slow not run yet).
 
 ## Running it
 
@@ -63,7 +99,14 @@ too long for CI (design notes, stops in long transients): `make standin-system C
 | ota_gm, ringcheck, bias, pfd | one cell's gm, the ring over vtune, bias start-up, the clean bit | none |
 | logic | the sequencer's testbench, reset test and d_cosim bridge check in Icarus | RTL |
 
-TIMES
+Wall times of the benches in that run, on 8 cores with every run in parallel: pd 14 min
+(fast only, at a 0.1 ns step), pllstep 13 min a corner (0.1 ns step), imrr about 2 min a
+sample, system 2 to 10 min and startup up to 12 min a corner before they stop (the system
+run then hangs on exit at tt and fast until its 25-minute limit), ringcheck, stability,
+tracking about 4 min a corner, pfd 3 min, ota_gm, bias and logic under a minute. seqidd,
+which runs at every corner for its printed row, took about 6 min a corner on its own. The
+whole run took 31 minutes and 199 minutes of CPU, above the 180 core-minutes aimed at (about
+100 minutes on a 2-core machine), and seqidd adds about 18 more.
 
 ## Layout of the repository
 
