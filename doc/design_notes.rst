@@ -201,9 +201,10 @@ their floating MIMs had been sized without the same device share. The node 2 MIM
 
 Ring in power-down
 ------------------
-The ring's node B was pulled apart to the rails in power-down, as the first ring's first
-stage was. With the negative cell's 2 MOhm divider across the node that put 1.1 uA on the
-supply at the fast corner, and the pd bench read 1.94 uA. Node B is now held low on one side
-only, which leaves the other near 1.5 mV, enough of a start imbalance: the ring still reaches
-full swing at fast from a pd release (tracking bench). The pd bench then reads 0.794 uA at
-fast. The ring alone still draws 0.39 uA there, against 0.35 uA of margin in the plan.
+The ring's node B is pulled apart to the rails in power-down, as the first ring's first stage
+was. With the negative cell's 2 MOhm divider across the node that puts 1.1 uA on the supply at
+the fast corner, and the pd bench reads 1.94 uA. Holding node B low on one side only gave
+0.794 uA, but the ring then started from about 1.5 mV of imbalance: at fast the stability
+bench's lock search found it still settling in its window, and the step bench's loop locked
+too late for its fit. That change was taken back, so ipd stands open. A pull-apart that does
+not cross the divider (the divider opened in power-down) is the way left.

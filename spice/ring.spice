@@ -76,7 +76,7 @@ XSRN sx bn st vss sg13_lv_nmos w=2u l=0.5u ng=1
 XSRT st nbc vss vss sg13_lv_nmos w=4u l=2u ng=1 $ as the squarer's tail
 XSRX sx sx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ both halves of the squarer's diode
 
-* Node B held low on one side in power-down, a defined start. Pulling the other side up as
-* well put vdd across the negative cell's 2 MOhm divider and cost 1.1 uA at the fast corner.
+* node B pulled apart in power-down, a defined start
+XSP bp pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, little load on the node
 XSN bn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends ring

@@ -29,15 +29,16 @@ wake-up from power-down.
 
 Figures come from one `signoff run signoff/allif.toml` on 23 December 2026, on the commit
 before the one that added this table, on the schematic: transistors with junction areas and
-estimated wire loads. Nothing is extracted and there is no model yet. The power-down figure
-is from a `make bench-pd CORNER=fast` run after the ring's power-down change in the next
-commit, and the step margins from the step files of the same full run, refitted by the
-bench's present fit.
+estimated wire loads. Nothing is extracted and there is no model yet. The step margins are from the
+step files of the same run, refitted by the bench's present fit.
 
 The whole-macro transients of the system and start-up benches stop in ngspice with
 'timestep too small' on a NaN from a device model at a resting logic node (design notes,
 stops in long transients). The system rows are therefore not measured at any corner, and
-stand open with a reason that starts with 'tool:'.
+stand open with a reason that starts with 'tool:'. At a 0.1 ns step limit, outside the
+sign-off (`make standin-system`), the tt run went through in 78 minutes: ready 8.34 us after
+en, desired over image 32.5 dB, fc 4.068 MHz, rej10 22.6 dB, idd 0.619 mA, wake 0.58 us, vtune
+ripple 0.84 mV, and the ring's tone at the outputs 2.4 mV.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -47,7 +48,7 @@ stand open with a reason that starts with 'tool:'.
 | OTA gm flatness over +-150 mV (ota_gm) | at most 3 % | | 0.42 % | | met |
 | OTA gm flatness at range 11 (ota_gm) | at most 3 % | | 1.62 % | | met |
 | Enabled supply current (system) | at most 0.9 mA | not measured | | | open, tool |
-| Power-down current (pd) | at most 1 uA | | | 0.794 uA | met |
+| Power-down current (pd) | at most 1 uA | | | 1.94 uA | open |
 | Wake-up (system) | at most 20 us | not measured | not measured | not measured | open, tool |
 | Whole macro, desired over image (system) | at least 25 dB | not measured | not measured | not measured | open, tool |
 | Worst loop phase margin (stability) | at least 45 deg | 56.83 | 55.68 | 56.86 | met |
