@@ -201,10 +201,28 @@ their floating MIMs had been sized without the same device share. The node 2 MIM
 
 Ring in power-down
 ------------------
-The ring's node B is pulled apart to the rails in power-down, as the first ring's first stage
-was. With the negative cell's 2 MOhm divider across the node that puts 1.1 uA on the supply at
-the fast corner, and the pd bench reads 1.94 uA. Holding node B low on one side only gave
+The ring's node B was pulled apart to the rails in power-down, as the first ring's first stage
+was. With the negative cell's 2 MOhm divider across the node that put 1.1 uA on the supply at
+the fast corner, and the pd bench read 1.94 uA. Holding node B low on one side only gave
 0.794 uA, but the ring then started from about 1.5 mV of imbalance: at fast the stability
 bench's lock search found it still settling in its window, and the step bench's loop locked
-too late for its fit. That change was taken back, so ipd stands open. A pull-apart that does
-not cross the divider (the divider opened in power-down) is the way left.
+too late for its fit.
+
+An operating point of the whole macro in power-down at fast (ref and pins static, the rest as
+in the pd bench) gives the same 1.94 uA as the pd bench, and takes a minute, so the fixes below
+were compared that way. Opening the divider with transmission gates in power-down left
+1.097 uA: with bp at vdd the node's drain junctions and gates still leak 0.3 uA (0.12 uA with
+bp held at 0.3 V by an ideal source). Left alone, both sides of node B float to about 2 mV and the macro draws
+0.792 uA. A pair of 30 fF MIMs from node B to pd and pdb (carved out of the node's grounded
+capacitors, so the node is unchanged in operation) kicks it apart at release by a few tens of
+mV (from the capacitor ratio),
+but the kick is lost before the bias is up: 90 % of the amplitude took 1.1, 1.5 and 2.1 us at
+tt, slow and fast, against 0.49, 0.49 and 0.61 us for the pull-apart.
+
+The pull-apart now runs only in a window after pd falls, which ends when 1 MOhm and 0.5 pF on
+pdb (0.5 us at nominal) cross an inverter's threshold; three small gates in the ring make the
+window from pdb and that inverter. In power-down node B floats. The operating
+point at fast gives 0.801 uA. On the bias, ring and squarer released from power-down, the
+ring's envelope stays within 20 % of its final value from 1.65, 1.83 and 1.59 us after release
+at tt, slow and fast, against 1.83, 2.08 and 1.77 us for the old pull-apart, and first reaches
+90 % at 0.49, 0.49 and 0.37 us.

@@ -76,7 +76,20 @@ XSRN sx bn st vss sg13_lv_nmos w=2u l=0.5u ng=1
 XSRT st nbc vss vss sg13_lv_nmos w=4u l=2u ng=1 $ as the squarer's tail
 XSRX sx sx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ both halves of the squarer's diode
 
-* node B pulled apart in power-down, a defined start
-XSP bp pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, little load on the node
-XSN bn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Node B is pulled apart to the rails in a window after pd falls, a defined start once
+* the bias is coming up. Held in power-down instead, node B's devices leaked 0.3 uA at the
+* fast corner with bp at vdd, and its divider drew 0.6 uA more; released at once, both nodes
+* start near vss and the ring took over 2 us to start at the fast corner.
+XKR pdb kd vss rhigh w=0.5u l=368u $ 1 MOhm
+XKC kd vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, 0.5 us: the window ends at vdd/2
+XKI1 kdb kd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ inverter on the slow edge
+XKI2 kdb kd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XKN1 kn pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ kn = not(pdb and kdb), low in the window
+XKN2 kn kdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XKN3 kn pdb kx vss sg13_lv_nmos w=1u l=0.13u ng=1
+XKN4 kx kdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XKP1 kp kn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ kp, high in the window
+XKP2 kp kn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSP bp kn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, little load on the node
+XSN bn kp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends ring

@@ -48,7 +48,7 @@ ripple 0.84 mV, and the ring's tone at the outputs 2.4 mV.
 | OTA gm flatness over +-150 mV (ota_gm) | at most 3 % | | 0.42 % | | met |
 | OTA gm flatness at range 11 (ota_gm) | at most 3 % | | 1.62 % | | met |
 | Enabled supply current (system) | at most 0.9 mA | not measured | | | open, tool |
-| Power-down current (pd) | at most 1 uA | | | 1.94 uA | open |
+| Power-down current (pd) | at most 1 uA | | | 0.804 uA | met |
 | Wake-up (system) | at most 20 us | not measured | not measured | not measured | open, tool |
 | Whole macro, desired over image (system) | at least 25 dB | not measured | not measured | not measured | open, tool |
 | Worst loop phase margin (stability) | at least 45 deg | 56.83 | 55.68 | 56.86 | met |
