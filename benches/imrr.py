@@ -1,4 +1,6 @@
-"""Image rejection of one mismatch sample: lock point on the ring alone, then AC of the filter there."""
+"""Image rejection of one mismatch sample: lock point on the ring alone, then AC of the filter there.
+
+With the argument 11 both range units are on (range 11), as in the ring's lock search."""
 
 import os
 import sys
@@ -14,7 +16,7 @@ FILTER = """
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
-Vr1 range1 0 0
+Vr1 range1 0 {range1}
 Vr0 range0 0 {vdd}
 XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
 
@@ -56,10 +58,14 @@ wrdata image.txt hi hq
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vlock, _ = deckrun.ring_lock()
+    range11 = sys.argv[1:] == ["11"]
+    if sys.argv[1:] not in ([], ["11"]):
+        raise measure.MeasureError("the only argument taken is 11, for range 11")
+    vlock, _ = deckrun.ring_lock(range11)
     print(f"vtune_lock_v = {vlock:.4f}")
 
-    deckrun.run("filter", FILTER.replace("{vlock}", f"{vlock:.5f}"))
+    deck = FILTER.replace("{vlock}", f"{vlock:.5f}").replace("{range1}", "{vdd}" if range11 else "0")
+    deckrun.run("filter", deck)
     freq, (di, dq) = measure.read_wrdata(os.path.join(folder, "desired.txt"), 2, complex_values=True)
     _, (ii, iq) = measure.read_wrdata(os.path.join(folder, "image.txt"), 2, complex_values=True)
     rejection = measure.power_ratio_db(di, dq, ii, iq)

@@ -15,7 +15,7 @@ def main(folder):
     end = t[-1]
     settled = [measure.settle_relative(t, v, TOLERANCE, T_RELEASE, end - 0.3e-6) for v in (vcm, nba, pba)]
     print(f"bias_us = {max(settled) * 1e6:.3f}")
-    print(f"cco_us = {measure.envelope_rise(t, ring, 0.9, T_RELEASE, end - 0.5e-6) * 1e6:.3f}")
+    print(f"cco_us = {measure.swing_rise(t, ring, 0.9, T_RELEASE, end - 1e-6) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ ALLIF whole-macro testbench: wake-up, lock, selectivity and AC map
 .include $ROOT/spice/allif_aon.spice
 .include $ROOT/benches/sequencer_rtl.spice
 .include $ROOT/benches/drive.spice
+.include $ROOT/benches/refsteps.spice
 .option method=gear reltol=1e-4 rshunt=1e12 klu
 
 * tones and timeline
@@ -19,6 +20,8 @@ Vdd vdd 0 {vdd}
 * logic pins, each from a kit buffer on the digital core's own supply
 Vcore core 0 {vdd}
 Vref refs 0 pulse(0 {vdd} 10n 1n 1n 29.55n 61.095n)
+* short steps at the reference edges, for the divider and PFD flip-flops
+XSTEPS refsteps
 XDREF refs ref core 0 drive
 Vpd pds 0 dc {vdd} pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
 XDPD pds pd core 0 drive

@@ -110,16 +110,43 @@ at the ring's lock point. That is the same circuit as the macro in test mode at 
 vtf follows vtune_x through a resistor that carries no current. The operating point and both
 AC sweeps take about 7 s at slow, and a whole sample about 40 s.
 
-Stops in long transients: a NaN at resting logic nodes
-------------------------------------------------------
-The long transients stop with 'timestep too small' after one to a few microseconds, at a
-node of a resting logic gate (the inner node of a pin buffer, the reset line of the
-reference divider's flip-flops, the sequencer's gated rail) or of a bias cascode. With
-ngspice's debug output the message is a NaN at that node, so a device model returns a
-value that no timestep can settle. The smallest deck that shows it is
-``tests/cases/refbuf_stop.sp``: two pin buffers and the reference divider stop at 12.7 us
-at tt. The stop moves with every change of the deck and does not depend on the circuit's
-function.
+Stops in long transients: Newton run-away in the kit's MOS model
+----------------------------------------------------------------
+The long transients stop with 'timestep too small' after one to a few microseconds. ngspice
+names a node of a resting logic gate (the inner node of a pin buffer, the reset line of the
+reference divider's flip-flops, the sequencer's gated rail) or of a bias cascode, and with its
+debug output reports a NaN there. The smallest deck that shows it is
+``tests/cases/refbuf_stop.sp``: two pin buffers and the reference divider stop at 12.7 us at
+tt.
+
+To find the cause we compiled the kit's PSP 103.6 source with OpenVAF into a copy outside the
+project, with a check that prints every evaluation whose terminal voltages pass 3 V or whose
+currents or charges are not finite, and ran the small deck with it. The named node is not the
+cause:
+
+- At nearly every reference edge the first Newton iterations of a time step put nodes of the
+  divider's flip-flops and pin buffers several volts outside the rails (up to about 20 V). The
+  iteration fails and ngspice recovers with a shorter step. The kit's MOS model has no voltage
+  limiting, as ngspice's built-in MOS models have.
+- Once in a while the iteration inside a flip-flop that is switching runs away to hundreds and
+  then thousands of volts within two or three iterations. ngspice 45 raises any iteration
+  limit per time point below 100 to 100 (so itl4 changes nothing), and the run-away goes on
+  until the gate-current exponentials overflow and the model returns NaN.
+- From then on every evaluation sees NaN terminal voltages, also after the step is cut, so the
+  run cannot recover and the step falls to 2.5e-21 s. The node in the message is the first NaN
+  ngspice finds.
+
+So a stop is a flip-flop switching inside a long step. It moves with every change of the deck
+because the run-away depends on the exact step at that edge. The induced gate noise switch
+(swign) feeds the model's noise nodes in transient too, but setting it to 0 in a copy of the
+cards stopped the small deck at exactly the same time.
+
+Short steps only at the reference edges are enough for the small deck. Twenty zero-amplitude
+pulse sources across 1 GOhm put breakpoints every 0.1 ns from 0.5 ns before to 3.5 ns after
+each reference edge. The stock deck stopped at 12.7 us, and at 11.1 us with the reference
+period 0.1 ps longer; with the windows it ran through 20 us, and so did four variants (two
+other periods, the pin buffers' low level at +20 mV, a 4 ns step limit). It took 2.1 minutes,
+against 1.8 minutes of CPU for the stock run to its stop.
 
 What we tried on the tuning loop alone (ring, squarer, reference divider, PFD, pump and
 loop filter behind kit-cell drivers, a charge packet at 3 us), each run at tt:
@@ -216,13 +243,37 @@ bp held at 0.3 V by an ideal source). Left alone, both sides of node B float to 
 0.792 uA. A pair of 30 fF MIMs from node B to pd and pdb (carved out of the node's grounded
 capacitors, so the node is unchanged in operation) kicks it apart at release by a few tens of
 mV (from the capacitor ratio),
-but the kick is lost before the bias is up: 90 % of the amplitude took 1.1, 1.5 and 2.1 us at
-tt, slow and fast, against 0.49, 0.49 and 0.61 us for the pull-apart.
+but the kick is lost before the bias is up: on the bias, ring and squarer alone the ring
+reached 90 % of its swing 1.05, 1.37 and 2.02 us after release at tt, slow and fast, against
+0.60, 0.63 and 0.65 us for the pull-apart (timed on half-cycles, as below).
 
-The pull-apart now runs only in a window after pd falls, which ends when 1 MOhm and 0.5 pF on
-pdb (0.5 us at nominal) cross an inverter's threshold; three small gates in the ring make the
-window from pdb and that inverter. In power-down node B floats. The operating
-point at fast gives 0.801 uA. On the bias, ring and squarer released from power-down, the
-ring's envelope stays within 20 % of its final value from 1.65, 1.83 and 1.59 us after release
-at tt, slow and fast, against 1.83, 2.08 and 1.77 us for the old pull-apart, and first reaches
-90 % at 0.49, 0.49 and 0.37 us.
+The pull-apart now runs only in a window after pd falls, which ends when an RC on pdb
+crosses an inverter's threshold; three small gates in the ring make the window from pdb and
+that inverter. In power-down node B floats, and the operating point at fast gives 0.801 uA
+(the pd bench 0.804 uA).
+
+The first window, 1 MOhm and 0.5 pF (about 0.35 us at nominal), looked well on the bias, ring
+and squarer alone, but in the whole-macro start-up bench at fast it ended while vcm was still
+settling: the ring's swing fell to about 1 mV at 0.9 us and reached 90 % of its final value
+only 2.47 us after release. The amplitude loop also saw the pulled-apart node as a large swing
+and turned the negative cells down, so they are now held at full current through the window,
+as in power-down, but that alone gave 2.36 us. With 2 MOhm the window ends after the bias has
+settled, and the ring reaches full swing 0.71 us after release at fast.
+
+The start-up bench timed the ring from the first sample at 90 % of its final swing, which the
+pulled-apart node met within 35 ns of release without any oscillation. It now takes only
+half-cycles between zero crossings no longer than twice the final half-period.
+
+Operating point at range 11
+---------------------------
+The image rejection bench takes an argument for range 11 (``python3 benches/imrr.py 11``).
+Run on two mismatch samples at the slow corner, its lock search found the ring at 0.639 and
+0.663 V, and the filter's AC gave 8.3 and 9.2 dB. The response shows no fault of the filter:
+its operating point is not a DC solution. At range 11 and the slow corner the filter deck
+fails dynamic and true gmin stepping and source stepping, and ngspice then falls back to a
+transient operating point, which ends in a state that rejects the image by 8 dB with the I
+pins at 0.3 V and the Q pins at 0.9 V. The same sample with all four pins at 0.6 V goes the
+same way and ends at 27.8 dB, and at range 01 the operating point converges at once (27.7 dB).
+With vtune at 0.691 V the range 11 operating point fails outright. Nodesets that latch the
+ring's two node pairs did not change it. Until the cause is found the range 11 row is not
+run in the sign-off.

@@ -141,13 +141,29 @@ def settle_relative(t, y, tolerance, t0, t_final):
     return settle_time(t, y, final - band, final + band, t0)
 
 
-def envelope_rise(t, y, share, t0, t_final):
-    """Time from t0 until |y| first reaches share of its peak after t_final."""
-    peak = float(np.max(np.abs(y[t >= t_final])))
-    if peak <= 0:
-        raise MeasureError("no swing at the end of the record")
-    hits = np.nonzero((t >= t0) & (np.abs(y) >= share * peak))[0]
-    return float(t[hits[0]] - t0)
+def swing_rise(t, y, share, t0, t_final):
+    """Time from t0 until a half-cycle of y (between two zero crossings) first reaches share of
+    the mean half-cycle peak after t_final. A swing that does not cross zero within twice the
+    final half-period is no oscillation, so a ring pulled apart at its release does not count
+    until it runs."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or len(t) < 3 or not np.all(np.isfinite(y)):
+        raise MeasureError("the record is empty, short or holds values that are not numbers")
+    crossings = np.nonzero((t[:-1] >= t0) & ((y[:-1] < 0) != (y[1:] < 0)))[0] + 1
+    halves = list(zip(crossings[:-1], crossings[1:]))
+    final = [(np.max(np.abs(y[start:stop])), t[stop] - t[start]) for start, stop in halves if t[start] >= t_final]
+    if len(final) < 4:
+        raise MeasureError("the ring does not run at the end of the record")
+    level = share * float(np.mean([peak for peak, _ in final]))
+    longest = 2 * float(np.median([length for _, length in final]))
+    for start, stop in halves:
+        if t[stop] - t[start] > longest:
+            continue
+        hits = np.nonzero(np.abs(y[start:stop]) >= level)[0]
+        if len(hits):
+            return float(t[start + hits[0]] - t0)
+    raise MeasureError("no half-cycle reaches the share of the final swing")
 
 
 def lock_point(vtunes, freqs, target):

@@ -1,20 +1,22 @@
 #!/usr/bin/env python3
-"""Stand-in run of a whole-macro testbench at a 0.1 ns step limit, outside the sign-off.
+"""Full run of a whole-macro testbench outside the sign-off, without the CI time-out.
 
-ngspice 45 stops the long mixed transients with 'timestep too small' (a NaN from a device
-model at a resting logic node, design notes). A 0.1 ns step limit keeps it off that point,
-but makes a run too long for CI. This runs the deck that signoff writes for one bench and
-corner, with the kit's models as they are and only the step limit changed, then the bench's
-post script. Its figures stand in for the open rows and are never a sign-off.
+The system bench runs through with the breakpoints of benches/refsteps.spice, but takes about
+an hour a corner, beyond its slot in CI. This runs the deck that signoff writes for one bench
+and corner, with the kit's models as they are, then the bench's post script. With --step it
+also sets the transient's step limit (0.1n was the stand-in before the breakpoints). Its
+figures stand in for the open rows and are never a sign-off.
 
-Usage: python3 scripts/standin.py BENCH [CORNER]
+Usage: python3 scripts/standin.py BENCH [CORNER] [--step STEP]
 """
 
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -44,21 +46,37 @@ def bench_entry(bench):
     return entries[0]
 
 
-def main(bench, corner="tt"):
-    if corner not in CORNERS:
-        raise StandinError(f"unknown corner {corner}")
-    entry = bench_entry(bench)
-    out = ROOT / "build" / "standin" / f"{bench}-{corner}"
-
-    # signoff writes the deck, its cells and start-up file; its own run is expected to stop
-    subprocess.run(["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner, "--out", str(out)],
-                   cwd=ROOT, capture_output=True, text=True)
+def write_deck(bench, corner, out):
+    """Lets signoff write the bench's deck and start-up file, and stops it once ngspice starts."""
     folder = out / "spec" / bench / corner
+    shutil.rmtree(out, ignore_errors=True)
+    job = subprocess.Popen(["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner, "--out", str(out)],
+                           cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, start_new_session=True)
+    for _ in range(600):
+        if (folder / "run.log").exists() or job.poll() is not None:
+            break
+        time.sleep(1)
+    if job.poll() is None:
+        os.killpg(job.pid, signal.SIGTERM)
+        job.wait()
     deck = folder / "run.sp"
     if not deck.exists():
         raise StandinError(f"signoff wrote no deck for {bench} at {corner} under {out}")
     shutil.copy(out / "spice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "standin.sp").write_text(limit_step(deck.read_text()))
+    return folder, deck
+
+
+def main(bench, corner="tt", *options):
+    if corner not in CORNERS:
+        raise StandinError(f"unknown corner {corner}")
+    if options and (len(options) != 2 or options[0] != "--step"):
+        raise StandinError("the only option is --step STEP")
+    step = options[1] if options else None
+    entry = bench_entry(bench)
+    out = ROOT / "build" / "standin" / f"{bench}-{corner}"
+    folder, deck = write_deck(bench, corner, out)
+    text = deck.read_text()
+    (folder / "standin.sp").write_text(limit_step(text, step) if step else text)
 
     result = subprocess.run(["ngspice", "-b", "standin.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -75,7 +93,8 @@ def main(bench, corner="tt"):
         if result.returncode != 0:
             raise StandinError(f"{entry['post']} failed: {result.stderr.strip()[-400:]}")
         figures += result.stdout.splitlines()
-    print(f"{bench} at {corner}, schematic, kit models, {STEP} step limit (stand-in, not a sign-off)")
+    limit = f"{step} step limit" if step else "the deck's own step limit"
+    print(f"{bench} at {corner}, schematic, kit models, {limit} (stand-in, not a sign-off)")
     print("\n".join(figures))
 
 

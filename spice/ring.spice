@@ -79,9 +79,11 @@ XSRX sx sx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ both halves of the squarer's 
 * Node B is pulled apart to the rails in a window after pd falls, a defined start once
 * the bias is coming up. Held in power-down instead, node B's devices leaked 0.3 uA at the
 * fast corner with bp at vdd, and its divider drew 0.6 uA more; released at once, both nodes
-* start near vss and the ring took over 2 us to start at the fast corner.
-XKR pdb kd vss rhigh w=0.5u l=368u $ 1 MOhm
-XKC kd vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, 0.5 us: the window ends at vdd/2
+* start near vss and the ring took over 2 us to start at the fast corner. The window must
+* outlast the bias start-up: with 1 MOhm it ended at about 0.35 us and the ring fell back to
+* 1 mV at the fast corner.
+XKR pdb kd vss rhigh w=0.5u l=736u $ 2 MOhm
+XKC kd vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, 1 us: the window ends at vdd/2, with the bias settled
 XKI1 kdb kd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ inverter on the slow edge
 XKI2 kdb kd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XKN1 kn pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ kn = not(pdb and kdb), low in the window
@@ -92,4 +94,7 @@ XKP1 kp kn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ kp, high in the window
 XKP2 kp kn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XSP bp kn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, little load on the node
 XSN bn kp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* The amplitude loop would see the pulled-apart node as a huge swing and turn the negative
+* cells off, so they are held at full current through the window as in power-down.
+XCW ctl kn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends ring

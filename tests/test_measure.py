@@ -82,13 +82,25 @@ def test_settle_time_fails_when_outside_at_the_end():
         measure.settle_time(t, np.full_like(t, 0.5), 0.77, 0.79, 0)
 
 
-def test_settle_relative_and_envelope_rise():
+def test_settle_relative_and_swing_rise():
     t = np.linspace(0, 5e-6, 5001)
     level = 1 - np.exp(-np.maximum(t - 1e-6, 0) / 0.2e-6)
     expected = 1e-6 + 0.2e-6 * np.log(1 / 0.02)
     assert 1e-6 + measure.settle_relative(t, level, 0.02, 1e-6, 4e-6) == pytest.approx(expected, abs=5e-9)
     ring = level * np.sin(2 * np.pi * 4e6 * t)
-    assert measure.envelope_rise(t, ring, 0.9, 1e-6, 4e-6) == pytest.approx(0.2e-6 * np.log(10), abs=0.1e-6)
+    assert measure.swing_rise(t, ring, 0.9, 1e-6, 4e-6) == pytest.approx(0.2e-6 * np.log(10), abs=0.1e-6)
+
+
+def test_swing_rise_waits_for_the_ring_to_cross_zero():
+    t = np.linspace(0, 5e-6, 50001)
+    ring = np.where(t < 1.5e-6, 2.0 * (t >= 1e-6), 0.1 * np.sin(2 * np.pi * 4e6 * (t - 1.5e-6)))
+    assert measure.swing_rise(t, ring, 0.9, 1e-6, 4e-6) == pytest.approx(0.5e-6 + 0.125e-6 + 0.0446e-6, abs=0.01e-6)
+    held = np.where(t < 1.5e-6, np.where(t >= 1e-6, 0.2, -0.001), ring)
+    assert measure.swing_rise(t, held, 0.9, 0.5e-6, 4e-6) == pytest.approx(1e-6 + 0.125e-6 + 0.0446e-6, abs=0.01e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_rise(t, np.where(t < 4e-6, ring, 0.1), 0.9, 1e-6, 4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_rise(t, np.where(t < 2e-6, ring, np.nan), 0.9, 1e-6, 4e-6)
 
 
 def test_ripple_ignores_the_trend():
