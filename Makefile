@@ -3,9 +3,15 @@ CONFIG := signoff/allif.toml
 CORNER ?= tt
 BENCHES := system startup imrr tracking ota_gm pd seqidd stability pllstep ringcheck bias pfd logic
 
+# range crossings, each block's shortest bench; pd runs last
+CROSSINGS := slow_cold_typ fast_hot_low ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := ota_gm bias pfd ringcheck tracking stability imrr
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing-%.$(corner))) \
+	$(CROSSINGS:%=crossing-pd.%)
+
 export TMPDIR ?= /tmp
 
-.PHONY: all build system test pytest signoff logic $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) clean
+.PHONY: all build system test pytest signoff logic $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
 
 all: build
 
@@ -42,6 +48,18 @@ $(BENCHES:%=bench-%): bench-%: build
 # the same bench with the kit's MOS gate-current switch off, outside the sign-off
 $(BENCHES:%=standin-%): standin-%: build
 	python3 scripts/standin.py $* $(CORNER)
+
+# range crossings, once, outside CI
+crossings: $(CROSSING_RUNS)
+
+# A run that fails or misses a row is logged and the next one still starts, because every
+# result goes in the record. At most two at a time: make -j 2 crossings
+$(CROSSING_RUNS): crossing-%: build
+	mkdir -p build/crossings
+	signoff sim signoff/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+		--out build/crossings/$(basename $*)_$(subst .,,$(suffix $*)) -j 1 \
+		$(if $(filter imrr,$(basename $*)),--samples 1) \
+		2>&1 | tee build/crossings/$(basename $*)_$(subst .,,$(suffix $*)).log
 
 clean:
 	rm -rf build
