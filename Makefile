@@ -54,11 +54,12 @@ crossings: $(CROSSING_RUNS)
 
 # A run that fails or misses a row is logged and the next one still starts, because every
 # result goes in the record. At most two at a time: make -j 2 crossings
+# signoff takes 0 or at least 2 samples, so imrr runs two mismatch samples.
 $(CROSSING_RUNS): crossing-%: build
 	mkdir -p build/crossings
 	signoff sim signoff/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
 		--out build/crossings/$(basename $*)_$(subst .,,$(suffix $*)) -j 1 \
-		$(if $(filter imrr,$(basename $*)),--samples 1) \
+		$(if $(filter imrr,$(basename $*)),--samples 2) \
 		2>&1 | tee build/crossings/$(basename $*)_$(subst .,,$(suffix $*)).log
 
 clean:
