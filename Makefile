@@ -3,7 +3,7 @@ CONFIG := signoff/allif.toml
 CORNER ?= tt
 BENCHES := system startup imrr tracking ota_gm pd seqidd stability pllstep ringcheck bias pfd logic
 
-# range crossings, each block's shortest bench; pd runs last
+# range crossings, each block's shortest bench, pd last
 CROSSINGS := slow_cold_typ fast_hot_low ss_passives_bcs ff_passives_wcs
 CROSSING_BENCHES := ota_gm bias pfd ringcheck tracking stability imrr
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing-%.$(corner))) \
