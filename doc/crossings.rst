@@ -8,14 +8,14 @@ shortest testbench once at four crossings of those ranges, outside CI. The cross
 corners of ``signoff/crossings.toml``, which includes ``signoff/allif.toml`` (and with it the
 locked limits) and adds only these four corners.
 
-================  =======  =====  =======  ========  ========  ========
-Corner            Process  vdd    temp     res       cap       hbt
-================  =======  =====  =======  ========  ========  ========
-slow_cold_typ     ss       1.08 V -40 C    typical   typical   typical
-fast_hot_low      ff       1.08 V 85 C     bcs       bcs       bcs
-ss_passives_bcs   ss       1.08 V -40 C    bcs       bcs       wcs
-ff_passives_wcs   ff       1.32 V 85 C     wcs       wcs       bcs
-================  =======  =====  =======  ========  ========  ========
+================  =======  ======  =======  ========  ========  ========
+Corner            Process  vdd     temp     res       cap       hbt
+================  =======  ======  =======  ========  ========  ========
+slow_cold_typ     ss       1.08 V  -40 C    typical   typical   typical
+fast_hot_low      ff       1.08 V  85 C     bcs       bcs       bcs
+ss_passives_bcs   ss       1.08 V  -40 C    bcs       bcs       wcs
+ff_passives_wcs   ff       1.32 V  85 C     wcs       wcs       bcs
+================  =======  ======  =======  ========  ========  ========
 
 The first crossing is slow and cold with typical passives, the second fast and hot at the low
 supply, and the last two put the passives of one sign-off corner against the transistors of
