@@ -203,8 +203,8 @@ and the pair's own curve shows at +-150 mV. This is the likely cause. Range 11 s
 
 ``pd`` failed to run at slow_cold_typ and ss_passives_bcs, and printed no figure. Dynamic and
 true gmin stepping, source stepping and the transient operating point all failed, every node
-not held by a source was NaN, and ngspice ended with 'Timestep too small; initial timepoint: trouble
-with node "xdref.net1"', the inner node of the kit buffer that drives the ref pin. The same
+not held by a source was NaN, and ngspice ended with 'Timestep too small; initial timepoint:
+trouble with node "xdref.net1"', the inner node of the kit buffer that drives the ref pin. The same
 failure occurs at the sign-off slow corner on the same commit (check runs, below), where the
 sign-off never runs ``pd``, so it does not come from the crossings' passives. The likely cause
 is the NaN from a device model at a resting logic node that the design notes describe (stops in
@@ -247,6 +247,6 @@ Check runs
 ----------
 
 To tell the crossings' failures from the corner's, two runs were made outside ``make
-crossings`` at the sign-off slow corner, through ``signoff/allif.toml`` on the same commit and
+crossings`` at the sign-off slow corner, through ``signoff/allif.toml`` on commit e578fb9 and
 the same day. ``pd`` failed in its operating point exactly as above. ``imrr`` with two samples
 converged in both and gave 28.15 and 27.94 dB (imrr_fc 31.70 and 31.11 dB).
