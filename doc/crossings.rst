@@ -178,7 +178,9 @@ met converged directly. In that fallback the coupler outputs did not settle at v
 pins at 0.3 V and the Q pins at 0.9 V, the I pair sat 69 mV below the Q pair at slow_cold_typ
 (sample 1) and 25 mV below it at ss_passives_bcs (sample 2), against less than 0.1 mV in the
 converged first sample of ss_passives_bcs (operating points of the samples' filter decks, rerun
-alone). The I and Q paths then run at different common modes. The likely cause is therefore
+alone). The I and Q paths then run at different common modes. A rerun of the first slow_cold_typ
+sample's deck with a nodeset at vcm on the coupler and ring nodes fell back in the same way and
+gave 14.51 dB instead of 13.24 dB. The likely cause is therefore
 the testbench's operating point rather than the filter, and the testbench does not notice the
 fallback. The figures stand as missed until a run with a converged operating point shows
 otherwise. At the sign-off slow corner both samples converged and gave 28.15 and 27.94 dB
