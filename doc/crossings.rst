@@ -35,9 +35,10 @@ one still starts. Note that signoff takes ``--samples 0`` or at least two sample
 single one with "--samples 0, or 2 or more", so ``imrr`` runs two
 mismatch samples at each crossing.
 
-The system and start-up testbenches are not part of it, because their whole-macro transients
-stop in ngspice with 'timestep too small' (design notes, stops in long transients), the system
-run at every sign-off corner and the start-up run at slow. ``pllstep`` and ``seqidd`` are
+The system and start-up testbenches are not part of it. When these runs were made their
+whole-macro transients still stopped in ngspice with 'timestep too small' (design notes, stops
+in long transients); they now run through, but take about 20 minutes (start-up) and about an
+hour (system) a run. ``pllstep`` and ``seqidd`` are
 longer testbenches of blocks that ``stability`` and ``pd`` already run, and ``logic`` has no
 analog corner.
 
