@@ -148,6 +148,20 @@ period 0.1 ps longer; with the windows it ran through 20 us, and so did four var
 other periods, the pin buffers' low level at +20 mV, a 4 ns step limit). It took 2.1 minutes,
 against 1.8 minutes of CPU for the stock run to its stop.
 
+The benches' windows (``benches/refsteps.spice``, written by ``scripts/refsteps.py``) run from
+0.5 ns before to 6.5 ns after each edge, so that they also cover the PFD's sampling delay at
+slow. With them the start-up bench runs through at every corner, and the system bench at tt
+(on the ring before its last change) ran through in 57 minutes. That is no faster than the old
+0.1 ns step limit: ngspice starts every interval after a breakpoint with a tenth of the last
+step, so the windows hold about 900 of the 1030 time points of each reference period, with a
+mean step of about 20 ps inside them. With 0.5 ns between breakpoints the small deck also ran
+through; the system run with such windows was still going after 26 minutes and was stopped.
+The same run with reltol 1e-3 in place of 1e-4 stopped at 3.2 us. With the ring's last change
+the system deck stopped again, at 9.38 us at tt and 6.32 us at slow, before ready. Both stops
+lie outside the windows (26 and 14 ns after a rising reference edge), so they are probably a
+flip-flop clocked by the ring: the PFD's down flip-flop, its early sample or its reset, whose
+edges no source can announce.
+
 What we tried on the tuning loop alone (ring, squarer, reference divider, PFD, pump and
 loop filter behind kit-cell drivers, a charge packet at 3 us), each run at tt:
 
@@ -164,12 +178,10 @@ loop filter behind kit-cell drivers, a charge packet at 3 us), each run at tt:
 - a maximum step of 0.1 ns: the power-down bench, whose gated rail showed the NaN at
   every corner, runs through at all three corners.
 
-The pd and step benches therefore run at a 0.1 ns step. The whole-macro benches cannot
-afford it in CI: at about 44 ms a step, a system run would take over an hour a corner. They
-keep their own settings and stop, and the rows they feed stand open with a reason that
-starts with 'tool:'. ``scripts/standin.py BENCH CORNER`` (``make standin-system``) reruns the
-deck that the sign-off writes with the kit's models as they are and only the step limit set
-to 0.1 ns, outside the sign-off, and prints its figures as a stand-in.
+The pd and step benches run at a 0.1 ns step, which costs them little, because the ring keeps
+the steps short anyway. ``scripts/standin.py BENCH CORNER`` (``make standin-system``) runs
+the deck that the sign-off writes, with the kit's models as they are, outside the sign-off and
+without its time-out, and prints its figures as a stand-in.
 
 Sequencer RTL in an event simulator
 -----------------------------------

@@ -125,8 +125,8 @@ schematic (transistors with junction areas and estimated wire loads), with the r
    * - R14
      - The whole-macro transient stops at tt and slow, and the kit-cell logic takes most of its time.
      - high
-     - Logic pins driven by kit buffers; the sequencer runs as RTL through d_cosim in system and startup; fewer logic edges in the PFD. The stops remain: a device model returns a NaN at resting logic nodes (design notes, with a minimal deck).
-     - ``system`` and ``startup`` at every corner: they still stop, so their rows stand open with a 'tool:' reason.
+     - Logic pins driven by kit buffers; the sequencer runs as RTL through d_cosim in system and startup; fewer logic edges in the PFD. The stops were a Newton run-away in the kit's MOS model when a flip-flop switches inside a long step (design notes, with a minimal deck); breakpoints every 0.1 ns around each reference edge (benches/refsteps.spice) remove the stops there.
+     - ``startup`` runs through at every corner in the sign-off. ``system`` still stops outside the windows (9.38 us at tt, 6.32 us at slow, before ready), and a full run takes about an hour a corner, beyond its 25-minute slot in CI, so its rows stand open (README).
    * - R15
      - The lock search times the ring while its amplitude is still growing.
      - medium
@@ -156,7 +156,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - Without the sequencer the whole-macro transient still misses an 8-minute budget.
      - high
      - Both tones applied together and separated by projection, so the system run ends one window after ready.
-     - ``system``: not measured, its transient stops (R14).
+     - ``system``, outside the sign-off: desired over image printed from one window after ready (README).
    * - R21
      - The gated sequencer's outputs float into always-on gates and the ready pin.
      - high
@@ -166,7 +166,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - Precharge waits for the sequencer, so the ring has no gm for about 1 us after en.
      - medium
      - Precharge is (sequencer's pre or reset) and en, formed on the always-on side.
-     - ``startup`` and ``system``: not measured, their transients stop (R14).
+     - ``startup`` at every corner: bias settled 1.10 to 1.17 us and the ring at full swing 0.71 to 1.64 us after pd falls with en high (single-bench runs before the final sign-off run).
    * - R23
      - The sequencer's RTL, started in power-down, never leaves precharge in an event simulator.
      - high

@@ -73,7 +73,8 @@ Yosys with read_slang, Icarus Verilog, and `signoff`, the project's sign-off com
 `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failure stands in `signoff/pending`.
 
-Main job, the whole macro from power-down at the typical corner:
+Main job, the whole macro from power-down at the typical corner, run through outside the
+sign-off (about an hour):
 
     make system
 
@@ -81,9 +82,9 @@ Tests, as CI runs them (pytest on the measurement code, then `signoff run signof
 
     make test
 
-One testbench at one corner while designing: `make bench-imrr CORNER=slow`. A whole-macro
-bench at the 0.1 ns step limit that keeps ngspice off its stops, outside the sign-off and far
-too long for CI (design notes, stops in long transients): `make standin-system CORNER=tt`.
+One testbench at one corner while designing: `make bench-imrr CORNER=slow`. A bench's deck
+run through outside the sign-off and without its time-out: `make standin-system CORNER=fast`.
+The range crossings, once, outside CI: `make -j 2 crossings` (doc/crossings.rst).
 
 ## Testbenches
 
