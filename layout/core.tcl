@@ -1,0 +1,322 @@
+# ALLIF core: pole 1 of both rails and the tuning ring, drawn from the kit's generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+
+set out [file normalize [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]]
+set top [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "core"}]
+file mkdir $out
+cd $out
+units internal
+snap internal
+drc off
+
+# Everything below is in um; Magic's internal grid is 5 nm.
+proc i {x} { return [expr {int(round($x * 200.0))}] }
+proc r {x} { return [expr {round($x * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    paint $layer
+}
+
+# metal pitch of the channels, wires 0.3 um wide
+set pitch 0.6
+set half 0.15
+
+# via stack from metal n to metal m, centred on x y
+proc via {x y from to} {
+    for {set n $from} {$n < $to} {incr n} {
+        rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {$n > $from} {
+            rect metal$n [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        }
+    }
+}
+
+# Generated devices
+
+array set devices {}
+
+proc merge_boxes {boxes} {
+    set groups {}
+    foreach b $boxes {
+        lassign $b x1 y1 x2 y2
+        set kept {}
+        foreach g $groups {
+            lassign $g a1 b1 a2 b2
+            if {$a1 <= $x2 && $x1 <= $a2 && $b1 <= $y2 && $y1 <= $b2} {
+                set x1 [expr {min($x1, $a1)}]; set y1 [expr {min($y1, $b1)}]
+                set x2 [expr {max($x2, $a2)}]; set y2 [expr {max($y2, $b2)}]
+            } else {
+                lappend kept $g
+            }
+        }
+        set groups [lappend kept [list $x1 $y1 $x2 $y2]]
+    }
+    return [lsort -real -index 0 $groups]
+}
+
+# A generated cell's via1 pads, split into source/drain and gate pads, in um
+proc pads {cell} {
+    save $cell
+    set f [open $cell.mag]
+    set layer ""
+    set vias {}
+    set polys {}
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            set box [list [expr {$a / 200.0}] [expr {$b / 200.0}] [expr {$c / 200.0}] [expr {$d / 200.0}]]
+            if {$layer eq "via1"} { lappend vias $box }
+            if {$layer eq "polycont"} { lappend polys $box }
+        }
+    }
+    close $f
+    set polys [merge_boxes $polys]
+    set sd {}
+    set gates {}
+    foreach v [merge_boxes $vias] {
+        lassign $v x1 y1 x2 y2
+        set gate 0
+        foreach p $polys {
+            lassign $p a1 b1 a2 b2
+            if {$a1 <= $x2 && $x1 <= $a2 && $b1 <= $y2 && $y1 <= $b2} { set gate 1 }
+        }
+        if {$gate} { lappend gates $v } else { lappend sd $v }
+    }
+    return [list $sd $gates]
+}
+
+# model w l fingers, gate contact at the bottom (nmos) or top (pmos)
+proc device {model w l nf} {
+    global devices
+    set key "$model $w $l $nf"
+    if {![info exists devices($key)]} {
+        if {[string match *pmos $model]} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
+        # A narrow device's gate contact, drawn full length, comes within 0.18 um of its drain pads
+        if {$w < 0.5 && $l >= 1} { lappend contacts polycov 50 viagate 50 }
+        set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf {*}$contacts]
+        load $cell
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        set devices($key) [list $cell [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]] {*}[pads $cell]]
+    }
+    return $devices($key)
+}
+
+proc place {cell x y} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    getcell $cell
+}
+
+# Rows of devices: each is {model w l nf even gate odd}, where even and odd are the nets of the
+# source/drain pads counted from the left. Returns the row's width and its pins, {net x y1 y2 kind}.
+proc row_size {specs gap} {
+    set width 0
+    set height 0
+    foreach spec $specs {
+        lassign $spec model w l nf
+        lassign [device $model $w $l $nf] cell box
+        lassign $box x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $gap}]
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    return [list [expr {$width - $gap}] $height]
+}
+
+proc row {specs x0 y0 gap align} {
+    set pins {}
+    set x $x0
+    lassign [row_size $specs $gap] width height
+    foreach spec $specs {
+        lassign $spec model w l nf even gate odd
+        lassign [device $model $w $l $nf] cell box sd gates
+        lassign $box x1 y1 x2 y2
+        set y [expr {$align eq "bottom" ? $y0 : $y0 + $height - ($y2 - $y1)}]
+        set x [r $x]
+        place $cell $x $y
+        set dx [expr {$x - $x1}]
+        set dy [expr {$y - $y1}]
+        set n 0
+        foreach p $sd {
+            lassign $p a1 b1 a2 b2
+            # the pads of a narrow device are under Metal1's minimum area
+            if {$b2 - $b1 < 0.3} {
+                set xc [expr {($a1 + $a2) / 2 + $dx}]
+                if {$align eq "bottom"} {
+                    rect metal1 [expr {$xc - 0.15}] [expr {$b1 + $dy - 0.05}] [expr {$xc + 0.15}] [expr {$b1 + $dy + 0.3}]
+                } else {
+                    rect metal1 [expr {$xc - 0.15}] [expr {$b2 + $dy - 0.3}] [expr {$xc + 0.15}] [expr {$b2 + $dy + 0.05}]
+                }
+            }
+            lappend pins [list [expr {$n % 2 ? $odd : $even}] [expr {($a1 + $a2) / 2 + $dx}] [expr {$b1 + $dy}] [expr {$b2 + $dy}] sd]
+            incr n
+        }
+        foreach p $gates {
+            lassign $p a1 b1 a2 b2
+            lappend pins [list $gate [expr {($a1 + $a2) / 2 + $dx}] [expr {$b1 + $dy}] [expr {$b2 + $dy}] gate]
+        }
+        set x [expr {$x + $x2 - $x1 + $gap}]
+    }
+    return $pins
+}
+
+# Channels: metal3 tracks, one per net, fed by metal2 drops from the pins
+proc drop {pin tracks} {
+    global half
+    lassign $pin net x y1 y2
+    if {![dict exists $tracks $net]} return
+    set y [dict get $tracks $net]
+    if {$y > $y2} {
+        rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y + $half}]
+    } else {
+        rect metal2 [expr {$x - 0.1}] [expr {$y - $half}] [expr {$x + 0.1}] $y2
+    }
+    via $x $y 2 3
+}
+
+proc tracks {nets y0 step} {
+    global pitch
+    set tracks {}
+    set n 0
+    foreach net $nets {
+        dict set tracks $net [expr {$y0 + $n * $step * $pitch}]
+        incr n
+    }
+    return $tracks
+}
+
+proc track {y x1 x2} {
+    global half
+    rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc pin {net layer x1 y1 x2 y2} {
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    label $net c $layer
+    select area label
+    port make
+    select clear
+}
+
+# tie strip: tap diffusion with contacts and metal1, fed at x by metal2 from a track at y
+proc tie {kind x1 x2 y} {
+    if {$kind eq "sub"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff $x1 $y $x2 [expr {$y + 0.46}]
+    rect $cont [expr {$x1 + 0.07}] [expr {$y + 0.07}] [expr {$x2 - 0.07}] [expr {$y + 0.39}]
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y + 0.07}] [expr {$x2 - 0.02}] [expr {$y + 0.39}]
+}
+
+proc column {x y1 y2} {
+    rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# One block of nmos and pmos rows around a shared channel. Nets listed in shared run the whole
+# width, so the same nets of blocks placed side by side join. The pmos side of the channel has
+# its own tracks for nets on both sides, joined in the left margin, so no drop crosses another.
+proc block {name nrow prow ngates sd pgates psd shared} {
+    global pitch
+    set gap 0.42
+    set margin [expr {2.0 + $pitch * [llength $psd]}]
+    lassign [row_size $nrow $gap] nwidth nheight
+    lassign [row_size $prow $gap] pwidth pheight
+    load $name
+    set width [r [expr {max($nwidth, $pwidth) + $margin + 0.8}]]
+
+    set ngate_tracks [tracks $ngates [expr {$pitch * [llength $ngates]}] -1]
+    set tie_low [expr {$pitch * [llength $ngates] + 0.5}]
+    set nbase [expr {$tie_low + 1.0}]
+    set channel [expr {$nbase + $nheight + 0.8}]
+    set sd_tracks [tracks $sd $channel 1]
+    set p_tracks [tracks $psd [expr {$channel + $pitch * [llength $sd]}] 1]
+    set pbase [expr {$channel + $pitch * ([llength $sd] + [llength $psd]) + 0.5}]
+    set tie_high [expr {$pbase + $pheight + 1.0}]
+    set pgate_tracks [tracks $pgates [expr {$tie_high + 1.2}] 1]
+    set height [expr {$tie_high + 1.2 + $pitch * [llength $pgates]}]
+
+    set npins [row $nrow $margin $nbase $gap bottom]
+    set ppins [row $prow $margin $pbase $gap top]
+    foreach pin $npins {
+        drop $pin [expr {[lindex $pin 4] eq "gate" ? $ngate_tracks : $sd_tracks}]
+    }
+    foreach pin $ppins {
+        drop $pin [expr {[lindex $pin 4] eq "gate" ? $pgate_tracks : $p_tracks}]
+    }
+
+    # nwell and ties
+    rect nwell 0.0 [expr {$pbase - 0.4}] $width [expr {$tie_high + 0.7}]
+    tie sub 0.3 [expr {$width - 0.3}] $tie_low
+    tie well 0.3 [expr {$width - 0.3}] $tie_high
+
+    # tracks, labelled at their left ends
+    set all [dict merge $ngate_tracks $sd_tracks $pgate_tracks]
+    dict for {net y} $all {
+        if {$net in $shared} { track $y 0.0 $width } else { track $y 0.3 [expr {$width - 0.3}] }
+        pin $net metal3 0.3 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+    }
+    dict for {net y} $p_tracks {
+        if {$net eq "vdd"} { track $y 0.0 $width } else { track $y 0.3 [expr {$width - 0.3}] }
+    }
+
+    # margin columns: ties and the pmos side's own tracks
+    set x 1.0
+    foreach {net y} [list vss $tie_low] {
+        column $x [expr {$y + 0.23}] [dict get $sd_tracks $net]
+        via $x [expr {$y + 0.23}] 1 2
+        via $x [dict get $sd_tracks $net] 2 3
+    }
+    set x [expr {$x + $pitch}]
+    dict for {net y} $p_tracks {
+        if {$net eq "vdd"} {
+            column $x $y [expr {$tie_high + 0.23}]
+            via $x [expr {$tie_high + 0.23}] 1 2
+        } else {
+            column $x $y [dict get $sd_tracks $net]
+            via $x [dict get $sd_tracks $net] 2 3
+        }
+        via $x $y 2 3
+        set x [expr {$x + $pitch}]
+    }
+    if {[dict exists $p_tracks vdd]} {
+        pin vdd metal3 0.3 [expr {[dict get $p_tracks vdd] - 0.15}] 0.6 [expr {[dict get $p_tracks vdd] + 0.15}]
+    }
+    return [list $width $height]
+}
+
+# gm_cell without its two triode devices, which sit in the common array; their ends are pins
+proc gm_body {} {
+    set nrow {
+        {sg13_lv_nmos 6 2 1 vss nba sa1}
+        {sg13_lv_nmos 8 0.5 1 outn inp sa1}
+        {sg13_lv_nmos 8 0.5 1 outp inn sa2}
+        {sg13_lv_nmos 8 0.5 1 outp inn sa2}
+        {sg13_lv_nmos 8 0.5 1 outn inp sa1}
+        {sg13_lv_nmos 6 2 1 sa2 nba vss}
+        {sg13_lv_nmos 1.2 2 1 vss nbb sb1}
+        {sg13_lv_nmos 3.2 0.5 1 outn inp sb1}
+        {sg13_lv_nmos 3.2 0.5 1 outp inn sb2}
+        {sg13_lv_nmos 1.2 2 1 sb2 nbb vss}
+    }
+    set prow {
+        {sg13_lv_pmos 3 2 1 vdd pba outn}
+        {sg13_lv_pmos 1 2 1 vdd cmc outn}
+        {sg13_lv_pmos 1 2 1 outp cmc vdd}
+        {sg13_lv_pmos 3 2 1 outp pba vdd}
+        {sg13_lv_pmos 0.6 2 1 vdd pbb outn}
+        {sg13_lv_pmos 0.2 2 1 vdd cmc outn}
+        {sg13_lv_pmos 0.2 2 1 outp cmc vdd}
+        {sg13_lv_pmos 0.6 2 1 outp pbb vdd}
+    }
+    block gm_body $nrow $prow {inp inn nba nbb} {vss sa1 sa2 sb1 sb2 outp outn} {pba pbb cmc} {outp outn vdd} \
+        {nba nbb pba pbb cmc vdd vss outp outn}
+}
+
+switch $top {
+    gm_body { gm_body }
+}
+
+load $top
+select top cell
+save $top
+gds write $top.gds
+puts "WROTE $out/$top.gds"
+quit -noprompt
