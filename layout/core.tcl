@@ -71,17 +71,16 @@ proc pads {cell} {
         }
     }
     close $f
-    set polys [merge_boxes $polys]
+    set gates [merge_boxes $polys]
     set sd {}
-    set gates {}
     foreach v [merge_boxes $vias] {
         lassign $v x1 y1 x2 y2
         set gate 0
-        foreach p $polys {
+        foreach p $gates {
             lassign $p a1 b1 a2 b2
             if {$a1 <= $x2 && $x1 <= $a2 && $b1 <= $y2 && $y1 <= $b2} { set gate 1 }
         }
-        if {$gate} { lappend gates $v } else { lappend sd $v }
+        if {!$gate} { lappend sd $v }
     }
     return [list $sd $gates]
 }
@@ -94,6 +93,8 @@ proc device {model w l nf} {
         if {[string match *pmos $model]} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
         # A narrow device's gate contact, drawn full length, comes within 0.18 um of its drain pads
         if {$w < 0.5 && $l >= 1} { lappend contacts polycov 50 viagate 50 }
+        # A short device's gate via comes within 0.21 um of its drain vias, so it is moved out
+        if {$l < 0.3} { lappend contacts viagate 0 }
         set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf {*}$contacts]
         load $cell
         select top cell
@@ -153,7 +154,17 @@ proc row {specs x0 y0 gap align} {
         }
         foreach p $gates {
             lassign $p a1 b1 a2 b2
-            lappend pins [list $gate [expr {($a1 + $a2) / 2 + $dx}] [expr {$b1 + $dy}] [expr {$b2 + $dy}] gate]
+            set xc [expr {($a1 + $a2) / 2 + $dx}]
+            set b1 [expr {$b1 + $dy}]
+            set b2 [expr {$b2 + $dy}]
+            if {$l < 0.3} {
+                set yc [expr {$align eq "bottom" ? $b1 - 0.3 : $b2 + 0.3}]
+                rect metal1 [expr {$xc - 0.15}] [expr {min($b1, $yc - 0.15)}] [expr {$xc + 0.15}] [expr {max($b2, $yc + 0.15)}]
+                via $xc $yc 1 2
+                set b1 [expr {$yc - 0.15}]
+                set b2 [expr {$yc + 0.15}]
+            }
+            lappend pins [list $gate $xc $b1 $b2 gate]
         }
         set x [expr {$x + $x2 - $x1 + $gap}]
     }
@@ -212,15 +223,14 @@ proc column {x y1 y2} {
 
 # One block of nmos and pmos rows around a shared channel. Nets listed in shared run the whole
 # width, so the same nets of blocks placed side by side join. The pmos side of the channel has
-# its own tracks for nets on both sides, joined in the left margin, so no drop crosses another.
-proc block {name nrow prow ngates sd pgates psd shared} {
+# its own tracks, so no drop crosses another; a net found in several channels is joined by a
+# metal2 column in the left margin, as are the ties.
+proc block {name nrow prow ngates sd pgates psd shared ports} {
     global pitch
     set gap 0.42
-    set margin [expr {2.0 + $pitch * [llength $psd]}]
     lassign [row_size $nrow $gap] nwidth nheight
     lassign [row_size $prow $gap] pwidth pheight
     load $name
-    set width [r [expr {max($nwidth, $pwidth) + $margin + 0.8}]]
 
     set ngate_tracks [tracks $ngates [expr {$pitch * [llength $ngates]}] -1]
     set tie_low [expr {$pitch * [llength $ngates] + 0.5}]
@@ -232,6 +242,18 @@ proc block {name nrow prow ngates sd pgates psd shared} {
     set tie_high [expr {$pbase + $pheight + 1.0}]
     set pgate_tracks [tracks $pgates [expr {$tie_high + 1.2}] 1]
     set height [expr {$tie_high + 1.2 + $pitch * [llength $pgates]}]
+
+    # every place of each net: {y via}
+    set places [dict create vss [list [list [expr {$tie_low + 0.23}] 1]] vdd [list [list [expr {$tie_high + 0.23}] 1]]]
+    foreach channel [list $ngate_tracks $sd_tracks $p_tracks $pgate_tracks] {
+        dict for {net y} $channel { dict lappend places $net [list $y 2] }
+    }
+    set columns {}
+    dict for {net list} $places {
+        if {[llength $list] > 1} { lappend columns $net }
+    }
+    set margin [expr {1.0 + $pitch * [llength $columns]}]
+    set width [r [expr {max($nwidth, $pwidth) + $margin + 0.8}]]
 
     set npins [row $nrow $margin $nbase $gap bottom]
     set ppins [row $prow $margin $pbase $gap top]
@@ -247,37 +269,29 @@ proc block {name nrow prow ngates sd pgates psd shared} {
     tie sub 0.3 [expr {$width - 0.3}] $tie_low
     tie well 0.3 [expr {$width - 0.3}] $tie_high
 
-    # tracks, labelled at their left ends
-    set all [dict merge $ngate_tracks $sd_tracks $pgate_tracks]
-    dict for {net y} $all {
-        if {$net in $shared} { track $y 0.0 $width } else { track $y 0.3 [expr {$width - 0.3}] }
-        pin $net metal3 0.3 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
-    }
-    dict for {net y} $p_tracks {
-        if {$net eq "vdd"} { track $y 0.0 $width } else { track $y 0.3 [expr {$width - 0.3}] }
+    # tracks, each port labelled once at its left end
+    set labelled {}
+    foreach channel [list $ngate_tracks $sd_tracks $p_tracks $pgate_tracks] {
+        dict for {net y} $channel {
+            if {$net in $shared} { track $y 0.0 $width } else { track $y 0.3 [expr {$width - 0.3}] }
+            if {$net in $ports && $net ni $labelled} {
+                pin $net metal3 0.3 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+                lappend labelled $net
+            }
+        }
     }
 
-    # margin columns: ties and the pmos side's own tracks
+    # margin columns
     set x 1.0
-    foreach {net y} [list vss $tie_low] {
-        column $x [expr {$y + 0.23}] [dict get $sd_tracks $net]
-        via $x [expr {$y + 0.23}] 1 2
-        via $x [dict get $sd_tracks $net] 2 3
-    }
-    set x [expr {$x + $pitch}]
-    dict for {net y} $p_tracks {
-        if {$net eq "vdd"} {
-            column $x $y [expr {$tie_high + 0.23}]
-            via $x [expr {$tie_high + 0.23}] 1 2
-        } else {
-            column $x $y [dict get $sd_tracks $net]
-            via $x [dict get $sd_tracks $net] 2 3
+    foreach net $columns {
+        set ys {}
+        foreach place [dict get $places $net] {
+            lassign $place y level
+            via $x $y $level [expr {$level + 1}]
+            lappend ys $y
         }
-        via $x $y 2 3
+        column $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         set x [expr {$x + $pitch}]
-    }
-    if {[dict exists $p_tracks vdd]} {
-        pin vdd metal3 0.3 [expr {[dict get $p_tracks vdd] - 0.15}] 0.6 [expr {[dict get $p_tracks vdd] + 0.15}]
     }
     return [list $width $height]
 }
@@ -307,11 +321,31 @@ proc gm_body {} {
         {sg13_lv_pmos 0.6 2 1 outp pbb vdd}
     }
     block gm_body $nrow $prow {inp inn nba nbb} {vss sa1 sa2 sb1 sb2 outp outn} {pba pbb cmc} {outp outn vdd} \
-        {nba nbb pba pbb cmc vdd vss outp outn}
+        {nba nbb pba pbb cmc vdd vss outp outn} {inp inn outp outn nba nbb pba pbb cmc vdd vss sa1 sa2 sb1 sb2}
+}
+
+# cmfb, sense pairs interdigitated
+proc cmfb {} {
+    set nrow {
+        {sg13_lv_nmos 6 2 1 t1 nbc foot}
+        {sg13_lv_nmos 4 2 1 vdd inp t1}
+        {sg13_lv_nmos 4 2 1 cmc vcm t1}
+        {sg13_lv_nmos 4 2 1 cmc vcm t2}
+        {sg13_lv_nmos 4 2 1 vdd inn t2}
+        {sg13_lv_nmos 6 2 1 foot nbc t2}
+        {sg13_lv_nmos 4 0.13 1 foot pdb vss}
+    }
+    set prow {
+        {sg13_lv_pmos 2 2 1 cmc cmc vdd}
+        {sg13_lv_pmos 0.5 0.13 1 vdd pdb cmc}
+    }
+    block cmfb $nrow $prow {inp inn vcm nbc pdb} {vss foot t1 t2 cmc vdd} {cmc pdb} {cmc vdd} \
+        {nbc pdb vcm vdd vss} {inp inn vcm cmc nbc pdb vdd vss}
 }
 
 switch $top {
     gm_body { gm_body }
+    cmfb { cmfb }
 }
 
 load $top
