@@ -11,7 +11,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing-%.$
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build system test pytest signoff logic $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
+.PHONY: all build system test pytest signoff logic layout $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
 
 all: build
 
@@ -61,6 +61,15 @@ $(CROSSING_RUNS): crossing-%: build
 		--out build/crossings/$(basename $*)_$(subst .,,$(suffix $*)) -j 1 \
 		$(if $(filter imrr,$(basename $*)),--samples 2) \
 		2>&1 | tee build/crossings/$(basename $*)_$(subst .,,$(suffix $*)).log
+
+# core layout, or one block of it alone: make layout LAYOUT_TOP=negcell
+LAYOUT_TOP ?= core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	mkdir -p build/layout
+	LAYOUT_TOP=$(LAYOUT_TOP) LAYOUT_OUT=build/layout/$(LAYOUT_TOP) $(MAGIC) layout/core.tcl > build/layout/$(LAYOUT_TOP).log 2>&1 \
+		|| (tail -20 build/layout/$(LAYOUT_TOP).log; false)
+	$${PYTHON_EXE:-python3} scripts/resistor_marks.py build/layout/$(LAYOUT_TOP)/$(LAYOUT_TOP).gds
 
 clean:
 	rm -rf build

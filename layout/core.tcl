@@ -104,6 +104,20 @@ proc device {model w l nf} {
     return $devices($key)
 }
 
+proc resistor {w l} {
+    global devices
+    set key "rhigh $w $l"
+    if {![info exists devices($key)]} {
+        set cell [magic::gencell_makecell sg13g2::rhigh w $w l $l guard 0 bar 0]
+        load $cell
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        set heads [lsort -real -index 1 [lindex [pads $cell] 1]]
+        set devices($key) [list $cell [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]] $heads]
+    }
+    return $devices($key)
+}
+
 proc place {cell x y} {
     box values [i $x] [i $y] [i $x] [i $y]
     getcell $cell
@@ -116,9 +130,15 @@ proc row_size {specs gap} {
     set height 0
     foreach spec $specs {
         lassign $spec model w l nf
-        lassign [device $model $w $l $nf] cell box
-        lassign $box x1 y1 x2 y2
-        set width [expr {$width + $x2 - $x1 + $gap}]
+        if {$model eq "rhigh"} {
+            lassign [resistor $w $l] cell box
+            lassign $box x1 y1 x2 y2
+            set width [expr {$width + $nf * ($x2 - $x1 + 0.5) - 0.5 + $gap}]
+        } else {
+            lassign [device $model $w $l $nf] cell box
+            lassign $box x1 y1 x2 y2
+            set width [expr {$width + $x2 - $x1 + $gap}]
+        }
         set height [expr {max($height, $y2 - $y1)}]
     }
     return [list [expr {$width - $gap}] $height]
@@ -130,6 +150,12 @@ proc row {specs x0 y0 gap align} {
     lassign [row_size $specs $gap] width height
     foreach spec $specs {
         lassign $spec model w l nf even gate odd
+        if {$model eq "rhigh"} {
+            lassign [chain $w $l $nf $x $y0 $height $align $even $gate] right chain_pins
+            lappend pins {*}$chain_pins
+            set x [expr {$right + $gap}]
+            continue
+        }
         lassign [device $model $w $l $nf] cell box sd gates
         lassign $box x1 y1 x2 y2
         set y [expr {$align eq "bottom" ? $y0 : $y0 + $height - ($y2 - $y1)}]
@@ -169,6 +195,61 @@ proc row {specs x0 y0 gap align} {
         set x [expr {$x + $x2 - $x1 + $gap}]
     }
     return $pins
+}
+
+# n segments of rhigh in series, heads bridged in metal1 in turn at the far and near ends,
+# so both ends of an even chain face the channel. Returns its right edge and its two pins.
+proc chain {w l n x y0 height align first last} {
+    lassign [resistor $w $l] cell box heads
+    lassign $box x1 y1 x2 y2
+    set y [expr {$align eq "bottom" ? $y0 : $y0 + $height - ($y2 - $y1)}]
+    set dy [expr {$y - $y1}]
+    set step [expr {$x2 - $x1 + 0.5}]
+    # near end faces the channel: the top heads of an nmos row
+    set near [lindex $heads [expr {$align eq "bottom" ? 1 : 0}]]
+    set far [lindex $heads [expr {$align eq "bottom" ? 0 : 1}]]
+    set pins {}
+    for {set k 0} {$k < $n} {incr k} {
+        set xk [r [expr {$x + $k * $step}]]
+        place $cell $xk $y
+        set xc [expr {$xk - $x1 + ([lindex $near 0] + [lindex $near 2]) / 2}]
+        if {$k < $n - 1} {
+            set head [expr {$k % 2 ? $near : $far}]
+            lassign $head a1 b1 a2 b2
+            # metal2 too, as the heads' own metal2 pads are under its minimum area
+            foreach layer {metal1 metal2} {
+                rect $layer [expr {$xc - 0.23}] [expr {$b1 + $dy - 0.05}] [expr {$xc + $step + 0.23}] [expr {$b2 + $dy + 0.05}]
+            }
+        }
+        if {$k == 0 || $k == $n - 1} {
+            lassign $near a1 b1 a2 b2
+            lappend pins [list [expr {$k ? $last : $first}] $xc [expr {$b1 + $dy}] [expr {$b2 + $dy}] sd]
+        }
+    }
+    return [list [expr {$x + $n * $step - 0.5}] $pins]
+}
+
+# cap_cmim with its plates brought down in metal4 to the tracks of its nets: the bottom plate
+# from a Metal5 tab, the top plate through TopMetal1 and TopVia1 to a Metal5 island.
+proc capacitor {w l x y top bottom tracks} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+    load [lindex [uplevel {set name}] 0]
+    place $cell $x $y
+    set side [expr {$w + 1.2}]
+    set xb [expr {$x + 1.0}]
+    set xt [r [expr {$x + $side / 2}]]
+    rect metal5 [expr {$xb - 0.5}] [expr {$y - 1.0}] [expr {$xb + 0.5}] [expr {$y + 0.1}]
+    via $xb [expr {$y - 0.6}] 4 5
+    rect metal6 [expr {$xt - 0.82}] [expr {$y - 2.9}] [expr {$xt + 0.82}] [expr {$y + $side / 2}]
+    rect metal5 [expr {$xt - 0.6}] [expr {$y - 2.7}] [expr {$xt + 0.6}] [expr {$y - 1.5}]
+    rect via5 [expr {$xt - 0.35}] [expr {$y - 2.45}] [expr {$xt + 0.35}] [expr {$y - 1.75}]
+    via $xt [expr {$y - 2.1}] 4 5
+    foreach {xv yv net} [list $xb [expr {$y - 0.6}] $bottom $xt [expr {$y - 2.1}] $top] {
+        set yt [dict get $tracks $net]
+        rect metal4 [expr {$xv - 0.15}] [expr {$yt - 0.15}] [expr {$xv + 0.15}] [expr {$yv + 0.15}]
+        via $xv $yt 3 4
+    }
+    return [expr {$x + $side}]
 }
 
 # Channels: metal3 tracks, one per net, fed by metal2 drops from the pins
@@ -225,7 +306,7 @@ proc column {x y1 y2} {
 # width, so the same nets of blocks placed side by side join. The pmos side of the channel has
 # its own tracks, so no drop crosses another; a net found in several channels is joined by a
 # metal2 column in the left margin, as are the ties.
-proc block {name nrow prow ngates sd pgates psd shared ports} {
+proc block {name nrow prow ngates sd pgates psd shared ports {caps {}}} {
     global pitch
     set gap 0.42
     lassign [row_size $nrow $gap] nwidth nheight
@@ -293,6 +374,20 @@ proc block {name nrow prow ngates sd pgates psd shared ports} {
         column $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         set x [expr {$x + $pitch}]
     }
+
+    # capacitors above the pmos gates
+    set x $margin
+    set all [dict merge $pgate_tracks $p_tracks $ngate_tracks $sd_tracks]
+    set tallest 0
+    foreach cap $caps {
+        lassign $cap w l top bottom
+        set x [expr {[capacitor $w $l $x [expr {$height + 3.0}] $top $bottom $all] + 1.0}]
+        set tallest [expr {max($tallest, $l + 1.2)}]
+    }
+    if {$caps ne {}} {
+        set height [expr {$height + 3.0 + $tallest}]
+        set width [expr {max($width, $x)}]
+    }
     return [list $width $height]
 }
 
@@ -343,9 +438,38 @@ proc cmfb {} {
         {nbc pdb vcm vdd vss} {inp inn vcm cmc nbc pdb vdd vss}
 }
 
+# negcell: cross-coupled pair, amplitude detector, loss and loop filter
+proc negcell {} {
+    set nrow {
+        {sg13_lv_nmos 1 2 1 vss nba s1}
+        {sg13_lv_nmos 0.5 0.5 1 inn inp s1}
+        {sg13_lv_nmos 0.5 6 1 s1 ctl s2}
+        {sg13_lv_nmos 0.5 0.5 1 s2 inn inp}
+        {sg13_lv_nmos 1 2 1 s2 nba vss}
+        {sg13_lv_nmos 4 2 1 vss nbc ot}
+        {sg13_lv_nmos 2 2 1 ctl inp ot}
+        {sg13_lv_nmos 2.2 2 1 ob cm ot}
+        {sg13_lv_nmos 2.2 2 1 ot cm ob}
+        {sg13_lv_nmos 2 2 1 ot inn ctl}
+        {rhigh 0.5 20.445 18 inp cm}
+        {rhigh 0.5 20.445 18 cm inn}
+        {rhigh 0.5 22 8 ctl cz}
+    }
+    set prow {
+        {sg13_lv_pmos 0.73 2 1 vdd pba inn}
+        {sg13_lv_pmos 0.73 2 1 inp pba vdd}
+        {sg13_lv_pmos 4 2 1 vdd ob ob}
+        {sg13_lv_pmos 4 2 1 ctl ob vdd}
+        {sg13_lv_pmos 0.5 0.13 1 vdd pdb ctl}
+    }
+    block negcell $nrow $prow {inp inn ctl nba nbc cm} {vss s1 s2 ot ob cm cz ctl inp inn} {pba ob pdb} {inn inp ob ctl vdd} \
+        {nba nbc pba pdb vdd vss} {inp inn ctl nba nbc pba pdb vdd vss} {{26 26 cz vss} {10 10 ctl vss}}
+}
+
 switch $top {
     gm_body { gm_body }
     cmfb { cmfb }
+    negcell { negcell }
 }
 
 load $top
