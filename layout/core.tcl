@@ -4,6 +4,8 @@
 set out [file normalize [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]]
 set top [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "core"}]
 file mkdir $out
+# Start from an empty folder: load takes a cell from disk if one is there, and the paint adds to it.
+file delete -force {*}[glob -nocomplain -directory $out *.mag *.gds]
 cd $out
 units internal
 snap internal
@@ -169,7 +171,15 @@ proc row {specs x0 y0 gap align} {
             # the pads of a narrow device are under Metal1's minimum area
             if {$b2 - $b1 < 0.3} {
                 set xc [expr {($a1 + $a2) / 2 + $dx}]
-                if {$align eq "bottom"} {
+                if {$l < 0.3} {
+                    # Grow away from the gate side, where a short device's gate pad comes within
+                    # 0.18 um of its own pads' edge.
+                    if {$align eq "bottom"} {
+                        rect metal1 [expr {$xc - 0.15}] [expr {$b1 + $dy - 0.005}] [expr {$xc + 0.15}] [expr {$b1 + $dy + 0.345}]
+                    } else {
+                        rect metal1 [expr {$xc - 0.15}] [expr {$b2 + $dy - 0.345}] [expr {$xc + 0.15}] [expr {$b2 + $dy + 0.005}]
+                    }
+                } elseif {$align eq "bottom"} {
                     rect metal1 [expr {$xc - 0.15}] [expr {$b1 + $dy - 0.05}] [expr {$xc + 0.15}] [expr {$b1 + $dy + 0.3}]
                 } else {
                     rect metal1 [expr {$xc - 0.15}] [expr {$b2 + $dy - 0.3}] [expr {$xc + 0.15}] [expr {$b2 + $dy + 0.05}]
@@ -244,6 +254,7 @@ proc capacitor {w l x y top bottom tracks} {
     rect metal5 [expr {$xt - 0.6}] [expr {$y - 2.7}] [expr {$xt + 0.6}] [expr {$y - 1.5}]
     rect via5 [expr {$xt - 0.35}] [expr {$y - 2.45}] [expr {$xt + 0.35}] [expr {$y - 1.75}]
     via $xt [expr {$y - 2.1}] 4 5
+    lappend ::metal4([uplevel {set name}]) $xb $xt
     foreach {xv yv net} [list $xb [expr {$y - 0.6}] $bottom $xt [expr {$y - 2.1}] $top] {
         set yt [dict get $tracks $net]
         rect metal4 [expr {$xv - 0.15}] [expr {$yt - 0.15}] [expr {$xv + 0.15}] [expr {$yv + 0.15}]
@@ -378,6 +389,7 @@ proc block {name nrow prow ngates sd pgates psd shared ports {caps {}}} {
     # capacitors above the pmos gates
     set x $margin
     set all [dict merge $pgate_tracks $p_tracks $ngate_tracks $sd_tracks]
+    set ::metal4($name) {}
     set tallest 0
     foreach cap $caps {
         lassign $cap w l top bottom
@@ -388,6 +400,7 @@ proc block {name nrow prow ngates sd pgates psd shared ports {caps {}}} {
         set height [expr {$height + 3.0 + $tallest}]
         set width [expr {max($width, $x)}]
     }
+    set ::tracks_of($name) $all
     return [list $width $height]
 }
 
@@ -466,10 +479,65 @@ proc negcell {} {
         {nba nbc pba pdb vdd vss} {inp inn ctl nba nbc pba pdb vdd vss} {{26 26 cz vss} {10 10 ctl vss}}
 }
 
+# the ring's own devices: dummy outputs, squarer replica, vcm divider and start-up window
+proc ring_misc {} {
+    set nrow {
+        {sg13_lv_nmos 8 0.5 8 fa1 vss ringp}
+        {sg13_lv_nmos 8 0.5 8 fa2 vss ringn}
+        {sg13_lv_nmos 12.8 0.5 1 fa3 vss ringp}
+        {sg13_lv_nmos 12.8 0.5 1 fa4 vss ringn}
+        {sg13_lv_nmos 2 0.5 1 sx bp st}
+        {sg13_lv_nmos 2 0.5 1 st bn sx}
+        {sg13_lv_nmos 4 2 1 st nbc vss}
+        {sg13_lv_nmos 12.8 0.5 1 fb3 vss bp}
+        {sg13_lv_nmos 12.8 0.5 1 fb4 vss bn}
+        {sg13_lv_nmos 8 0.5 8 fb1 vss bp}
+        {sg13_lv_nmos 8 0.5 8 fb2 vss bn}
+        {sg13_lv_nmos 0.5 0.13 1 kdb kd vss}
+        {sg13_lv_nmos 1 0.13 1 kn pdb kx}
+        {sg13_lv_nmos 1 0.13 1 kx kdb vss}
+        {sg13_lv_nmos 0.5 0.13 1 kp kn vss}
+        {sg13_lv_nmos 0.3 0.13 1 bn kp vss}
+        {rhigh 0.5 15.8 2 vcm vcmr}
+        {rhigh 0.5 20.445 72 vcmr vss}
+        {rhigh 0.5 20.445 36 pdb kd}
+    }
+    set prow {
+        {sg13_lv_pmos 12 2 1 fa5 vdd ringp}
+        {sg13_lv_pmos 12 2 1 fa6 vdd ringn}
+        {sg13_lv_pmos 4 2 1 fa7 vdd ringp}
+        {sg13_lv_pmos 4 2 1 fa8 vdd ringn}
+        {sg13_lv_pmos 2.4 2 1 fa9 vdd ringp}
+        {sg13_lv_pmos 2.4 2 1 fa10 vdd ringn}
+        {sg13_lv_pmos 0.8 2 1 fa11 vdd ringp}
+        {sg13_lv_pmos 0.8 2 1 fa12 vdd ringn}
+        {sg13_lv_pmos 2 0.5 1 sx sx vdd}
+        {sg13_lv_pmos 0.8 2 1 fb11 vdd bp}
+        {sg13_lv_pmos 0.8 2 1 fb12 vdd bn}
+        {sg13_lv_pmos 2.4 2 1 fb9 vdd bp}
+        {sg13_lv_pmos 2.4 2 1 fb10 vdd bn}
+        {sg13_lv_pmos 4 2 1 fb7 vdd bp}
+        {sg13_lv_pmos 4 2 1 fb8 vdd bn}
+        {sg13_lv_pmos 12 2 1 fb5 vdd bp}
+        {sg13_lv_pmos 12 2 1 fb6 vdd bn}
+        {sg13_lv_pmos 1 0.13 1 kdb kd vdd}
+        {sg13_lv_pmos 1 0.13 1 vdd pdb kn}
+        {sg13_lv_pmos 1 0.13 1 kn kdb vdd}
+        {sg13_lv_pmos 1 0.13 1 vdd kn kp}
+        {sg13_lv_pmos 0.3 0.13 1 bp kn vdd}
+        {sg13_lv_pmos 0.5 0.13 1 vdd kn ctl}
+    }
+    block ring_misc $nrow $prow {vss bp bn nbc kd pdb kdb kn kp} \
+        {vss fa1 fa2 fb1 fb2 ringp ringn bp bn sx st kdb kn kx kp vcm vcmr pdb kd} {vdd sx kd pdb kdb kn} \
+        {vdd ringp ringn bp bn sx kdb kn kp ctl} {} {ringp ringn bp bn vcm vcmr nbc pdb ctl vdd vss} \
+        {{18.3 18.3 kd vss}}
+}
+
 switch $top {
     gm_body { gm_body }
     cmfb { cmfb }
     negcell { negcell }
+    ring_misc { ring_misc }
 }
 
 load $top
