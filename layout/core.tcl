@@ -37,6 +37,8 @@ proc via {x y from to} {
 # Generated devices
 
 array set devices {}
+array set tracks_of {}
+array set metal4 {}
 
 proc merge_boxes {boxes} {
     set groups {}
@@ -533,11 +535,114 @@ proc ring_misc {} {
         {{18.3 18.3 kd vss}}
 }
 
+# Assemblies: cells in a row over a bus of metal3 tracks, one for each net that joins two
+# ports, each port brought down to it by a metal4 column of its own. Every cell keeps its tracks
+# and the x of the metal4 it holds, so an assembly can be a part of the next.
+proc bounds {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+}
+
+proc clear {x taken} {
+    foreach m $taken {
+        if {abs($m - $x) < 0.55} { return 0 }
+    }
+    return 1
+}
+
+proc assemble {name parts ports {gap 1.0}} {
+    global pitch half tracks_of metal4
+    set boxes {}
+    foreach part $parts { lappend boxes [bounds [lindex $part 0]] }
+    set uses [dict create]
+    foreach part $parts {
+        dict for {port net} [lindex $part 1] { dict incr uses $net }
+    }
+    set nets {}
+    dict for {net n} $uses {
+        if {$n > 1 || $net in $ports} { lappend nets $net }
+    }
+    set bus [tracks $nets [expr {-1.2 - $pitch * ([llength $nets] - 1)}] 1]
+    set bottom [expr {-1.2 - $pitch * [llength $nets]}]
+    load $name
+    set used {}
+    set x 0.0
+    set top 0.0
+    foreach part $parts box $boxes {
+        lassign $part cell map
+        lassign $box x1 y1 x2 y2
+        set x [r $x]
+        place $cell $x $y1
+        set dx [expr {$x - $x1}]
+        set taken {}
+        foreach m $metal4($cell) { lappend taken [expr {$m + $dx}] }
+        lappend used {*}$taken
+        set xc [r [expr {$x + 0.45}]]
+        dict for {port net} $map {
+            if {![dict exists $bus $net]} continue
+            while {![clear $xc $taken]} { set xc [r [expr {$xc + $pitch}]] }
+            if {$xc > $x + $x2 - $x1 - 0.45} { error "$name: no room for the columns of $cell" }
+            set yp [dict get $tracks_of($cell) $port]
+            set yb [dict get $bus $net]
+            rect metal4 [expr {$xc - $half}] [expr {$yb - $half}] [expr {$xc + $half}] [expr {$yp + $half}]
+            via $xc $yp 3 4
+            via $xc $yb 3 4
+            lappend used $xc
+            lappend taken $xc
+            set xc [r [expr {$xc + $pitch}]]
+        }
+        set top [expr {max($top, $y2 - $y1)}]
+        set x [expr {$x + $x2 - $x1 + $gap}]
+    }
+    set width [expr {$x - $gap}]
+    dict for {net y} $bus {
+        track $y 0.0 $width
+        if {$net in $ports} { pin $net metal3 0.3 [expr {$y - $half}] 0.6 [expr {$y + $half}] }
+    }
+    set tracks_of($name) $bus
+    set metal4($name) $used
+    return [list $width [expr {$top - $bottom}]]
+}
+
+# pole 1 nodes of the ring's gm cells: triode ends are ports, for the common array
+proc gm_ports {prefix inp inn outp outn cmc} {
+    return [list inp $inp inn $inn outp $outp outn $outn nba nba nbb nbb pba pba pbb pbb cmc $cmc \
+        vdd vdd vss vss sa1 ${prefix}a1 sa2 ${prefix}a2 sb1 ${prefix}b1 sb2 ${prefix}b2]
+}
+
+# the ring without its triode devices and node capacitors
+proc ring_body {} {
+    foreach cell {gm_body cmfb negcell ring_misc} { $cell }
+    set parts [list \
+        [list gm_body [gm_ports dia1 ringp ringn ha1 ha1 ha1]] \
+        [list gm_body [gm_ports dia2 ringp ringn ha2 ha2 ha2]] \
+        [list gm_body [gm_ports ga1 bn bp ringp ringn cma]] \
+        [list gm_body [gm_ports ga2 bn bp ringp ringn cma]] \
+        [list cmfb {inp ringp inn ringn vcm vcmr cmc cma nbc nbc pdb pdb vdd vdd vss vss}] \
+        [list negcell {inp ringp inn ringn ctl ctl nba nba nbc nbc pba pba pdb pdb vdd vdd vss vss}] \
+        [list ring_misc {ringp ringp ringn ringn bp bp bn bn vcm vcm vcmr vcmr nbc nbc pdb pdb ctl ctl vdd vdd vss vss}] \
+        [list negcell {inp bp inn bn ctl ctl nba nba nbc nbc pba pba pdb pdb vdd vdd vss vss}] \
+        [list cmfb {inp bp inn bn vcm vcmr cmc cmb nbc nbc pdb pdb vdd vdd vss vss}] \
+        [list gm_body [gm_ports gb1 ringp ringn bp bn cmb]] \
+        [list gm_body [gm_ports gb2 ringp ringn bp bn cmb]] \
+        [list gm_body [gm_ports dib1 bp bn hb1 hb1 hb1]] \
+        [list gm_body [gm_ports dib2 bp bn hb2 hb2 hb2]] \
+    ]
+    set ports {ringp ringn bp bn nba nbb pba pbb nbc vcm pdb vdd vss}
+    foreach prefix {dia1 dia2 ga1 ga2 gb1 gb2 dib1 dib2} {
+        foreach end {a1 a2 b1 b2} { lappend ports $prefix$end }
+    }
+    assemble ring_body $parts $ports
+}
+
 switch $top {
     gm_body { gm_body }
     cmfb { cmfb }
     negcell { negcell }
     ring_misc { ring_misc }
+    ring_body { ring_body }
 }
 
 load $top
