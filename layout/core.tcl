@@ -606,6 +606,27 @@ proc assemble {name parts ports {gap 1.0}} {
     return [list $width [expr {$top - $bottom}]]
 }
 
+# substrate ring 1 um around a cell, tied to its vss track at the left
+proc guard {name} {
+    global tracks_of
+    lassign [bounds $name] x1 y1 x2 y2
+    load $name
+    set x1 [expr {$x1 - 1.46}]
+    set y1 [expr {$y1 - 1.46}]
+    set x2 [expr {$x2 + 1.46}]
+    set y2 [expr {$y2 + 1.46}]
+    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 [expr {$y1 + 0.46}] $x1 [expr {$y2 - 0.46}] $x2 $y2 \
+                              $x1 $y1 [expr {$x1 + 0.46}] $y2 [expr {$x2 - 0.46}] $y1 $x2 $y2] {
+        rect psd $a1 $b1 $a2 $b2
+        rect psc [expr {$a1 + 0.07}] [expr {$b1 + 0.07}] [expr {$a2 - 0.07}] [expr {$b2 - 0.07}]
+        rect metal1 [expr {$a1 + 0.02}] [expr {$b1 + 0.02}] [expr {$a2 - 0.02}] [expr {$b2 - 0.02}]
+    }
+    set y [dict get $tracks_of($name) vss]
+    track $y [expr {$x1 + 0.08}] 0.0
+    via [expr {$x1 + 0.23}] $y 1 3
+    rect metal2 [expr {$x1 + 0.08}] [expr {$y - 0.3}] [expr {$x1 + 0.38}] [expr {$y + 0.3}]
+}
+
 # pole 1 nodes of the ring's gm cells: triode ends are ports, for the common array
 proc gm_ports {prefix inp inn outp outn cmc} {
     return [list inp $inp inn $inn outp $outp outn $outn nba nba nbb nbb pba pba pbb pbb cmc $cmc \
@@ -635,6 +656,7 @@ proc ring_body {} {
         foreach end {a1 a2 b1 b2} { lappend ports $prefix$end }
     }
     assemble ring_body $parts $ports
+    guard ring_body
 }
 
 switch $top {
