@@ -89,12 +89,12 @@ proc pads {cell} {
     return [list $sd $gates]
 }
 
-# model w l fingers, gate contact at the bottom (nmos) or top (pmos)
-proc device {model w l nf} {
+# model w l fingers, gate contact on the side away from the channel: the bottom of a bottom row
+proc device {model w l nf align} {
     global devices
-    set key "$model $w $l $nf"
+    set key "$model $w $l $nf $align"
     if {![info exists devices($key)]} {
-        if {[string match *pmos $model]} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
+        if {$align eq "top"} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
         # A narrow device's gate contact, drawn full length, comes within 0.18 um of its drain pads
         if {$w < 0.5 && $l >= 1} { lappend contacts polycov 50 viagate 50 }
         # A short device's gate via comes within 0.21 um of its drain vias, so it is moved out
@@ -129,7 +129,7 @@ proc place {cell x y} {
 
 # Rows of devices: each is {model w l nf even gate odd}, where even and odd are the nets of the
 # source/drain pads counted from the left. Returns the row's width and its pins, {net x y1 y2 kind}.
-proc row_size {specs gap} {
+proc row_size {specs gap align} {
     set width 0
     set height 0
     foreach spec $specs {
@@ -139,7 +139,7 @@ proc row_size {specs gap} {
             lassign $box x1 y1 x2 y2
             set width [expr {$width + $nf * ($x2 - $x1 + 0.5) - 0.5 + $gap}]
         } else {
-            lassign [device $model $w $l $nf] cell box
+            lassign [device $model $w $l $nf $align] cell box
             lassign $box x1 y1 x2 y2
             set width [expr {$width + $x2 - $x1 + $gap}]
         }
@@ -151,7 +151,7 @@ proc row_size {specs gap} {
 proc row {specs x0 y0 gap align} {
     set pins {}
     set x $x0
-    lassign [row_size $specs $gap] width height
+    lassign [row_size $specs $gap $align] width height
     foreach spec $specs {
         lassign $spec model w l nf even gate odd
         if {$model eq "rhigh"} {
@@ -160,7 +160,7 @@ proc row {specs x0 y0 gap align} {
             set x [expr {$right + $gap}]
             continue
         }
-        lassign [device $model $w $l $nf] cell box sd gates
+        lassign [device $model $w $l $nf $align] cell box sd gates
         lassign $box x1 y1 x2 y2
         set y [expr {$align eq "bottom" ? $y0 : $y0 + $height - ($y2 - $y1)}]
         set x [r $x]
@@ -322,8 +322,8 @@ proc column {x y1 y2} {
 proc block {name nrow prow ngates sd pgates psd shared ports {caps {}}} {
     global pitch
     set gap 0.42
-    lassign [row_size $nrow $gap] nwidth nheight
-    lassign [row_size $prow $gap] pwidth pheight
+    lassign [row_size $nrow $gap bottom] nwidth nheight
+    lassign [row_size $prow $gap top] pwidth pheight
     load $name
 
     set ngate_tracks [tracks $ngates [expr {$pitch * [llength $ngates]}] -1]
@@ -535,6 +535,102 @@ proc ring_misc {} {
         {{18.3 18.3 kd vss}}
 }
 
+# Triode devices of every gm cell, unit A's split in halves: the halves and the unit B devices
+# of matched cells sit point-symmetric about the array's centre, two rows around one channel,
+# with a dummy at each end of a row. wt is the cell's unit A width.
+proc triodes {cells pairs} {
+    global pitch tracks_of metal4
+    set gap 0.42
+    set dummy {sg13_lv_nmos 0.5 8 1 vss vss vss}
+    set halves {}
+    dict for {cell wt} $cells {
+        lappend halves [list sg13_lv_nmos [r [expr {$wt / 2.0}]] 8 1 ${cell}a1 vtune ${cell}a2]
+    }
+    set first {}
+    set second {}
+    foreach {a b} $pairs {
+        foreach cell [list $a $b] list {first second} {
+            # unit B at a fifth of unit A, but no narrower than the kit's 0.15 um
+            set w [expr {max(0.15, [r [expr {[dict get $cells $cell] / 5.0}]])}]
+            lappend $list [list sg13_lv_nmos $w 8 1 ${cell}b1 vtune ${cell}b2]
+        }
+    }
+    set lower [list $dummy {*}$halves {*}$first $dummy]
+    set upper [list $dummy {*}[lreverse $second] {*}[lreverse $halves] $dummy]
+    lassign [row_size $lower $gap bottom] lwidth lheight
+    lassign [row_size $upper $gap top] uwidth uheight
+    load triodes
+
+    set nets {}
+    foreach spec $lower {
+        foreach net [list [lindex $spec 4] [lindex $spec 6]] {
+            if {$net ni $nets} { lappend nets $net }
+        }
+    }
+    set unets {vss}
+    foreach spec $upper {
+        foreach net [list [lindex $spec 4] [lindex $spec 6]] {
+            if {$net ni $unets} { lappend unets $net }
+        }
+    }
+    set low_gates [tracks {vtune vss} 1.2 -1]
+    set tie_low 1.7
+    set lbase [expr {$tie_low + 1.0}]
+    set channel [expr {$lbase + $lheight + 0.8}]
+    set low_tracks [tracks $nets $channel 1]
+    set up_tracks [tracks $unets [expr {$channel + $pitch * [llength $nets]}] 1]
+    set ubase [expr {$channel + $pitch * ([llength $nets] + [llength $unets]) + 0.5}]
+    set tie_high [expr {$ubase + $uheight + 1.0}]
+    set up_gates [tracks {vtune vss} [expr {$tie_high + 1.2}] 1]
+    set joined {vtune vss}
+    foreach net $nets {
+        if {$net in $unets && $net ni $joined} { lappend joined $net }
+    }
+    set margin [expr {1.0 + [llength $joined] * $pitch}]
+    set width [r [expr {max($lwidth, $uwidth) + $margin + 0.8}]]
+
+    foreach pin [row $lower $margin $lbase $gap bottom] {
+        drop $pin [expr {[lindex $pin 4] eq "gate" ? $low_gates : $low_tracks}]
+    }
+    foreach pin [row $upper $margin $ubase $gap top] {
+        drop $pin [expr {[lindex $pin 4] eq "gate" ? $up_gates : $up_tracks}]
+    }
+    tie sub 0.3 [expr {$width - 0.3}] $tie_low
+    tie sub 0.3 [expr {$width - 0.3}] $tie_high
+
+    set all [dict merge $low_gates $up_gates $low_tracks $up_tracks]
+    foreach channel [list $low_gates $low_tracks $up_tracks $up_gates] {
+        dict for {net y} $channel {
+            track $y 0.3 [expr {$width - 0.3}]
+            if {$channel eq $low_gates || ($channel eq $low_tracks && $net ne "vss") || $net ni $joined} {
+                pin $net metal3 0.3 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+            }
+        }
+    }
+    # nets of both rows joined in the margin, vss with the ties
+    set x 1.0
+    foreach net $joined {
+        set ys {}
+        foreach channel [list $low_gates $low_tracks $up_tracks $up_gates] {
+            if {[dict exists $channel $net]} {
+                set y [dict get $channel $net]
+                via $x $y 2 3
+                lappend ys $y
+            }
+        }
+        if {$net eq "vss"} {
+            foreach y [list [expr {$tie_low + 0.23}] [expr {$tie_high + 0.23}]] {
+                via $x $y 1 2
+                lappend ys $y
+            }
+        }
+        column $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        set x [expr {$x + $pitch}]
+    }
+    set tracks_of(triodes) $all
+    set metal4(triodes) {}
+}
+
 # Assemblies: cells in a row over a bus of metal3 tracks, one for each net that joins two
 # ports, each port brought down to it by a metal4 column of its own. Every cell keeps its tracks
 # and the x of the metal4 it holds, so an assembly can be a part of the next.
@@ -659,12 +755,20 @@ proc ring_body {} {
     guard ring_body
 }
 
+# pole 1's cells and the ring's, with their unit A widths
+set triode_cells {
+    i0a 1.083 q0a 1.083 ga1 1 i0b 1.083 q0b 1.083 gb1 1 it 0.635 qt 0.635 dia1 0.635 dib1 0.635
+    i2 1.083 q2 1.083 dia2 1.083 dib2 1.083 ig1 1 qg1 1 ga2 1 ig2 1 qg2 1 gb2 1
+}
+set triode_pairs {i0a q0a i0b q0b it qt i2 q2 ig1 qg1 ig2 qg2 ga1 gb1 ga2 gb2 dia1 dib1 dia2 dib2}
+
 switch $top {
     gm_body { gm_body }
     cmfb { cmfb }
     negcell { negcell }
     ring_misc { ring_misc }
     ring_body { ring_body }
+    triodes { triodes $triode_cells $triode_pairs }
 }
 
 load $top
