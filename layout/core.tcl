@@ -631,6 +631,90 @@ proc triodes {cells pairs} {
     set metal4(triodes) {}
 }
 
+# Node capacitors of pole 1 and the ring, in unit cap_cmim cells: each row one node's top plate
+# under a TopMetal1 strip, with its cross capacitor's units at one end and its grounded ones at
+# the other, the bottom plates of a group abutting. A node's two rows lie point-symmetric about
+# the centre; rows of dummies above and below and a dummy at each row end, shorted plate to plate.
+# rows: {top cross ground} from the top down, the cross units on the left in every other row
+proc caparray {rows cross ground} {
+    global pitch half tracks_of metal4
+    set unit 4.34
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit]
+    load caps
+    set plate [expr {$unit + 1.2}]
+    set rise 6.0
+    set count [expr {$cross + $ground}]
+    set nets {}
+    foreach row $rows {
+        foreach net $row { if {$net ni $nets} { lappend nets $net } }
+    }
+    set bus [tracks $nets [expr {-1.0 - $pitch * ([llength $nets] - 1)}] 1]
+    set margin [expr {4.0 + $pitch * [llength $rows]}]
+    set lines {}
+    set all [list {} {*}$rows {}]
+    set n [llength $all]
+    for {set k 0} {$k < $n} {incr k} {
+        set row [lindex $all [expr {$n - 1 - $k}]]
+        set y [expr {$k * $rise}]
+        set yc [expr {$y + $plate / 2}]
+        # unit x: dummy, first group, second group, dummy, a 1 um gap between them
+        set first [expr {$k % 2 ? $cross : $ground}]
+        set xs {}
+        set x $margin
+        foreach size [list 1 $first [expr {$count - $first}] 1] {
+            set group {}
+            for {set u 0} {$u < $size} {incr u} {
+                lappend group [r $x]
+                set x [expr {$x + $plate}]
+            }
+            lappend xs $group
+            set x [expr {$x + 1.0}]
+        }
+        set left [lindex $xs 0 0]
+        set right [expr {[lindex $xs 3 0] + $plate}]
+        foreach group $xs {
+            foreach xu $group { place $cell $xu $y }
+        }
+        rect metal6 [expr {$left - 1.15}] [expr {$yc - 2.0}] [expr {$right + 1.15}] [expr {$yc + 2.0}]
+        foreach xv [list [expr {$left - 0.45}] [expr {$right + 0.45}]] {
+            rect metal5 [expr {$xv - 0.5}] [expr {$yc - 0.5}] [expr {$xv + 0.5}] [expr {$yc + 0.5}]
+            rect via5 [expr {$xv - 0.35}] [expr {$yc - 0.35}] [expr {$xv + 0.35}] [expr {$yc + 0.35}]
+        }
+        if {$row eq {}} {
+            rect metal5 $left $y $right [expr {$y + $plate}]
+            continue
+        }
+        lassign $row top crossnet groundnet
+        set bottoms [expr {$k % 2 ? [list $crossnet $groundnet] : [list $groundnet $crossnet]}]
+        # top plate: from the left dummy's via down to metal4, out to a line of its own
+        set rank [expr {$k - 1}]
+        set xl [expr {$margin - 3.0 - $rank * $pitch}]
+        via [expr {$left - 0.45}] $yc 4 5
+        rect metal4 [expr {$xl - $half}] [expr {$yc - $half}] [expr {$left - 0.45 + $half}] [expr {$yc + $half}]
+        lappend lines [list $xl $yc $top]
+        foreach group [lrange $xs 1 2] net $bottoms {
+            set xv [expr {[lindex $group 0] + 1.0 + $rank * $pitch}]
+            via $xv $yc 4 5
+            lappend lines [list $xv $yc $net]
+        }
+    }
+    set used {}
+    foreach line $lines {
+        lassign $line x y net
+        set yb [dict get $bus $net]
+        rect metal4 [expr {$x - $half}] [expr {$yb - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        via $x $yb 3 4
+        lappend used $x
+    }
+    set width [expr {$right + 1.0}]
+    dict for {net y} $bus {
+        track $y 0.0 $width
+        pin $net metal3 0.3 [expr {$y - $half}] 0.6 [expr {$y + $half}]
+    }
+    set tracks_of(caps) $bus
+    set metal4(caps) $used
+}
+
 # Assemblies: cells in a row over a bus of metal3 tracks, one for each net that joins two
 # ports, each port brought down to it by a metal4 column of its own. Every cell keeps its tracks
 # and the x of the metal4 it holds, so an assembly can be a part of the next.
@@ -762,6 +846,12 @@ set triode_cells {
 }
 set triode_pairs {i0a q0a i0b q0b it qt i2 q2 ig1 qg1 ig2 qg2 ga1 gb1 ga2 gb2 dia1 dib1 dia2 dib2}
 
+# node rows from the top: each pair's rows point-symmetric about the centre
+set cap_rows {
+    {v1ip v1in vss} {v1qn v1qp vss} {ringp ringn vss} {bn bp vss}
+    {bp bn vss} {ringn ringp vss} {v1qp v1qn vss} {v1in v1ip vss}
+}
+
 switch $top {
     gm_body { gm_body }
     cmfb { cmfb }
@@ -769,6 +859,7 @@ switch $top {
     ring_misc { ring_misc }
     ring_body { ring_body }
     triodes { triodes $triode_cells $triode_pairs }
+    caps { caparray $cap_rows 5 16 }
 }
 
 load $top
