@@ -39,6 +39,7 @@ proc via {x y from to} {
 array set devices {}
 array set tracks_of {}
 array set metal4 {}
+array set span {}
 
 proc merge_boxes {boxes} {
     set groups {}
@@ -388,6 +389,8 @@ proc block {name nrow prow ngates sd pgates psd shared ports {caps {}}} {
         set x [expr {$x + $pitch}]
     }
 
+    set ::span($name) $width
+
     # capacitors above the pmos gates
     set x $margin
     set all [dict merge $pgate_tracks $p_tracks $ngate_tracks $sd_tracks]
@@ -537,14 +540,16 @@ proc ring_misc {} {
 
 # Triode devices of every gm cell, unit A's split in halves: the halves and the unit B devices
 # of matched cells sit point-symmetric about the array's centre, two rows around one channel,
-# with a dummy at each end of a row. wt is the cell's unit A width.
-proc triodes {cells pairs} {
+# with a dummy at each end of a row. wt is the cell's unit A width; the ring's cells are tuned
+# on vtc, pole 1's on vtf.
+proc triodes {cells pairs ring} {
     global pitch tracks_of metal4
     set gap 0.42
     set dummy {sg13_lv_nmos 0.5 8 1 vss vss vss}
     set halves {}
     dict for {cell wt} $cells {
-        lappend halves [list sg13_lv_nmos [r [expr {$wt / 2.0}]] 8 1 ${cell}a1 vtune ${cell}a2]
+        set gate [expr {$cell in $ring ? "vtc" : "vtf"}]
+        lappend halves [list sg13_lv_nmos [r [expr {$wt / 2.0}]] 8 1 ${cell}a1 $gate ${cell}a2]
     }
     set first {}
     set second {}
@@ -552,7 +557,8 @@ proc triodes {cells pairs} {
         foreach cell [list $a $b] list {first second} {
             # unit B at a fifth of unit A, but no narrower than the kit's 0.15 um
             set w [expr {max(0.15, [r [expr {[dict get $cells $cell] / 5.0}]])}]
-            lappend $list [list sg13_lv_nmos $w 8 1 ${cell}b1 vtune ${cell}b2]
+            set gate [expr {$cell in $ring ? "vtc" : "vtf"}]
+            lappend $list [list sg13_lv_nmos $w 8 1 ${cell}b1 $gate ${cell}b2]
         }
     }
     set lower [list $dummy {*}$halves {*}$first $dummy]
@@ -573,16 +579,16 @@ proc triodes {cells pairs} {
             if {$net ni $unets} { lappend unets $net }
         }
     }
-    set low_gates [tracks {vtune vss} 1.2 -1]
-    set tie_low 1.7
+    set low_gates [tracks {vtf vtc vss} 1.8 -1]
+    set tie_low 2.3
     set lbase [expr {$tie_low + 1.0}]
     set channel [expr {$lbase + $lheight + 0.8}]
     set low_tracks [tracks $nets $channel 1]
     set up_tracks [tracks $unets [expr {$channel + $pitch * [llength $nets]}] 1]
     set ubase [expr {$channel + $pitch * ([llength $nets] + [llength $unets]) + 0.5}]
     set tie_high [expr {$ubase + $uheight + 1.0}]
-    set up_gates [tracks {vtune vss} [expr {$tie_high + 1.2}] 1]
-    set joined {vtune vss}
+    set up_gates [tracks {vtf vtc vss} [expr {$tie_high + 1.2}] 1]
+    set joined {vtf vtc vss}
     foreach net $nets {
         if {$net in $unets && $net ni $joined} { lappend joined $net }
     }
@@ -628,6 +634,7 @@ proc triodes {cells pairs} {
         set x [expr {$x + $pitch}]
     }
     set tracks_of(triodes) $all
+    set ::span(triodes) $width
     set metal4(triodes) {}
 }
 
@@ -712,12 +719,13 @@ proc caparray {rows cross ground} {
         pin $net metal3 0.3 [expr {$y - $half}] 0.6 [expr {$y + $half}]
     }
     set tracks_of(caps) $bus
+    set ::span(caps) $width
     set metal4(caps) $used
 }
 
 # Assemblies: cells in a row over a bus of metal3 tracks, one for each net that joins two
-# ports, each port brought down to it by a metal4 column of its own. Every cell keeps its tracks
-# and the x of the metal4 it holds, so an assembly can be a part of the next.
+# ports, each port brought down to it by a metal4 column of its own. Every cell keeps its tracks,
+# their length and the x of the metal4 it holds, so an assembly can be a part of the next.
 proc bounds {cell} {
     load $cell
     select top cell
@@ -744,8 +752,11 @@ proc assemble {name parts ports {gap 1.0}} {
     dict for {net n} $uses {
         if {$n > 1 || $net in $ports} { lappend nets $net }
     }
-    set bus [tracks $nets [expr {-1.2 - $pitch * ([llength $nets] - 1)}] 1]
-    set bottom [expr {-1.2 - $pitch * [llength $nets]}]
+    # below the lowest part, which may be an assembly with its own bus
+    set floor 0.0
+    foreach box $boxes { set floor [expr {min($floor, [lindex $box 1])}] }
+    set bus [tracks $nets [expr {$floor - 1.2 - $pitch * ([llength $nets] - 1)}] 1]
+    set bottom [expr {$floor - 1.2 - $pitch * [llength $nets]}]
     load $name
     set used {}
     set x 0.0
@@ -759,11 +770,11 @@ proc assemble {name parts ports {gap 1.0}} {
         set taken {}
         foreach m $metal4($cell) { lappend taken [expr {$m + $dx}] }
         lappend used {*}$taken
-        set xc [r [expr {$x + 0.45}]]
+        set xc [r [expr {$dx + 0.45}]]
         dict for {port net} $map {
             if {![dict exists $bus $net]} continue
             while {![clear $xc $taken]} { set xc [r [expr {$xc + $pitch}]] }
-            if {$xc > $x + $x2 - $x1 - 0.45} { error "$name: no room for the columns of $cell" }
+            if {$xc > $dx + $::span($cell) - 0.45} { error "$name: no room for the columns of $cell" }
             set yp [dict get $tracks_of($cell) $port]
             set yb [dict get $bus $net]
             rect metal4 [expr {$xc - $half}] [expr {$yb - $half}] [expr {$xc + $half}] [expr {$yp + $half}]
@@ -782,6 +793,7 @@ proc assemble {name parts ports {gap 1.0}} {
         if {$net in $ports} { pin $net metal3 0.3 [expr {$y - $half}] 0.6 [expr {$y + $half}] }
     }
     set tracks_of($name) $bus
+    set ::span($name) $width
     set metal4($name) $used
     return [list $width [expr {$top - $bottom}]]
 }
@@ -845,11 +857,83 @@ set triode_cells {
     i2 1.083 q2 1.083 dia2 1.083 dib2 1.083 ig1 1 qg1 1 ga2 1 ig2 1 qg2 1 gb2 1
 }
 set triode_pairs {i0a q0a i0b q0b it qt i2 q2 ig1 qg1 ig2 qg2 ga1 gb1 ga2 gb2 dia1 dib1 dia2 dib2}
+set ring_cells {ga1 ga2 gb1 gb2 dia1 dia2 dib1 dib2}
 
 # node rows from the top: each pair's rows point-symmetric about the centre
 set cap_rows {
     {v1ip v1in vss} {v1qn v1qp vss} {ringp ringn vss} {bn bp vss}
     {bp bn vss} {ringn ringp vss} {v1qp v1qn vss} {v1in v1ip vss}
+}
+
+# squarer and detector input replicas on pole 1's nodes, as the ring nodes carry them
+proc core_misc {} {
+    set nrow {
+        {sg13_lv_nmos 2 0.5 1 isx v1ip ist}
+        {sg13_lv_nmos 2 0.5 1 ist v1in isx}
+        {sg13_lv_nmos 4 2 1 ist nbc vss}
+        {sg13_lv_nmos 2 2 1 vdd v1ip idt}
+        {sg13_lv_nmos 2 2 1 idt v1in vdd}
+        {sg13_lv_nmos 2.2 2 1 vdd vcm idt}
+        {sg13_lv_nmos 2.2 2 1 idt vcm vdd}
+        {sg13_lv_nmos 4 2 1 idt nbc vss}
+        {rhigh 0.5 20.445 18 v1ip v1ip}
+        {rhigh 0.5 20.445 18 v1in v1in}
+        {rhigh 0.5 20.445 18 v1qp v1qp}
+        {rhigh 0.5 20.445 18 v1qn v1qn}
+        {sg13_lv_nmos 4 2 1 qdt nbc vss}
+        {sg13_lv_nmos 2.2 2 1 vdd vcm qdt}
+        {sg13_lv_nmos 2.2 2 1 qdt vcm vdd}
+        {sg13_lv_nmos 2 2 1 vdd v1qp qdt}
+        {sg13_lv_nmos 2 2 1 qdt v1qn vdd}
+        {sg13_lv_nmos 4 2 1 qst nbc vss}
+        {sg13_lv_nmos 2 0.5 1 qsx v1qp qst}
+        {sg13_lv_nmos 2 0.5 1 qst v1qn qsx}
+    }
+    set prow {
+        {sg13_lv_pmos 2 0.5 1 isx isx vdd}
+        {sg13_lv_pmos 2 0.5 1 vdd qsx qsx}
+    }
+    block core_misc $nrow $prow {v1ip v1in v1qp v1qn nbc vcm} {vss isx ist idt qsx qst qdt vdd v1ip v1in v1qp v1qn} \
+        {isx qsx} {isx qsx vdd} {} {v1ip v1in v1qp v1qn nbc vcm vdd vss}
+}
+
+# one rail's pole 1 node: its six gm cells and its cmfb; gyp and gyn feed its gyrator cells
+proc rail {r gyp gyn cm} {
+    set parts {}
+    foreach {name inp inn} [list 0a x${r}p x${r}n 0b x${r}p x${r}n t v1${r}n v1${r}p 2 v2${r}n v2${r}p \
+                                g1 $gyp $gyn g2 $gyp $gyn] {
+        lappend parts [list gm_body [gm_ports $r$name $inp $inn v1${r}p v1${r}n $cm]]
+    }
+    lappend parts [list cmfb [list inp v1${r}p inn v1${r}n vcm vcm cmc $cm nbc nbc pdb pdb vdd vdd vss vss]]
+    return $parts
+}
+
+proc core {cells pairs ring rows} {
+    foreach cell {gm_body cmfb negcell ring_misc core_misc} { $cell }
+    ring_body
+    triodes $cells $pairs $ring
+    caparray $rows 5 16
+    set parts [rail i v1qn v1qp cmci]
+    lappend parts [list core_misc {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
+    set map {vtf vtf vtc vtc vss vss}
+    dict for {cell wt} $cells {
+        foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
+    }
+    lappend parts [list triodes $map]
+    lappend parts [list caps {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn ringp ringp ringn ringn bp bp bn bn vss vss}]
+    set map {ringp ringp ringn ringn bp bp bn bn nba nba nbb nbb pba pba pbb pbb nbc nbc vcm vcm pdb pdb vdd vdd vss vss}
+    foreach cell $ring {
+        foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
+    }
+    lappend parts [list ring_body $map]
+    lappend parts {*}[rail q v1ip v1in cmcq]
+    set ports {xip xin xqp xqn v2ip v2in v2qp v2qn v1ip v1in v1qp v1qn vtf vtc ringp ringn nba nbb pba pbb nbc vcm pdb vdd vss}
+    lassign [assemble core $parts $ports] width height
+    # pd reaches no device of the core: its port is a labelled stub
+    load core
+    lassign [bounds core] x1 y1 x2 y2
+    rect metal3 0.0 [expr {$y1 - 1.0}] 0.6 [expr {$y1 - 0.7}]
+    pin pd metal3 0.0 [expr {$y1 - 1.0}] 0.6 [expr {$y1 - 0.7}]
 }
 
 switch $top {
@@ -858,8 +942,10 @@ switch $top {
     negcell { negcell }
     ring_misc { ring_misc }
     ring_body { ring_body }
-    triodes { triodes $triode_cells $triode_pairs }
+    triodes { triodes $triode_cells $triode_pairs $ring_cells }
     caps { caparray $cap_rows 5 16 }
+    core_misc { core_misc }
+    core { core $triode_cells $triode_pairs $ring_cells $cap_rows }
 }
 
 load $top
