@@ -748,19 +748,12 @@ proc assemble {name parts ports {gap 1.0}} {
     foreach part $parts {
         dict for {port net} [lindex $part 1] { dict incr uses $net }
     }
-    set nets {}
-    dict for {net n} $uses {
-        if {$n > 1 || $net in $ports} { lappend nets $net }
-    }
-    # below the lowest part, which may be an assembly with its own bus
-    set floor 0.0
-    foreach box $boxes { set floor [expr {min($floor, [lindex $box 1])}] }
-    set bus [tracks $nets [expr {$floor - 1.2 - $pitch * ([llength $nets] - 1)}] 1]
-    set bottom [expr {$floor - 1.2 - $pitch * [llength $nets]}]
     load $name
+
+    # parts and their columns: {net x y}
+    set columns {}
     set used {}
     set x 0.0
-    set top 0.0
     foreach part $parts box $boxes {
         lassign $part cell map
         lassign $box x1 y1 x2 y2
@@ -772,30 +765,67 @@ proc assemble {name parts ports {gap 1.0}} {
         lappend used {*}$taken
         set xc [r [expr {$dx + 0.45}]]
         dict for {port net} $map {
-            if {![dict exists $bus $net]} continue
+            if {[dict get $uses $net] < 2 && $net ni $ports} continue
             while {![clear $xc $taken]} { set xc [r [expr {$xc + $pitch}]] }
             if {$xc > $dx + $::span($cell) - 0.45} { error "$name: no room for the columns of $cell" }
-            set yp [dict get $tracks_of($cell) $port]
-            set yb [dict get $bus $net]
-            rect metal4 [expr {$xc - $half}] [expr {$yb - $half}] [expr {$xc + $half}] [expr {$yp + $half}]
-            via $xc $yp 3 4
-            via $xc $yb 3 4
+            lappend columns [list $net $xc [dict get $tracks_of($cell) $port]]
             lappend used $xc
             lappend taken $xc
             set xc [r [expr {$xc + $pitch}]]
         }
-        set top [expr {max($top, $y2 - $y1)}]
         set x [expr {$x + $x2 - $x1 + $gap}]
     }
     set width [expr {$x - $gap}]
-    dict for {net y} $bus {
-        track $y 0.0 $width
-        if {$net in $ports} { pin $net metal3 0.3 [expr {$y - $half}] 0.6 [expr {$y + $half}] }
+
+    # Tracks: ports run the whole width, for the next level; other nets only between their
+    # columns, sharing a track where they do not overlap.
+    set spans [dict create]
+    foreach column $columns {
+        lassign $column net xc
+        if {$net in $ports} {
+            dict set spans $net [list 0.0 $width]
+        } elseif {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {min($a, $xc - $half)}] [expr {max($b, $xc + $half)}]]
+        } else {
+            dict set spans $net [list [expr {$xc - $half}] [expr {$xc + $half}]]
+        }
     }
-    set tracks_of($name) $bus
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net {*}[dict get $spans $net] }]]
+    set ends {}
+    set slot [dict create]
+    foreach item $order {
+        lassign $item net a b
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + $pitch > $a} { incr k }
+        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+        dict set slot $net $k
+    }
+    # below the lowest part, which may be an assembly with its own bus
+    set floor 0.0
+    foreach box $boxes { set floor [expr {min($floor, [lindex $box 1])}] }
+    set bus [dict create]
+    dict for {net k} $slot { dict set bus $net [expr {$floor - 1.2 - $k * $pitch}] }
+
+    foreach column $columns {
+        lassign $column net xc yp
+        set yb [dict get $bus $net]
+        rect metal4 [expr {$xc - $half}] [expr {$yb - $half}] [expr {$xc + $half}] [expr {$yp + $half}]
+        via $xc $yp 3 4
+        via $xc $yb 3 4
+    }
+    set own [dict create]
+    dict for {net y} $bus {
+        lassign [dict get $spans $net] a b
+        track $y $a $b
+        if {$net in $ports} {
+            pin $net metal3 0.3 [expr {$y - $half}] 0.6 [expr {$y + $half}]
+            dict set own $net $y
+        }
+    }
+    set tracks_of($name) $own
     set ::span($name) $width
     set metal4($name) $used
-    return [list $width [expr {$top - $bottom}]]
 }
 
 # substrate ring 1 um around a cell, tied to its vss track at the left
