@@ -1,5 +1,5 @@
 # ALLIF core: pole 1 of both rails and the tuning ring, drawn from the kit's generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# make layout; LAYOUT_TOP names one block to draw alone
 
 set out [file normalize [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]]
 set top [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "core"}]
@@ -943,24 +943,24 @@ proc core {cells pairs ring rows} {
     ring_body
     triodes $cells $pairs $ring
     caparray $rows 5 16
-    set parts [rail i v1qn v1qp cmci]
-    lappend parts [list core_misc {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
+    # the triode array between the rails, so few of its nets run past another part
+    set map {ringp ringp ringn ringn bp bp bn bn nba nba nbb nbb pba pba pbb pbb nbc nbc vcm vcm pdb pdb vdd vdd vss vss}
+    foreach cell $ring {
+        foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
+    }
+    set parts [list [list ring_body $map]]
+    lappend parts {*}[rail i v1qn v1qp cmci]
     set map {vtf vtf vtc vtc vss vss}
     dict for {cell wt} $cells {
         foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
     }
     lappend parts [list triodes $map]
-    lappend parts [list caps {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn ringp ringp ringn ringn bp bp bn bn vss vss}]
-    set map {ringp ringp ringn ringn bp bp bn bn nba nba nbb nbb pba pba pbb pbb nbc nbc vcm vcm pdb pdb vdd vdd vss vss}
-    foreach cell $ring {
-        foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
-    }
-    lappend parts [list ring_body $map]
     lappend parts {*}[rail q v1ip v1in cmcq]
+    lappend parts [list core_misc {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
+    lappend parts [list caps {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn ringp ringp ringn ringn bp bp bn bn vss vss}]
     set ports {xip xin xqp xqn v2ip v2in v2qp v2qn v1ip v1in v1qp v1qn vtf vtc ringp ringn nba nbb pba pbb nbc vcm pdb vdd vss}
-    lassign [assemble core $parts $ports] width height
+    assemble core $parts $ports
     # pd reaches no device of the core: its port is a labelled stub
-    load core
     lassign [bounds core] x1 y1 x2 y2
     rect metal3 0.0 [expr {$y1 - 1.0}] 0.6 [expr {$y1 - 0.7}]
     pin pd metal3 0.0 [expr {$y1 - 1.0}] 0.6 [expr {$y1 - 0.7}]
