@@ -740,7 +740,9 @@ proc clear {x taken} {
     return 1
 }
 
-proc assemble {name parts ports {gap 1.0}} {
+# With open set, the ports' tracks too run only between their columns: for the top cell.
+proc assemble {name parts ports {open 0}} {
+    set gap 1.0
     global pitch half tracks_of metal4
     set boxes {}
     foreach part $parts { lappend boxes [bounds [lindex $part 0]] }
@@ -782,13 +784,13 @@ proc assemble {name parts ports {gap 1.0}} {
     set spans [dict create]
     foreach column $columns {
         lassign $column net xc
-        if {$net in $ports} {
+        if {$net in $ports && !$open} {
             dict set spans $net [list 0.0 $width]
         } elseif {[dict exists $spans $net]} {
             lassign [dict get $spans $net] a b
-            dict set spans $net [list [expr {min($a, $xc - $half)}] [expr {max($b, $xc + $half)}]]
+            dict set spans $net [list [expr {min($a, $xc - 2 * $half)}] [expr {max($b, $xc + 2 * $half)}]]
         } else {
-            dict set spans $net [list [expr {$xc - $half}] [expr {$xc + $half}]]
+            dict set spans $net [list [expr {$xc - 2 * $half}] [expr {$xc + 2 * $half}]]
         }
     }
     set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net {*}[dict get $spans $net] }]]
@@ -819,7 +821,7 @@ proc assemble {name parts ports {gap 1.0}} {
         lassign [dict get $spans $net] a b
         track $y $a $b
         if {$net in $ports} {
-            pin $net metal3 0.3 [expr {$y - $half}] 0.6 [expr {$y + $half}]
+            pin $net metal3 $a [expr {$y - $half}] [expr {$a + 0.3}] [expr {$y + $half}]
             dict set own $net $y
         }
     }
@@ -959,7 +961,7 @@ proc core {cells pairs ring rows} {
     lappend parts [list core_misc {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
     lappend parts [list caps {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn ringp ringp ringn ringn bp bp bn bn vss vss}]
     set ports {xip xin xqp xqn v2ip v2in v2qp v2qn v1ip v1in v1qp v1qn vtf vtc ringp ringn nba nbb pba pbb nbc vcm pdb vdd vss}
-    assemble core $parts $ports
+    assemble core $parts $ports 1
     # pd reaches no device of the core: its port is a labelled stub
     lassign [bounds core] x1 y1 x2 y2
     rect metal3 0.0 [expr {$y1 - 1.0}] 0.6 [expr {$y1 - 0.7}]
