@@ -945,18 +945,18 @@ proc core {cells pairs ring rows} {
     ring_body
     triodes $cells $pairs $ring
     caparray $rows 5 16
-    # the triode array between the rails, so few of its nets run past another part
+    # the triode array between the ring and the rails, so few of its nets run past another part
     set map {ringp ringp ringn ringn bp bp bn bn nba nba nbb nbb pba pba pbb pbb nbc nbc vcm vcm pdb pdb vdd vdd vss vss}
     foreach cell $ring {
         foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
     }
     set parts [list [list ring_body $map]]
-    lappend parts {*}[rail i v1qn v1qp cmci]
     set map {vtf vtf vtc vtc vss vss}
     dict for {cell wt} $cells {
         foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
     }
     lappend parts [list triodes $map]
+    lappend parts {*}[rail i v1qn v1qp cmci]
     lappend parts {*}[rail q v1ip v1in cmcq]
     lappend parts [list core_misc {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
     lappend parts [list caps {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn ringp ringp ringn ringn bp bp bn bn vss vss}]
