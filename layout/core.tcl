@@ -733,6 +733,12 @@ proc bounds {cell} {
     return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
 
+# the stretch of a cell's track that a column from above may land on
+proc reach {cell net} {
+    if {[info exists ::reach($cell,$net)]} { return $::reach($cell,$net) }
+    return [list 0.3 [expr {$::span($cell) - 0.3}]]
+}
+
 proc clear {x taken} {
     foreach m $taken {
         if {abs($m - $x) < 0.55} { return 0 }
@@ -740,7 +746,7 @@ proc clear {x taken} {
     return 1
 }
 
-# With open set, the ports' tracks too run only between their columns: for the top cell.
+# open: the top cell, whose ports need no room for a column from above
 proc assemble {name parts ports {open 0}} {
     set gap 1.0
     global pitch half tracks_of metal4
@@ -765,32 +771,42 @@ proc assemble {name parts ports {open 0}} {
         set taken {}
         foreach m $metal4($cell) { lappend taken [expr {$m + $dx}] }
         lappend used {*}$taken
-        set xc [r [expr {$dx + 0.45}]]
+        # the narrowest reach first, before the others take its room
+        set wanted {}
         dict for {port net} $map {
             if {[dict get $uses $net] < 2 && $net ni $ports} continue
+            lassign [reach $cell $port] a b
+            lappend wanted [list $port $net $a $b [expr {$b - $a}]]
+        }
+        foreach item [lsort -real -index 4 $wanted] {
+            lassign $item port net a b
+            set xc [r [expr {$dx + $a + $half}]]
             while {![clear $xc $taken]} { set xc [r [expr {$xc + $pitch}]] }
-            if {$xc > $dx + $::span($cell) - 0.45} { error "$name: no room for the columns of $cell" }
+            if {$xc > $dx + $b - $half} { error "$name: no room for the column of $cell $port" }
             lappend columns [list $net $xc [dict get $tracks_of($cell) $port]]
             lappend used $xc
             lappend taken $xc
-            set xc [r [expr {$xc + $pitch}]]
         }
         set x [expr {$x + $x2 - $x1 + $gap}]
     }
     set width [expr {$x - $gap}]
 
-    # Tracks: ports run the whole width, for the next level; other nets only between their
-    # columns, sharing a track where they do not overlap.
+    # Tracks run only between their columns, sharing a track where they do not overlap. A port's
+    # runs 6 um further each way, so the next level finds room for its own column.
     set spans [dict create]
     foreach column $columns {
         lassign $column net xc
-        if {$net in $ports && !$open} {
-            dict set spans $net [list 0.0 $width]
-        } elseif {[dict exists $spans $net]} {
+        if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] a b
             dict set spans $net [list [expr {min($a, $xc - 2 * $half)}] [expr {max($b, $xc + 2 * $half)}]]
         } else {
             dict set spans $net [list [expr {$xc - 2 * $half}] [expr {$xc + 2 * $half}]]
+        }
+    }
+    if {!$open} {
+        foreach net $ports {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {max(0.0, $a - 6.0)}] [expr {min($width, $b + 6.0)}]]
         }
     }
     set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net {*}[dict get $spans $net] }]]
@@ -823,6 +839,7 @@ proc assemble {name parts ports {open 0}} {
         if {$net in $ports} {
             pin $net metal3 $a [expr {$y - $half}] [expr {$a + 0.3}] [expr {$y + $half}]
             dict set own $net $y
+            set ::reach($name,$net) [list $a $b]
         }
     }
     set tracks_of($name) $own
@@ -846,7 +863,7 @@ proc guard {name} {
         rect metal1 [expr {$a1 + 0.02}] [expr {$b1 + 0.02}] [expr {$a2 - 0.02}] [expr {$b2 - 0.02}]
     }
     set y [dict get $tracks_of($name) vss]
-    track $y [expr {$x1 + 0.08}] 0.0
+    track $y [expr {$x1 + 0.08}] [expr {[lindex [reach $name vss] 0] + 0.3}]
     via [expr {$x1 + 0.23}] $y 1 3
     rect metal2 [expr {$x1 + 0.08}] [expr {$y - 0.3}] [expr {$x1 + 0.38}] [expr {$y + 0.3}]
 }
