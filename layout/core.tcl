@@ -260,7 +260,7 @@ proc capacitor {w l x y top bottom tracks} {
     lappend ::metal4([uplevel {set name}]) $xb $xt
     foreach {xv yv net} [list $xb [expr {$y - 0.6}] $bottom $xt [expr {$y - 2.1}] $top] {
         set yt [dict get $tracks $net]
-        rect metal4 [expr {$xv - 0.15}] [expr {$yt - 0.15}] [expr {$xv + 0.15}] [expr {$yv + 0.15}]
+        rect metal4 [expr {$xv - 0.15}] [expr {min($yt, $yv) - 0.15}] [expr {$xv + 0.15}] [expr {max($yt, $yv) + 0.15}]
         via $xv $yt 3 4
     }
     return [expr {$x + $side}]
@@ -391,19 +391,15 @@ proc block {name nrow prow ngates sd pgates psd shared ports {caps {}}} {
 
     set ::span($name) $width
 
-    # capacitors above the pmos gates
+    # Capacitors over the block, their bottom plates on vss shielding the devices below. Their
+    # plates come down in metal4, which nothing else in a block uses.
     set x $margin
     set all [dict merge $pgate_tracks $p_tracks $ngate_tracks $sd_tracks]
     set ::metal4($name) {}
-    set tallest 0
     foreach cap $caps {
         lassign $cap w l top bottom
-        set x [expr {[capacitor $w $l $x [expr {$height + 3.0}] $top $bottom $all] + 1.0}]
-        set tallest [expr {max($tallest, $l + 1.2)}]
-    }
-    if {$caps ne {}} {
-        set height [expr {$height + 3.0 + $tallest}]
-        set width [expr {max($width, $x)}]
+        set x [expr {[capacitor $w $l $x 3.0 $top $bottom $all] + 1.0}]
+        if {$x > $width || $l + 4.2 > $height} { error "$name: no room for its capacitors" }
     }
     set ::tracks_of($name) $all
     return [list $width $height]
