@@ -149,7 +149,8 @@ proc row_size {specs gap align} {
     return [list [expr {$width - $gap}] $height]
 }
 
-proc row {specs x0 y0 gap align} {
+# With step set, devices are centred on that pitch rather than packed.
+proc row {specs x0 y0 gap align {step 0}} {
     set pins {}
     set x $x0
     lassign [row_size $specs $gap $align] width height
@@ -164,6 +165,8 @@ proc row {specs x0 y0 gap align} {
         lassign [device $model $w $l $nf $align] cell box sd gates
         lassign $box x1 y1 x2 y2
         set y [expr {$align eq "bottom" ? $y0 : $y0 + $height - ($y2 - $y1)}]
+        set here $x
+        if {$step} { set x [expr {$x + ($step - ($x2 - $x1)) / 2}] }
         set x [r $x]
         place $cell $x $y
         set dx [expr {$x - $x1}]
@@ -205,7 +208,7 @@ proc row {specs x0 y0 gap align} {
             }
             lappend pins [list $gate $xc $b1 $b2 gate]
         }
-        set x [expr {$x + $x2 - $x1 + $gap}]
+        set x [expr {$step ? $here + $step : $x + $x2 - $x1 + $gap}]
     }
     return $pins
 }
@@ -540,7 +543,9 @@ proc ring_misc {} {
 # on vtc, pole 1's on vtf.
 proc triodes {cells pairs ring} {
     global pitch tracks_of metal4
-    set gap 0.42
+    # wide enough a gap that a pad of the upper row fits between two of the lower
+    set gap 0.72
+    set shift 0.51
     set dummy {sg13_lv_nmos 0.5 8 1 vss vss vss}
     set halves {}
     dict for {cell wt} $cells {
@@ -561,66 +566,82 @@ proc triodes {cells pairs ring} {
     set upper [list $dummy {*}[lreverse $second] {*}[lreverse $halves] $dummy]
     lassign [row_size $lower $gap bottom] lwidth lheight
     lassign [row_size $upper $gap top] uwidth uheight
-    load triodes
+    set step 0
+    foreach spec [concat $lower $upper] {
+        lassign [device {*}[lrange $spec 0 3] bottom] cell box
+        set step [expr {max($step, [lindex $box 2] - [lindex $box 0] + $gap)}]
+    }
+    set margin [expr {1.0 + 3 * $pitch}]
+    set width [r [expr {[llength $lower] * $step + $margin + $shift + 0.8}]]
 
-    set nets {}
-    foreach spec $lower {
-        foreach net [list [lindex $spec 4] [lindex $spec 6]] {
-            if {$net ni $nets} { lappend nets $net }
+    # Both rows' pads drop onto one set of channel tracks; the upper row sits half a pad
+    # spacing to the right, so no drop from above meets one from below. The rows are drawn
+    # once in a scratch cell for the pads' x.
+    load triodes_probe
+    set spans [dict create]
+    foreach pin [concat [row $lower $margin 0.0 $gap bottom $step] [row $upper [expr {$margin + $shift}] 0.0 $gap top $step]] {
+        lassign $pin net x y1 y2 kind
+        if {$kind eq "gate"} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {min($a, $x - 0.3)}] [expr {max($b, $x + 0.3)}]]
+        } else {
+            dict set spans $net [list [expr {$x - 0.3}] [expr {$x + 0.3}]]
         }
     }
-    set unets {vss}
-    foreach spec $upper {
-        foreach net [list [lindex $spec 4] [lindex $spec 6]] {
-            if {$net ni $unets} { lappend unets $net }
-        }
+    dict set spans vss [list 0.3 [expr {$width - 0.3}]]
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net {*}[dict get $spans $net] }]]
+    set ends {}
+    set slot [dict create]
+    foreach item $order {
+        lassign $item net a b
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + $pitch > $a} { incr k }
+        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+        dict set slot $net $k
     }
+
+    load triodes
     set low_gates [tracks {vtf vtc vss} 1.8 -1]
     set tie_low 2.3
     set lbase [expr {$tie_low + 1.0}]
     set channel [expr {$lbase + $lheight + 0.8}]
-    set low_tracks [tracks $nets $channel 1]
-    set up_tracks [tracks $unets [expr {$channel + $pitch * [llength $nets]}] 1]
-    set ubase [expr {$channel + $pitch * ([llength $nets] + [llength $unets]) + 0.5}]
+    set tracks [dict create]
+    dict for {net k} $slot { dict set tracks $net [expr {$channel + $k * $pitch}] }
+    set ubase [expr {$channel + $pitch * [llength $ends] + 0.5}]
     set tie_high [expr {$ubase + $uheight + 1.0}]
     set up_gates [tracks {vtf vtc vss} [expr {$tie_high + 1.2}] 1]
-    set joined {vtf vtc vss}
-    foreach net $nets {
-        if {$net in $unets && $net ni $joined} { lappend joined $net }
-    }
-    set margin [expr {1.0 + [llength $joined] * $pitch}]
-    set width [r [expr {max($lwidth, $uwidth) + $margin + 0.8}]]
 
-    foreach pin [row $lower $margin $lbase $gap bottom] {
-        drop $pin [expr {[lindex $pin 4] eq "gate" ? $low_gates : $low_tracks}]
+    foreach pin [row $lower $margin $lbase $gap bottom $step] {
+        drop $pin [expr {[lindex $pin 4] eq "gate" ? $low_gates : $tracks}]
     }
-    foreach pin [row $upper $margin $ubase $gap top] {
-        drop $pin [expr {[lindex $pin 4] eq "gate" ? $up_gates : $up_tracks}]
+    foreach pin [row $upper [expr {$margin + $shift}] $ubase $gap top $step] {
+        drop $pin [expr {[lindex $pin 4] eq "gate" ? $up_gates : $tracks}]
     }
     tie sub 0.3 [expr {$width - 0.3}] $tie_low
     tie sub 0.3 [expr {$width - 0.3}] $tie_high
 
-    set all [dict merge $low_gates $up_gates $low_tracks $up_tracks]
-    foreach channel [list $low_gates $low_tracks $up_tracks $up_gates] {
-        dict for {net y} $channel {
-            track $y 0.3 [expr {$width - 0.3}]
-            if {$channel eq $low_gates || ($channel eq $low_tracks && $net ne "vss") || $net ni $joined} {
-                pin $net metal3 0.3 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
-            }
+    foreach channel [list $low_gates $up_gates] {
+        dict for {net y} $channel { track $y 0.3 [expr {$width - 0.3}] }
+    }
+    dict for {net y} $low_gates {
+        pin $net metal3 0.3 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+    }
+    dict for {net y} $tracks {
+        lassign [dict get $spans $net] a b
+        track $y $a $b
+        if {$net ne "vss"} {
+            pin $net metal3 $a [expr {$y - 0.15}] [expr {$a + 0.3}] [expr {$y + 0.15}]
+            set ::reach(triodes,$net) [list $a $b]
         }
     }
-    # nets of both rows joined in the margin, vss with the ties
+    # gate nets of both rows joined in the margin, vss with the channel and the ties
     set x 1.0
-    foreach net $joined {
-        set ys {}
-        foreach channel [list $low_gates $low_tracks $up_tracks $up_gates] {
-            if {[dict exists $channel $net]} {
-                set y [dict get $channel $net]
-                via $x $y 2 3
-                lappend ys $y
-            }
-        }
+    foreach net {vtf vtc vss} {
+        set ys [list [dict get $low_gates $net] [dict get $up_gates $net]]
+        foreach y $ys { via $x $y 2 3 }
         if {$net eq "vss"} {
+            via $x [dict get $tracks vss] 2 3
             foreach y [list [expr {$tie_low + 0.23}] [expr {$tie_high + 0.23}]] {
                 via $x $y 1 2
                 lappend ys $y
@@ -629,7 +650,7 @@ proc triodes {cells pairs ring} {
         column $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         set x [expr {$x + $pitch}]
     }
-    set tracks_of(triodes) $all
+    set tracks_of(triodes) [dict merge $tracks $low_gates]
     set ::span(triodes) $width
     set metal4(triodes) {}
 }
