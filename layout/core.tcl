@@ -484,7 +484,7 @@ proc negcell {} {
 }
 
 # the ring's own devices: dummy outputs, squarer replica, vcm divider and start-up window
-proc ring_misc {} {
+proc ring_devices {} {
     set nrow {
         {sg13_lv_nmos 8 0.5 8 fa1 vss ringp}
         {sg13_lv_nmos 8 0.5 8 fa2 vss ringn}
@@ -531,7 +531,7 @@ proc ring_misc {} {
         {sg13_lv_pmos 0.3 0.13 1 bp kn vdd}
         {sg13_lv_pmos 0.5 0.13 1 vdd kn ctl}
     }
-    block ring_misc $nrow $prow {vss bp bn nbc kd pdb kdb kn kp} \
+    block ring_devices $nrow $prow {vss bp bn nbc kd pdb kdb kn kp} \
         {vss fa1 fa2 fb1 fb2 ringp ringn bp bn sx st kdb kn kx kp vcm vcmr pdb kd} {vdd sx kd pdb kdb kn} \
         {vdd ringp ringn bp bn sx kdb kn kp ctl} {} {ringp ringn bp bn vcm vcmr nbc pdb ctl vdd vss} \
         {{18.3 18.3 kd vss}}
@@ -660,7 +660,7 @@ proc triodes {cells pairs ring} {
 # the other, the bottom plates of a group abutting. A node's two rows lie point-symmetric about
 # the centre; rows of dummies above and below and a dummy at each row end, shorted plate to plate.
 # rows: {top cross ground} from the top down, the cross units on the left in every other row
-proc caparray {rows cross ground} {
+proc cap_array {rows cross ground} {
     global pitch half tracks_of metal4
     set unit 4.34
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit]
@@ -893,7 +893,7 @@ proc gm_ports {prefix inp inn outp outn cmc} {
 
 # the ring without its triode devices and node capacitors
 proc ring_body {} {
-    foreach cell {gm_body cmfb negcell ring_misc} { $cell }
+    foreach cell {gm_body cmfb negcell ring_devices} { $cell }
     set parts [list \
         [list gm_body [gm_ports dia1 ringp ringn ha1 ha1 ha1]] \
         [list gm_body [gm_ports dia2 ringp ringn ha2 ha2 ha2]] \
@@ -901,7 +901,7 @@ proc ring_body {} {
         [list gm_body [gm_ports ga2 bn bp ringp ringn cma]] \
         [list cmfb {inp ringp inn ringn vcm vcmr cmc cma nbc nbc pdb pdb vdd vdd vss vss}] \
         [list negcell {inp ringp inn ringn ctl ctl nba nba nbc nbc pba pba pdb pdb vdd vdd vss vss}] \
-        [list ring_misc {ringp ringp ringn ringn bp bp bn bn vcm vcm vcmr vcmr nbc nbc pdb pdb ctl ctl vdd vdd vss vss}] \
+        [list ring_devices {ringp ringp ringn ringn bp bp bn bn vcm vcm vcmr vcmr nbc nbc pdb pdb ctl ctl vdd vdd vss vss}] \
         [list negcell {inp bp inn bn ctl ctl nba nba nbc nbc pba pba pdb pdb vdd vdd vss vss}] \
         [list cmfb {inp bp inn bn vcm vcmr cmc cmb nbc nbc pdb pdb vdd vdd vss vss}] \
         [list gm_body [gm_ports gb1 ringp ringn bp bn cmb]] \
@@ -932,7 +932,7 @@ set cap_rows {
 }
 
 # squarer and detector input replicas on pole 1's nodes, as the ring nodes carry them
-proc core_misc {} {
+proc replicas {} {
     set nrow {
         {sg13_lv_nmos 2 0.5 1 isx v1ip ist}
         {sg13_lv_nmos 2 0.5 1 ist v1in isx}
@@ -959,7 +959,7 @@ proc core_misc {} {
         {sg13_lv_pmos 2 0.5 1 isx isx vdd}
         {sg13_lv_pmos 2 0.5 1 vdd qsx qsx}
     }
-    block core_misc $nrow $prow {v1ip v1in v1qp v1qn nbc vcm} {vss isx ist idt qsx qst qdt vdd v1ip v1in v1qp v1qn} \
+    block replicas $nrow $prow {v1ip v1in v1qp v1qn nbc vcm} {vss isx ist idt qsx qst qdt vdd v1ip v1in v1qp v1qn} \
         {isx qsx} {isx qsx vdd} {} {v1ip v1in v1qp v1qn nbc vcm vdd vss}
 }
 
@@ -975,10 +975,10 @@ proc rail {r gyp gyn cm} {
 }
 
 proc core {cells pairs ring rows} {
-    foreach cell {gm_body cmfb negcell ring_misc core_misc} { $cell }
+    foreach cell {gm_body cmfb negcell ring_devices replicas} { $cell }
     ring_body
     triodes $cells $pairs $ring
-    caparray $rows 5 16
+    cap_array $rows 5 16
     # the triode array between the ring and the rails, so few of its nets run past another part
     set map {ringp ringp ringn ringn bp bp bn bn nba nba nbb nbb pba pba pbb pbb nbc nbc vcm vcm pdb pdb vdd vdd vss vss}
     foreach cell $ring {
@@ -992,7 +992,7 @@ proc core {cells pairs ring rows} {
     lappend parts [list triodes $map]
     lappend parts {*}[rail i v1qn v1qp cmci]
     lappend parts {*}[rail q v1ip v1in cmcq]
-    lappend parts [list core_misc {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
+    lappend parts [list replicas {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
     lappend parts [list caps {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn ringp ringp ringn ringn bp bp bn bn vss vss}]
     set ports {xip xin xqp xqn v2ip v2in v2qp v2qn v1ip v1in v1qp v1qn vtf vtc ringp ringn nba nbb pba pbb nbc vcm pdb vdd vss}
     assemble core $parts $ports 1
@@ -1006,11 +1006,11 @@ switch $top {
     gm_body { gm_body }
     cmfb { cmfb }
     negcell { negcell }
-    ring_misc { ring_misc }
+    ring_devices { ring_devices }
     ring_body { ring_body }
     triodes { triodes $triode_cells $triode_pairs $ring_cells }
-    caps { caparray $cap_rows 5 16 }
-    core_misc { core_misc }
+    caps { cap_array $cap_rows 5 16 }
+    replicas { replicas }
     core { core $triode_cells $triode_pairs $ring_cells $cap_rows }
 }
 
