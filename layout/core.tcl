@@ -539,7 +539,7 @@ proc ring_devices {} {
 
 # Triode devices of every gm cell, unit A's split in halves: the halves and the unit B devices
 # of matched cells sit point-symmetric about the array's centre, two rows around one channel,
-# with a dummy at each end of a row. wt is the cell's unit A width; the ring's cells are tuned
+# with a dummy at each end of a row; the upper row's shift moves every centroid alike. wt is the cell's unit A width; the ring's cells are tuned
 # on vtc, pole 1's on vtf.
 proc triodes {cells pairs ring} {
     global pitch tracks_of metal4
