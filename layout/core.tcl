@@ -589,6 +589,11 @@ proc triodes {cells pairs ring} {
             dict set spans $net [list [expr {$x - 0.3}] [expr {$x + 0.3}]]
         }
     }
+    # 8 um more each way, so a column from above finds room between those of the parts below
+    dict for {net span} $spans {
+        lassign $span a b
+        dict set spans $net [list [expr {max(0.3, $a - 8.0)}] [expr {min($width - 0.3, $b + 8.0)}]]
+    }
     dict set spans vss [list 0.3 [expr {$width - 0.3}]]
     set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net {*}[dict get $spans $net] }]]
     set ends {}
@@ -775,19 +780,34 @@ proc assemble {name parts ports {open 0}} {
     }
     load $name
 
-    # parts and their columns: {net x y}
+    # Parts and their columns, {net x y}. A part given {first last} sits over the parts of
+    # those places in the row instead, its columns passing down between theirs.
     set columns {}
     set used {}
+    set placed {}
     set x 0.0
     foreach part $parts box $boxes {
-        lassign $part cell map
+        lassign $part cell map over
         lassign $box x1 y1 x2 y2
-        set x [r $x]
-        place $cell $x $y1
-        set dx [expr {$x - $x1}]
-        set taken {}
-        foreach m $metal4($cell) { lappend taken [expr {$m + $dx}] }
-        lappend used {*}$taken
+        if {$over ne {}} {
+            lassign $over first last
+            set below [lrange $placed $first $last]
+            set left [lindex $below 0 0]
+            set right [lindex $below end 2]
+            set top [tcl::mathfunc::max {*}[lmap item $below { lindex $item 3 }]]
+            set dx [r [expr {($left + $right - ($x2 - $x1)) / 2 - $x1}]]
+            set dy [r [expr {$top + 1.5 - $y1}]]
+            place $cell [expr {$dx + $x1}] [expr {$dy + $y1}]
+        } else {
+            set x [r $x]
+            place $cell $x $y1
+            set dx [expr {$x - $x1}]
+            set dy 0.0
+        }
+        set own {}
+        foreach m $metal4($cell) { lappend own [expr {$m + $dx}] }
+        lappend used {*}$own
+        set taken [expr {$over ne {} ? $used : $own}]
         # the narrowest reach first, before the others take its room
         set wanted {}
         dict for {port net} $map {
@@ -800,11 +820,12 @@ proc assemble {name parts ports {open 0}} {
             set xc [r [expr {$dx + $a + $half}]]
             while {![clear $xc $taken]} { set xc [r [expr {$xc + $pitch}]] }
             if {$xc > $dx + $b - $half} { error "$name: no room for the column of $cell $port" }
-            lappend columns [list $net $xc [dict get $tracks_of($cell) $port]]
+            lappend columns [list $net $xc [expr {[dict get $tracks_of($cell) $port] + $dy}]]
             lappend used $xc
             lappend taken $xc
         }
-        set x [expr {$x + $x2 - $x1 + $gap}]
+        lappend placed [list [expr {$dx + $x1}] [expr {$dy + $y1}] [expr {$dx + $x2}] [expr {$dy + $y2}]]
+        if {$over eq {}} { set x [expr {$x + $x2 - $x1 + $gap}] }
     }
     set width [expr {$x - $gap}]
 
@@ -838,7 +859,7 @@ proc assemble {name parts ports {open 0}} {
     }
     # below the lowest part, which may be an assembly with its own bus
     set floor 0.0
-    foreach box $boxes { set floor [expr {min($floor, [lindex $box 1])}] }
+    foreach item $placed { set floor [expr {min($floor, [lindex $item 1])}] }
     set bus [dict create]
     dict for {net k} $slot { dict set bus $net [expr {$floor - 1.2 - $k * $pitch}] }
 
@@ -979,21 +1000,22 @@ proc core {cells pairs ring rows} {
     ring_body
     triodes $cells $pairs $ring
     cap_array $rows 5 16
-    # the triode array between the ring and the rails, so few of its nets run past another part
+    # the triode array over the rails, so few of its nets run past another part
     set map {ringp ringp ringn ringn bp bp bn bn nba nba nbb nbb pba pba pbb pbb nbc nbc vcm vcm pdb pdb vdd vdd vss vss}
     foreach cell $ring {
         foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
     }
     set parts [list [list ring_body $map]]
+    lappend parts {*}[rail i v1qn v1qp cmci]
+    lappend parts {*}[rail q v1ip v1in cmcq]
+    set rails [list 1 [expr {[llength $parts] - 1}]]
+    lappend parts [list replicas {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
+    lappend parts [list caps {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn ringp ringp ringn ringn bp bp bn bn vss vss}]
     set map {vtf vtf vtc vtc vss vss}
     dict for {cell wt} $cells {
         foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
     }
-    lappend parts [list triodes $map]
-    lappend parts {*}[rail i v1qn v1qp cmci]
-    lappend parts {*}[rail q v1ip v1in cmcq]
-    lappend parts [list replicas {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
-    lappend parts [list caps {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn ringp ringp ringn ringn bp bp bn bn vss vss}]
+    lappend parts [list triodes $map $rails]
     set ports {xip xin xqp xqn v2ip v2in v2qp v2qn v1ip v1in v1qp v1qn vtf vtc ringp ringn nba nbb pba pbb nbc vcm pdb vdd vss}
     assemble core $parts $ports 1
     # pd reaches no device of the core: its port is a labelled stub
