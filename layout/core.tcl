@@ -781,7 +781,8 @@ proc assemble {name parts ports {open 0}} {
     load $name
 
     # Parts and their columns, {net x y}. A part given {first last} sits over the parts of
-    # those places in the row instead, its columns passing down between theirs.
+    # those places in the row instead, from the first one's left, its columns passing down
+    # between theirs.
     set columns {}
     set used {}
     set placed {}
@@ -792,10 +793,8 @@ proc assemble {name parts ports {open 0}} {
         if {$over ne {}} {
             lassign $over first last
             set below [lrange $placed $first $last]
-            set left [lindex $below 0 0]
-            set right [lindex $below end 2]
             set top [tcl::mathfunc::max {*}[lmap item $below { lindex $item 3 }]]
-            set dx [r [expr {($left + $right - ($x2 - $x1)) / 2 - $x1}]]
+            set dx [r [expr {[lindex $below 0 0] - $x1}]]
             set dy [r [expr {$top + 1.5 - $y1}]]
             place $cell [expr {$dx + $x1}] [expr {$dy + $y1}]
         } else {
@@ -1008,14 +1007,14 @@ proc core {cells pairs ring rows} {
     set parts [list [list ring_body $map]]
     lappend parts {*}[rail i v1qn v1qp cmci]
     lappend parts {*}[rail q v1ip v1in cmcq]
-    set rails [list 1 [expr {[llength $parts] - 1}]]
-    lappend parts [list replicas {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
     lappend parts [list caps {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn ringp ringp ringn ringn bp bp bn bn vss vss}]
     set map {vtf vtf vtc vtc vss vss}
     dict for {cell wt} $cells {
         foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
     }
-    lappend parts [list triodes $map $rails]
+    # over the rails: the triode array from pole 1's first cell, the replicas from the Q rail's fourth
+    lappend parts [list triodes $map {1 9}]
+    lappend parts [list replicas {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss} {11 14}]
     set ports {xip xin xqp xqn v2ip v2in v2qp v2qn v1ip v1in v1qp v1qn vtf vtc ringp ringn nba nbb pba pbb nbc vcm pdb vdd vss}
     assemble core $parts $ports 1
     # pd reaches no device of the core: its port is a labelled stub
