@@ -829,7 +829,7 @@ proc assemble {name parts ports {open 0}} {
     set width [expr {$x - $gap}]
 
     # Tracks run only between their columns, sharing a track where they do not overlap. A port's
-    # runs 6 um further each way, so the next level finds room for its own column.
+    # runs 12 um further each way, so the next level finds room for its own column.
     set spans [dict create]
     foreach column $columns {
         lassign $column net xc
@@ -843,7 +843,7 @@ proc assemble {name parts ports {open 0}} {
     if {!$open} {
         foreach net $ports {
             lassign [dict get $spans $net] a b
-            dict set spans $net [list [expr {max(0.0, $a - 6.0)}] [expr {min($width, $b + 6.0)}]]
+            dict set spans $net [list [expr {max(0.0, $a - 12.0)}] [expr {min($width, $b + 12.0)}]]
         }
     }
     set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net {*}[dict get $spans $net] }]]
@@ -919,16 +919,18 @@ proc ring_body {} {
         [list gm_body [gm_ports dia2 ringp ringn ha2 ha2 ha2]] \
         [list gm_body [gm_ports ga1 bn bp ringp ringn cma]] \
         [list gm_body [gm_ports ga2 bn bp ringp ringn cma]] \
-        [list cmfb {inp ringp inn ringn vcm vcmr cmc cma nbc nbc pdb pdb vdd vdd vss vss}] \
-        [list negcell {inp ringp inn ringn ctl ctl nba nba nbc nbc pba pba pdb pdb vdd vdd vss vss}] \
         [list ring_devices {ringp ringp ringn ringn bp bp bn bn vcm vcm vcmr vcmr nbc nbc pdb pdb ctl ctl vdd vdd vss vss}] \
-        [list negcell {inp bp inn bn ctl ctl nba nba nbc nbc pba pba pdb pdb vdd vdd vss vss}] \
-        [list cmfb {inp bp inn bn vcm vcmr cmc cmb nbc nbc pdb pdb vdd vdd vss vss}] \
         [list gm_body [gm_ports gb1 ringp ringn bp bn cmb]] \
         [list gm_body [gm_ports gb2 ringp ringn bp bn cmb]] \
         [list gm_body [gm_ports dib1 bp bn hb1 hb1 hb1]] \
         [list gm_body [gm_ports dib2 bp bn hb2 hb2 hb2]] \
     ]
+    # each node's negative cell and cmfb over its gm cells
+    lappend parts \
+        [list negcell {inp ringp inn ringn ctl ctl nba nba nbc nbc pba pba pdb pdb vdd vdd vss vss} {0 2}] \
+        [list cmfb {inp ringp inn ringn vcm vcmr cmc cma nbc nbc pdb pdb vdd vdd vss vss} {3 3}] \
+        [list negcell {inp bp inn bn ctl ctl nba nba nbc nbc pba pba pdb pdb vdd vdd vss vss} {5 7}] \
+        [list cmfb {inp bp inn bn vcm vcmr cmc cmb nbc nbc pdb pdb vdd vdd vss vss} {8 8}]
     set ports {ringp ringn bp bn nba nbb pba pbb nbc vcm pdb vdd vss}
     foreach prefix {dia1 dia2 ga1 ga2 gb1 gb2 dib1 dib2} {
         foreach end {a1 a2 b1 b2} { lappend ports $prefix$end }
