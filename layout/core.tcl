@@ -745,8 +745,8 @@ proc cap_array {rows cross ground} {
     set metal4(caps) $used
 }
 
-# Assemblies: cells in a row over a bus of metal3 tracks, one for each net that joins two
-# ports, each port brought down to it by a metal4 column of its own. Every cell keeps its tracks,
+# Assemblies: cells in a row, some over others, above a bus of metal3 tracks for the nets that
+# join two ports, each port brought down to it by a metal4 column of its own. Every cell keeps its tracks,
 # their length and the x of the metal4 it holds, so an assembly can be a part of the next.
 proc bounds {cell} {
     load $cell
@@ -770,8 +770,8 @@ proc clear {x taken} {
 
 # open: the top cell, whose ports need no room for a column from above
 proc assemble {name parts ports {open 0}} {
-    set gap 1.0
     global pitch half tracks_of metal4
+    set gap 1.0
     set boxes {}
     foreach part $parts { lappend boxes [bounds [lindex $part 0]] }
     set uses [dict create]
