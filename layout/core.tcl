@@ -768,6 +768,32 @@ proc clear {x taken} {
     return 1
 }
 
+# where a net's next column should go: by its columns so far, else anywhere
+proc toward {columns net} {
+    set xs [lmap column $columns { expr {[lindex $column 0] eq $net ? [lindex $column 1] : [continue]} }]
+    if {$xs eq {}} { return {} }
+    return [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+}
+
+# the free column place between lo and hi nearest the target, on the channel pitch from lo
+proc slot {lo hi target taken} {
+    global pitch
+    set lo [r $lo]
+    set count [expr {int(floor(($hi - $lo) / $pitch))}]
+    set near 0
+    if {$target ne {}} { set near [expr {max(0, min($count, int(round(($target - $lo) / $pitch))))}] }
+    set order [list $near]
+    for {set d 1} {$d <= $count} {incr d} {
+        if {$near + $d <= $count} { lappend order [expr {$near + $d}] }
+        if {$near - $d >= 0} { lappend order [expr {$near - $d}] }
+    }
+    foreach k $order {
+        set x [r [expr {$lo + $k * $pitch}]]
+        if {[clear $x $taken]} { return $x }
+    }
+    return {}
+}
+
 # open: the top cell, whose ports need no room for a column from above
 proc assemble {name parts ports {open 0}} {
     global pitch half tracks_of metal4
@@ -816,9 +842,8 @@ proc assemble {name parts ports {open 0}} {
         }
         foreach item [lsort -real -index 4 $wanted] {
             lassign $item port net a b
-            set xc [r [expr {$dx + $a + $half}]]
-            while {![clear $xc $taken]} { set xc [r [expr {$xc + $pitch}]] }
-            if {$xc > $dx + $b - $half} { error "$name: no room for the column of $cell $port" }
+            set xc [slot [expr {$dx + $a + $half}] [expr {$dx + $b - $half}] [toward $columns $net] $taken]
+            if {$xc eq {}} { error "$name: no room for the column of $cell $port" }
             lappend columns [list $net $xc [expr {[dict get $tracks_of($cell) $port] + $dy}]]
             lappend used $xc
             lappend taken $xc
