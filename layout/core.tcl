@@ -418,8 +418,10 @@ proc gm_body {} {
         {sg13_lv_nmos 8 0.5 1 outn inp sa1}
         {sg13_lv_nmos 6 2 1 sa2 nba vss}
         {sg13_lv_nmos 1.2 2 1 vss nbb sb1}
-        {sg13_lv_nmos 3.2 0.5 1 outn inp sb1}
-        {sg13_lv_nmos 3.2 0.5 1 outp inn sb2}
+        {sg13_lv_nmos 1.6 0.5 1 outn inp sb1}
+        {sg13_lv_nmos 1.6 0.5 1 outp inn sb2}
+        {sg13_lv_nmos 1.6 0.5 1 outp inn sb2}
+        {sg13_lv_nmos 1.6 0.5 1 outn inp sb1}
         {sg13_lv_nmos 1.2 2 1 sb2 nbb vss}
     }
     set prow {
