@@ -11,7 +11,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing-%.$
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build system test pytest signoff logic layout $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
+.PHONY: all build system test pytest signoff logic layout layout-png $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
 
 all: build
 
@@ -70,6 +70,10 @@ layout:
 	LAYOUT_TOP=$(LAYOUT_TOP) LAYOUT_OUT=build/layout/$(LAYOUT_TOP) $(MAGIC) layout/core.tcl > build/layout/$(LAYOUT_TOP).log 2>&1 \
 		|| (tail -20 build/layout/$(LAYOUT_TOP).log; false)
 	$${PYTHON_EXE:-python3} scripts/resistor_marks.py build/layout/$(LAYOUT_TOP)/$(LAYOUT_TOP).gds
+
+# the picture in doc/, drawn from the core that make layout writes
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/core/core.gds core doc/core_layout.png 1600
 
 clean:
 	rm -rf build

@@ -11,6 +11,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import deckrun  # noqa: E402
 import measure  # noqa: E402
 
+# In test mode the inputs settle through 1.6 MOhm and 2 pF, too slowly for the transient that
+# starts the operating point, so that transient runs with the bypass on. The coupler's logic then
+# stands the other way, and its nodes start free.
+BYPASSED = {"Vto tovr 0 {vdd}": "Vto tovr 0 0", "Vpre pre 0 0": "Vpre pre 0 {vdd}"}
+
 FILTER = """
 .option method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
@@ -65,7 +70,7 @@ def main():
     print(f"vtune_lock_v = {vlock:.4f}")
 
     deck = FILTER.replace("{vlock}", f"{vlock:.5f}").replace("{range1}", "{vdd}" if range11 else "0")
-    deckrun.run("filter", deck)
+    deckrun.run("filter", deck, settle=True, hold=BYPASSED, free=("xin.",))
     freq, (di, dq) = measure.read_wrdata(os.path.join(folder, "desired.txt"), 2, complex_values=True)
     _, (ii, iq) = measure.read_wrdata(os.path.join(folder, "image.txt"), 2, complex_values=True)
     rejection = measure.power_ratio_db(di, dq, ii, iq)

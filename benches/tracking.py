@@ -17,7 +17,7 @@ Vpdb pdb 0 {vdd}
 Vr1 range1 0 {range1}
 Vr0 range0 0 {vdd}
 XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
-Vt vt 0 0.75
+Vt vt 0 {vmid}
 EIP eip 0 vcm 0 1
 EIN ein 0 vcm 0 1
 EQP eqp 0 vcm 0 1
@@ -54,12 +54,12 @@ STEP = 0.015
 def filter_centres(points, range11=False, name="filter"):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     deck = FILTER.replace("{points}", " ".join(f"{v:.4f}" for v in points)).replace("{name}", name)
-    deck = deck.replace("{range1}", "{vdd}" if range11 else "0")
+    deck = deck.replace("{range1}", "{vdd}" if range11 else "0").replace("{vmid}", f"{points[len(points) // 2]:.4f}")
     for v in points:
         path = os.path.join(folder, f"{name}_{v:.4f}.txt")
         if os.path.exists(path):
             os.remove(path)
-    deckrun.run(name, deck)
+    deckrun.run(name, deck, settle=True)
     centres = []
     for v in points:
         freq, (hi, hq) = measure.read_wrdata(os.path.join(folder, f"{name}_{v:.4f}.txt"), 2, complex_values=True)

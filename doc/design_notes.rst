@@ -183,6 +183,15 @@ the steps short anyway. ``scripts/standin.py BENCH CORNER`` (``make standin-syst
 the deck that the sign-off writes, with the kit's models as they are, outside the sign-off and
 without its time-out, and prints its figures as a stand-in.
 
+Three 2.5 us slices of the system deck at tt on one core, all run through: with the 0.1 ns
+windows 668 s, with breakpoints 0.5 ns apart in the same windows 456 s, and with no windows and
+a 0.2 ns step limit 545 s. Run to the end, the last variant stopped at 2.39 us at tt, while at
+slow it ran through in 43 minutes (ready 13.23 us after en, desired over image 32.7 dB, idd
+0.588 mA, vtune 0.691 V, ripple 0.88 mV, ring tone 2.5 mV). Its AC map in test mode then failed
+its operating point (operating points at slow), so it gave no fc or rej10. A
+stop is a matter of chance at every setting we tried, and none of them brings a run to ready
+within the bench's 25 minutes.
+
 Sequencer RTL in an event simulator
 -----------------------------------
 The RTL's resets were edge-triggered (posedge pd, negedge cco_run). A bench that starts in
@@ -287,5 +296,74 @@ transient operating point, which ends in a state that rejects the image by 8 dB 
 pins at 0.3 V and the Q pins at 0.9 V. The same sample with all four pins at 0.6 V goes the
 same way and ends at 27.8 dB, and at range 01 the operating point converges at once (27.7 dB).
 With vtune at 0.691 V the range 11 operating point fails outright. Nodesets that latch the
-ring's two node pairs did not change it. Until the cause is found the range 11 row is not
-run in the sign-off.
+ring's two node pairs did not change it. With the settled starts of the next section the same
+two samples gave 27.90 and 27.71 dB, and range 11 now has its own row (``imrr_r11``).
+
+Operating points at slow
+------------------------
+With the ring's start-up window (the RC on pdb, three gates and the hold of the negative
+cells), the AC operating points of the filter and of the pump deck failed at the slow corner.
+Gmin stepping and source stepping failed, and ngspice's transient operating point then ran
+for minutes or stopped. In the sign-off run of 2a8cb13 this took 9 of the 10 ``imrr`` samples
+at slow, the tuning loop of ``stability``, the pump deck of ``pllstep`` and the filter of
+``tracking``, which had all met at slow with the ring before the window. The result hung on
+small changes: in the tracking deck the operating point converged at two of the three
+vtunes and failed at the third (0.676 V), and the first ``imrr`` sample converged with the
+1 MOhm window and failed with the 2 MOhm one.
+
+The operating point that is wanted holds the ring at its balance, with both node pairs at
+0.580 V and ctl at 0.725 V at slow, and that balance is unstable because the ring
+oscillates. Newton's method only finds it from a close start. We first took the node
+voltages at the end of a 2 us transient from power-down as nodesets, and the deck's operating
+point still failed at 0.676 V, from its own transient and from one at the middle vtune. At
+2 us the ring at slow has only just left its start-up window (ringp at 0.10 V and ringn at
+1.08 V at 1.6 us, ctl still at 0.35 V at 2 us). Starts taken at 2.6 and 2.8 us converged by
+plain Newton at every vtune we tried, and the balance found at one vtune converged in 2 s at
+a vtune 15 mV away. Raising the iteration limit (itl1 1000) or the gmin and source steps
+(100 each), or averaging each ring pair, did not help.
+
+Every AC deck with the ring (the filter of ``imrr`` and ``tracking``, the pump deck of
+``stability`` and ``pllstep``) therefore runs a 3 us transient from power-down first. Its
+node voltages at 2.6 us, 2.8 us and 3 us each start a trial operating point, and the first
+trial that converges without the transient fallback, with ringp and ringn within 20 mV, gives
+the nodesets of the deck. The decks themselves turn the fallback into a 1 ns run and fail if
+it is taken, so an operating point that is not a DC solution never reaches a figure. The
+pump deck's transient holds the loop filter at the lock point through 1 kOhm.
+
+Two more causes showed up on the way. The pump deck held lf at the lock point through
+1e12 Ohm, and leakage left its operating point 0.24 V low at slow (0.449 against 0.691 V), so
+the ring's triode gates sat away from lock and no start near lock converged. It now holds lf
+through 1 GOhm, which moves the loop filter's impedance from 10 kHz up by under 0.1 %. At slow
+the charge-packet fit then agrees better with the model (gain scale 0.995 against 0.822, fit
+residue 0.67 against 1.63 mV rms). In the image rejection deck the input coupler in test mode
+settles through 1.6 MOhm and 2 pF, and after 3 us the filter inputs still sat at 0.17 V
+against 0.558 V. Its transient now runs with the bypass on. The bypass logic then stands the
+other way than in the deck, and a start with that gate flipped failed at every instant, so the
+coupler's inner nodes get no nodeset.
+
+Runs at slow with these starts, outside the sign-off: tracking 0.273 % (first trial), the
+tuning loop and cmfb margins 55.68 degrees (first trial), the charge-packet margin 59.83
+degrees, and two image rejection samples 27.98 and 28.26 dB (the second converged at its third
+trial). The bench times were 3.2, 4.8, 10.6 and 5.3 minutes.
+
+Layout of the core
+------------------
+``make layout`` draws the core from the kit's generators: pole 1 of both rails, the ring in
+its own substrate guard ring, the 40 triode devices of pole 1 and the ring in one
+point-symmetric array with end dummies, and the node capacitors of both in one array of
+4.34 um unit cap_cmim cells with dummy rows. It is clean in the kit's DRC deck, and every
+block of it matches its schematic alone. The core as a whole matches only against a copy of
+the schematic with two changes, which the layout cannot make:
+
+- The unit B triode devices are wt/5 wide, 0.2166 um in most cells and 0.127 um in the
+  terminations. The generator draws in 10 nm steps, so 0.2166 um comes out 1.6 % wide, and
+  0.127 um is below the kit's minimum width of 0.15 um, a size the models simulate but the
+  process cannot make. The unit B triode needs drawable widths (a longer device of a legal
+  width, for example) and a new check of gm at range 11.
+- The estimated wire loads in gm_cell and ring are ideal capacitors, which the match refuses.
+  They go once the core's extracted netlist replaces them.
+
+The drawn core is 1055 by 125 um, 0.132 mm2, against 0.03 mm2 in the plan. It is one row of
+blocks over metal3 buses, with the triode array and the replicas over the rails and each ring
+node's negative cell and cmfb over its gm cells. The budget needs a two-dimensional floorplan.
+

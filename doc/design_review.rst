@@ -105,7 +105,9 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - Unit B is a fifth of unit A; range 10 is decoded as 01. The pump is not rescaled
        because the ring gain rises by only a fifth.
      - ``ota_gm`` prints ``gm_dev_pct`` at range 11 as well; ``stability`` runs both ranges
-       (1.6 % at range 11, slow corner). idd and imrr at range 11 are not run yet and are listed as pending.
+       (1.6 % at range 11, slow corner). ``imrr11`` runs the image rejection at range 11 on four
+       samples a corner (row imrr_r11, README). idd at range 11 waits for the system bench and is
+       listed as pending.
    * - C4
      - The centre frequency is never measured with the extracted core.
      - high

@@ -1,5 +1,6 @@
 """Runs ngspice decks for command testbenches, with the sign-off header and netlist."""
 
+import math
 import os
 import re
 import subprocess
@@ -19,9 +20,14 @@ def levels(names=LEVELS):
     return "".join(f".include {os.path.join(ROOT, 'spice', name + '.spice')}\n" for name in names)
 
 
-def run(name, body, folder=None):
-    """Writes NAME.sp in the run folder, runs it, and returns ngspice's output."""
-    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
+def run(name, body, folder=None, settle=False, hold=None, free=()):
+    """Writes NAME.sp in the run folder, runs it, and returns ngspice's output. With settle, the
+    deck's operating point starts from the nodesets that settled() gives: hold maps lines of the
+    deck to the lines that its settling transient runs instead, and the nodes under the instance
+    prefixes in free get no nodeset."""
+    folder = os.path.abspath(folder or os.environ.get("SIGNOFF_DIR", "."))
+    if settle:
+        body = settled(name, body, folder, hold, free) + body.replace(".control", ".control\n" + NO_FALLBACK, 1)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -35,7 +41,109 @@ def run(name, body, folder=None):
         log.write(output)
     if result.returncode != 0 or re.search(r"^\s*Error|Timestep too small|simulation\(s\) aborted", output, re.M):
         raise DeckError(f"{name}: ngspice failed, see {name}.log")
+    if settle and FALLBACK in output:
+        raise DeckError(f"{name}: the operating point failed from the settled nodesets, see {name}.log")
     return output
+
+
+# The AC decks' operating points, the ring's balance among them, fail gmin and source stepping
+# at the slow corner, and ngspice's fallback, a transient operating point, stops mid-cycle of
+# the running ring. Each such deck is first run for a short transient from power-down, and its
+# node voltages at one of three instants are the nodesets of a trial operating point. The first
+# trial that converges without the fallback, with the ring balanced, gives the nodesets of the
+# deck itself. At the slow corner the ring leaves its start-up window about 1.6 us after the
+# release, and starts taken before about 2.5 us failed.
+RELEASED = {
+    "Vpd pd 0 0": "Vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)",
+    "Vpdb pdb 0 {vdd}": "Vpdb pdb 0 pwl(0 0 0.2u 0 0.21u {vdd})",
+}
+INSTANTS = ("2.5u", "2.6u", "2.7u", "2.8u", "2.9u")
+SETTLE = ".tran 2n 3u 0 2n\n.control\n{control}\n.endc\n"
+# A failed operating point ends after a 1 ns transient instead of a long one.
+NO_FALLBACK = "optran 1 1 1 1n 1n 0"
+TRIAL = ".control\n" + NO_FALLBACK + "\nop\nwrnodev {name}.txt\n.endc\n"
+FALLBACK = "Transient op started"
+BALANCE = 0.02
+
+
+def settled(name, body, folder=None, hold=None, free=()):
+    """Nodeset lines for BODY from a converged trial operating point started at a settled
+    transient. BODY holds pd and pdb as the lines in RELEASED, and every line that hold maps,
+    before its control block."""
+    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
+    lines = body.split(".control")[0].split("\n")
+    released = list(lines)
+    for line, release in {**RELEASED, **(hold or {})}.items():
+        if line not in lines:
+            raise DeckError(f"{name}: no line '{line}' to change for the settling transient")
+        released[lines.index(line)] = release
+    driven = {line.split()[1].lower() for line in lines if line[:1].upper() in ("V", "E") and len(line.split()) > 2}
+
+    tag = name + "_settle"
+    snapshots = [os.path.join(folder, f"{tag}{k}.txt") for k in range(len(INSTANTS) + 1)]
+    for path in snapshots:
+        if os.path.exists(path):
+            os.remove(path)
+    # a stop condition holds at every step after its instant, so each is deleted once met
+    control = []
+    for k, path in enumerate(snapshots):
+        if k < len(INSTANTS):
+            control.append(f"stop when time > {INSTANTS[k]}")
+        control += ["resume" if k else "run", f"wrnodev {os.path.basename(path)}", "delete all"]
+    run(tag, "\n".join(released) + SETTLE.format(control="\n".join(control)), folder)
+
+    for k, path in enumerate(snapshots):
+        trial = f"{name}_trial{k}"
+        result = os.path.join(folder, trial + ".txt")
+        if os.path.exists(result):
+            os.remove(result)
+        output = run(trial, nodesets(path, driven, free) + "\n".join(lines) + TRIAL.format(name=trial), folder)
+        if FALLBACK not in output and balanced(result):
+            return nodesets(result, driven)
+    raise DeckError(f"{name}: no trial operating point converged from the settled transient")
+
+
+def balanced(path):
+    """True unless the ring's nodes in a wrnodev file stand more than BALANCE apart."""
+    if not os.path.exists(path):
+        raise DeckError(f"no node voltages in {path}")
+    levels = {}
+    with open(path) as record:
+        for line in record:
+            match = re.match(r"\.ic v\((ringp|ringn)\) = (\S+)$", line.strip())
+            if match:
+                try:
+                    levels[match.group(1)] = float(match.group(2))
+                except ValueError as err:
+                    raise DeckError(f"{path}: {match.group(1)} is not a number: {match.group(2)}") from err
+    return len(levels) < 2 or abs(levels["ringp"] - levels["ringn"]) < BALANCE
+
+
+def nodesets(path, driven=(), free=()):
+    """.nodeset lines from a file that wrnodev wrote, for every node neither in driven nor under
+    a prefix in free."""
+    if not os.path.exists(path):
+        raise DeckError(f"no node voltages in {path}")
+    found = []
+    with open(path) as record:
+        for line in record:
+            if line.startswith("*") or not line.strip():
+                continue
+            match = re.match(r"\.ic v\((\S+)\) = (\S+)$", line.strip())
+            if not match:
+                raise DeckError(f"{path}: unread line '{line.strip()}'")
+            node, level = match.groups()
+            try:
+                level = float(level)
+            except ValueError as err:
+                raise DeckError(f"{path}: {node} is not a number: {level}") from err
+            if not math.isfinite(level):
+                raise DeckError(f"{path}: {node} is {level}")
+            if node.lower() not in driven and not node.lower().startswith(tuple(free)):
+                found.append(f".nodeset v({node})={level:.6g}\n")
+    if not found:
+        raise DeckError(f"no node voltages in {path}")
+    return "".join(found)
 
 
 def value(output, name):
@@ -129,7 +237,9 @@ Vpdb pdb 0 {vdd}
 EIN xi 0 vcm 0 1
 XF xi xi xi xi oip oin oqp oqn lff lf ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 filter
 XSQ ringp ringn cco nbc pdb vdd 0 squarer
-RLF lf lfb 1e12
+* lf held at the lock point, where leakage through 1e12 Ohm had left it 0.24 V low at slow;
+* 1 GOhm moves the impedance from 10 kHz up by under 0.1 %
+RLF lf lfb 1g
 VLF lfb 0 {vlock}
 ILF 0 lf dc 0 ac 1
 .control
@@ -146,6 +256,8 @@ wrdata {name}_z.txt z
 def loop_impedance(vlock, name="pump"):
     """Pump current and the loop filter's impedance at the pump node, at vlock."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    output = run(name, PUMP.replace("{vlock}", f"{vlock:.5f}").replace("{name}", name))
+    # the loop filter never charges through 1 GOhm in the settling transient
+    hold = {"RLF lf lfb 1g": "RLF lf lfb 1k"}
+    output = run(name, PUMP.replace("{vlock}", f"{vlock:.5f}").replace("{name}", name), settle=True, hold=hold)
     freq, (impedance,) = measure.read_wrdata(os.path.join(folder, f"{name}_z.txt"), 1, complex_values=True)
     return value(output, "icp"), freq, impedance
