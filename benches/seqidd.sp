@@ -1,6 +1,9 @@
 ALLIF sequencer current behind its supply header, clocked and enabled
 .include $ROOT/spice/seqpower.spice
-.option method=gear reltol=1e-4
+* At slow the power-down operating point failed gmin and source stepping on the floating
+* gated logic. 100 GOhm from every node gives it a DC path and adds about 0.4 % to the current
+* (0.011 uA at slow, from a run with 10 GOhm).
+.option method=gear reltol=1e-4 rshunt=1e11
 
 * reference and CCO periods, the ring 0.5% fast and 60 ns late
 .param tref=244.38n tcco={tref/1.005}

@@ -188,9 +188,16 @@ windows 668 s, with breakpoints 0.5 ns apart in the same windows 456 s, and with
 a 0.2 ns step limit 545 s. Run to the end, the last variant stopped at 2.39 us at tt, while at
 slow it ran through in 43 minutes (ready 13.23 us after en, desired over image 32.7 dB, idd
 0.588 mA, vtune 0.691 V, ripple 0.88 mV, ring tone 2.5 mV). Its AC map in test mode then failed
-its operating point (operating points at slow), so it gave no fc or rej10. A
-stop is a matter of chance at every setting we tried, and none of them brings a run to ready
-within the bench's 25 minutes.
+its operating point (operating points at slow), so it gave no fc or rej10. The
+variant with breakpoints 0.5 ns apart ran through all 24 us at tt in about 70 minutes, but
+ready never rose. After the precharge (pre fell 3.45 us after en) vtf drifted down from 0.757 V
+to 0.707 V over 14 us, against a lock point of 0.756 V on the ring alone, then moved back up
+to 0.73 V, and the AC map at the final 0.726 V gave fc 3.61 MHz. The tuning loop did not
+acquire at tt in that run, while the runs at fast and slow locked 12 to 13 us after en. The
+cause is not found yet: the loop's small-signal margins are met at every corner, so the next
+step is a run of the tuning loop alone with the PFD's up and down pulses saved. A stop is a
+matter of chance at every setting we tried, and none of them brings a run to ready within the
+bench's 25 minutes.
 
 Sequencer RTL in an event simulator
 -----------------------------------
@@ -366,4 +373,12 @@ the schematic with two changes, which the layout cannot make:
 The drawn core is 1055 by 125 um, 0.132 mm2, against 0.03 mm2 in the plan. It is one row of
 blocks over metal3 buses, with the triode array and the replicas over the rails and each ring
 node's negative cell and cmfb over its gm cells. The budget needs a two-dimensional floorplan.
+
+Sequencer current at slow
+-------------------------
+``seqidd`` starts in power-down, with the gated logic on a rail that the header leaves
+floating. At slow its operating point failed dynamic and true gmin stepping and source
+stepping, and the row had no value. With rshunt at 100 GOhm from every node it converged
+there. The shunts add about 0.4 % to the current: at slow 10 GOhm gave 3.116 uA and
+100 GOhm 3.005 uA, and at tt 10 GOhm gave 3.901 uA against 3.764 uA with none.
 
