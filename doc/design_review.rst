@@ -118,7 +118,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - The four-stage ring's frequency moves with excess phase and losses, so it does not track the filter over corners.
      - high
      - Two-stage ring of integrators, a copy of pole 1's node pair with dummy loading and pole 1's replicas of the squarer and detector; its common mode matched to pole 1's; node 2 and 3 MIMs matched to pole 1.
-     - ``tracking`` bench, row tracking at every corner (worst 0.17 % at tt, 0.25 % at slow, 0.40 % at fast).
+     - ``tracking`` bench, row tracking at every corner (worst 0.17 % at tt, 0.27 % at slow, 0.40 % at fast).
    * - R13
      - The four-stage ring barely sustains at the fast corner.
      - high

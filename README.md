@@ -27,44 +27,57 @@ wake-up from power-down.
 
 ## Results
 
-Figures come from one `signoff run signoff/allif.toml` on 23 December 2026, on the commit
-before the one that added this table, on the schematic: transistors with junction areas and
-estimated wire loads. Nothing is extracted and there is no model yet. The step margins are from the
-step files of the same run, refitted by the bench's present fit.
+Figures come from one `signoff run signoff/allif.toml` in CI on 23 December 2026 (commit
+69797d4, clean clone, empty HOME), on the schematic: transistors with junction areas and
+estimated wire loads. Nothing is extracted and there is no model yet. The run ended in
+SIGNOFF OPEN.
 
-The whole-macro transients of the system and start-up benches stop in ngspice with
-'timestep too small' on a NaN from a device model at a resting logic node (design notes,
-stops in long transients). The system rows are therefore not measured at any corner, and
-stand open with a reason that starts with 'tool:'. At a 0.1 ns step limit, outside the
-sign-off (`make standin-system`), the tt run went through in 78 minutes: ready 8.34 us after
-en, desired over image 32.5 dB, fc 4.068 MHz, rej10 22.6 dB, idd 0.619 mA, wake 0.58 us, vtune
-ripple 0.84 mV, and the ring's tone at the outputs 2.4 mV.
+The whole-macro system transient does not reach ready within its 25-minute slot at any corner,
+so its rows are not measured in the sign-off and stand open (signoff/pending). Full runs
+outside the sign-off (`make standin-system`, design notes, stops in long transients):
+
+| Run | ready after en | desired over image | fc | rej10 | idd | wake |
+|---|---|---|---|---|---|---|
+| fast, 0.1 ns windows, 82 min | 12.25 us | 31.6 dB | 4.019 MHz | 22.5 dB | 0.681 mA | 0.50 us |
+| slow, 0.2 ns step, no windows, 43 min | 13.23 us | 32.7 dB | AC map failed | AC map failed | 0.588 mA | |
+| tt, 0.5 ns windows, about 70 min | never (24 us) | 33.2 dB at the end | 3.61 MHz at the final vtune | 27.1 dB | 0.619 mA | |
+| tt, ring before its last change, 57 min | 7.61 us | 32.3 dB | 4.069 MHz | 22.6 dB | 0.619 mA | 0.585 us |
+
+At tt with the final ring the tuning loop did not acquire in the one run that went through:
+vtf drifted from 0.757 V after the precharge down to 0.707 V. That stands open as function_tt.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Centre frequency (system) | 3.969 to 4.215 MHz | not measured | not measured | not measured | open, tool |
-| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 27.32 | 27.61 | 26.46 | met |
-| Rejection at 10.092 MHz (system) | at least 22 dB | not measured | not measured | not measured | open, tool |
+| Centre frequency (system) | 3.969 to 4.215 MHz | not measured | not measured | not measured | open |
+| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 27.22 | 27.39 | 26.46 | met |
+| Rejection at 10.092 MHz (system) | at least 22 dB | not measured | not measured | not measured | open |
 | OTA gm flatness over +-150 mV (ota_gm) | at most 3 % | | 0.42 % | | met |
 | OTA gm flatness at range 11 (ota_gm) | at most 3 % | | 1.62 % | | met |
-| Enabled supply current (system) | at most 0.9 mA | not measured | | | open, tool |
+| Image rejection at range 11, worst of 4 samples (imrr11) | at least 25 dB | 27.05 | 27.26 | 26.40 | met |
+| Enabled supply current (system) | at most 0.9 mA | not measured | | | open |
 | Power-down current (pd) | at most 1 uA | | | 0.804 uA | met |
-| Wake-up (system) | at most 20 us | not measured | not measured | not measured | open, tool |
-| Whole macro, desired over image (system) | at least 25 dB | not measured | not measured | not measured | open, tool |
-| Worst loop phase margin (stability) | at least 45 deg | 56.83 | 55.68 | 56.86 | met |
-| Tuning loop margin fitted to a charge packet (pllstep) | at least 45 deg | 58.97 | 61.31 | 55.10 | met |
-| Bias settling after pd (startup) | at most 2 us | 1.110 us | stopped at 0.98 us | 1.026 us | open, tool |
-| Ring at full swing after pd (startup) | at most 2 us | 0.523 us | stopped at 0.98 us | 0.731 us | open, tool |
-| Filter centre over ring frequency (tracking) | at most 1 % | 0.171 % | 0.249 % | 0.399 % | met |
+| Wake-up (system) | at most 20 us | not measured | not measured | not measured | open |
+| Whole macro, desired over image (system) | at least 25 dB | not measured | not measured | not measured | open |
+| Worst loop phase margin (stability) | at least 45 deg | 56.83 | 55.68 | 56.88 | met |
+| Tuning loop margin fitted to a charge packet (pllstep) | at least 45 deg | 58.00 | 59.83 | 56.59 | met |
+| Bias settling after pd (startup) | at most 2 us | 1.101 us | 1.169 us | 1.027 us | met |
+| Ring at full swing after pd (startup) | at most 2 us | 1.097 us | 1.639 us | 0.713 us | met |
+| Filter centre over ring frequency (tracking) | at most 1 % | 0.172 % | 0.273 % | 0.403 % | met |
 | Ring dead above its first running vtune (ringcheck) | 0 points | 0 | 0 | 0 | met |
 | Sequencer testbench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | | met |
-| Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 30.33 | 30.11 | 29.87 | printed |
+| Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 30.32 | 30.03 | 29.86 | missed at fast (stretch) |
+| Sequencer enabled current on its rail, stretch (seqidd) | beside idd | 3.78 uA | 3.00 uA | 6.79 uA | printed |
 
 Other figures of the same run: vtune at lock 0.756 V (tt), 0.691 V (slow), 0.834 V (fast);
-ring gain 16.2, 22.9 and 12.7 MHz/V; ring amplitude 110, 70 and 140 mV; tuning loop
-crossover 152 to 241 kHz over corners and both ranges; cmfb margins 55.7 to 62.1 degrees.
-The sequencer's enabled current on its gated rail, beside idd, is 3.76 uA at tt and 6.77 uA at
-fast from its transistor netlist (seqidd, run before this table's run; slow not run yet).
+ring gain 16.2, 22.9 and 12.7 MHz/V; ring amplitude 110, 71 and 140 mV; tuning loop
+crossover 153 to 223 kHz over corners and both ranges; cmfb margins 55.7 to 62.1 degrees.
+The model, the sequencer's flow and the core's extracted fc are not built yet (signoff/pending).
+
+The core is drawn (`make layout`, doc/core_layout.png) and is clean in the kit's DRC deck, but
+it matches its schematic only with two changes there, and it is 0.132 mm2 against the 0.03 mm2
+budget (design notes, layout of the core). It is not yet part of the sign-off.
+
+![core layout](doc/core_layout.png)
 
 ## Running it
 
@@ -85,6 +98,8 @@ Tests, as CI runs them (pytest on the measurement code, then `signoff run signof
 One testbench at one corner while designing: `make bench-imrr CORNER=slow`. A bench's deck
 run through outside the sign-off and without its time-out: `make standin-system CORNER=fast`.
 The range crossings, once, outside CI: `make -j 2 crossings` (doc/crossings.rst).
+The core's layout, outside CI (Magic and KLayout from the kit): `make layout`, and
+`make layout-png` for its picture in doc/.
 
 ## Testbenches
 
@@ -95,20 +110,24 @@ The range crossings, once, outside CI: `make -j 2 crossings` (doc/crossings.rst)
 | pd | power-down current with the reference running, then the gated rail's power-up | transistors, with the header |
 | seqidd | the sequencer's enabled current on its gated rail | transistors, with the header |
 | imrr | 10 mismatch samples: the ring's lock point, then the filter's AC with I and Q at opposite common modes | none |
+| imrr11 | the same at range 11, 4 samples a corner | none |
 | tracking | filter centre over the settled ring frequency at three vtunes | none |
 | stability | every cmfb at ranges 01 and 11, and the tuning loop's margin by AC | none |
 | pllstep | a charge packet on the locked loop, fitted by the linear loop model | none |
 | ota_gm, ringcheck, bias, pfd | one cell's gm, the ring over vtune, bias start-up, the clean bit | none |
 | logic | the sequencer's testbench, reset test and d_cosim bridge check in Icarus | RTL |
 
-Wall times of the benches in that run, on 8 cores with every run in parallel: pd 14 min
-(fast only, at a 0.1 ns step), pllstep 13 min a corner (0.1 ns step), imrr about 2 min a
-sample, system 2 to 10 min and startup up to 12 min a corner before they stop (the system
-run then hangs on exit at tt and fast until its 25-minute limit), ringcheck, stability,
-tracking about 4 min a corner, pfd 3 min, ota_gm, bias and logic under a minute. seqidd,
-which runs at every corner for its printed row, took about 6 min a corner on its own. The
-whole run took 31 minutes and 199 minutes of CPU, above the 180 core-minutes aimed at (about
-100 minutes on a 2-core machine), and seqidd adds about 18 more.
+Every AC deck that holds the ring (imrr, tracking, stability, pllstep) first runs a 3 us
+transient from power-down, and the first of its six snapshots that leads to a converged
+operating point with the ring balanced gives the deck's nodesets. A deck whose operating point
+falls back to ngspice's transient one fails (design notes, operating points at slow).
+
+Wall times of the benches in that run, on 8 cores with every run in parallel: system 25 min a
+corner (its time-out), startup 17 to 18 min a corner, pd 13 min (fast only, at a 0.1 ns step),
+pllstep 11 to 12 min a corner, imrr and imrr11 2.4 to 3.3 min a sample, stability 5 to 6 min,
+seqidd 4 to 5 min, tracking and ringcheck 3 to 4 min, pfd 2 to 3 min a corner, ota_gm, bias and
+logic under a minute. The whole CI run took 44 minutes and 340 minutes of CPU, far above
+the 180 core-minutes aimed at; the system and startup transients alone take about 130 of them.
 
 ## Layout of the repository
 
@@ -121,4 +140,5 @@ whole run took 31 minutes and 199 minutes of CPU, above the 180 core-minutes aim
 | scripts/ | measurement code shared by the testbenches, and the stand-in runner |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest tests of the measurement code, Icarus tests of the sequencer, test inputs in tests/cases/ |
-| doc/ | design review, design notes |
+| layout/ | the Magic script that draws the core |
+| doc/ | design review, design notes, crossings, the layout picture (written by `make layout-png`) |
