@@ -543,6 +543,23 @@ proc ring_devices {} {
 # of matched cells sit point-symmetric about the array's centre, two rows around one channel,
 # with a dummy at each end of a row; the upper row's shift moves every centroid alike. wt is the cell's unit A width; the ring's cells are tuned
 # on vtc, pole 1's on vtf.
+# Track of each net, given its span {a b}: in order of start, each takes the lowest track
+# whose last span ends a pitch before it begins
+proc pack {spans} {
+    global pitch
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net {*}[dict get $spans $net] }]]
+    set ends {}
+    set slot [dict create]
+    foreach item $order {
+        lassign $item net a b
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + $pitch > $a} { incr k }
+        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+        dict set slot $net $k
+    }
+    return $slot
+}
+
 proc triodes {cells pairs ring} {
     global pitch tracks_of metal4
     # wide enough a gap that a pad of the upper row fits between two of the lower
@@ -597,16 +614,7 @@ proc triodes {cells pairs ring} {
         dict set spans $net [list [expr {max(0.3, $a - 8.0)}] [expr {min($width - 0.3, $b + 8.0)}]]
     }
     dict set spans vss [list 0.3 [expr {$width - 0.3}]]
-    set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net {*}[dict get $spans $net] }]]
-    set ends {}
-    set slot [dict create]
-    foreach item $order {
-        lassign $item net a b
-        set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] + $pitch > $a} { incr k }
-        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
-        dict set slot $net $k
-    }
+    set slot [pack $spans]
 
     load triodes
     set low_gates [tracks {vtf vtc vss} 1.8 -1]
@@ -615,7 +623,8 @@ proc triodes {cells pairs ring} {
     set channel [expr {$lbase + $lheight + 0.8}]
     set tracks [dict create]
     dict for {net k} $slot { dict set tracks $net [expr {$channel + $k * $pitch}] }
-    set ubase [expr {$channel + $pitch * [llength $ends] + 0.5}]
+    set count [expr {[tcl::mathfunc::max {*}[dict values $slot]] + 1}]
+    set ubase [expr {$channel + $pitch * $count + 0.5}]
     set tie_high [expr {$ubase + $uheight + 1.0}]
     set up_gates [tracks {vtf vtc vss} [expr {$tie_high + 1.2}] 1]
 
@@ -873,16 +882,7 @@ proc assemble {name parts ports {open 0}} {
             dict set spans $net [list [expr {max(0.0, $a - 12.0)}] [expr {min($width, $b + 12.0)}]]
         }
     }
-    set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net {*}[dict get $spans $net] }]]
-    set ends {}
-    set slot [dict create]
-    foreach item $order {
-        lassign $item net a b
-        set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] + $pitch > $a} { incr k }
-        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
-        dict set slot $net $k
-    }
+    set slot [pack $spans]
     # below the lowest part, which may be an assembly with its own bus
     set floor 0.0
     foreach item $placed { set floor [expr {min($floor, [lindex $item 1])}] }
