@@ -49,7 +49,7 @@ def run(name, body, folder=None, settle=False, hold=None, free=()):
 # The AC decks' operating points, the ring's balance among them, fail gmin and source stepping
 # at the slow corner, and ngspice's fallback, a transient operating point, stops mid-cycle of
 # the running ring. Each such deck is first run for a short transient from power-down, and its
-# node voltages at one of three instants are the nodesets of a trial operating point. The first
+# node voltages at one of six instants are the nodesets of a trial operating point. The first
 # trial that converges without the fallback, with the ring balanced, gives the nodesets of the
 # deck itself. At the slow corner the ring leaves its start-up window about 1.6 us after the
 # release, and starts taken before about 2.5 us failed.
@@ -105,26 +105,28 @@ def settled(name, body, folder=None, hold=None, free=()):
 
 def balanced(path):
     """True unless the ring's nodes in a wrnodev file stand more than BALANCE apart."""
-    if not os.path.exists(path):
-        raise DeckError(f"no node voltages in {path}")
-    levels = {}
-    with open(path) as record:
-        for line in record:
-            match = re.match(r"\.ic v\((ringp|ringn)\) = (\S+)$", line.strip())
-            if match:
-                try:
-                    levels[match.group(1)] = float(match.group(2))
-                except ValueError as err:
-                    raise DeckError(f"{path}: {match.group(1)} is not a number: {match.group(2)}") from err
-    return len(levels) < 2 or abs(levels["ringp"] - levels["ringn"]) < BALANCE
+    levels = node_voltages(path)
+    if "ringp" not in levels or "ringn" not in levels:
+        return True
+    return abs(levels["ringp"] - levels["ringn"]) < BALANCE
 
 
 def nodesets(path, driven=(), free=()):
     """.nodeset lines from a file that wrnodev wrote, for every node neither in driven nor under
     a prefix in free."""
+    found = [f".nodeset v({node})={level:.6g}\n" for node, level in node_voltages(path).items()
+             if node.lower() not in driven and not node.lower().startswith(tuple(free))]
+    if not found:
+        raise DeckError(f"no node voltages in {path}")
+    return "".join(found)
+
+
+def node_voltages(path):
+    """Node voltages of a file that wrnodev wrote; a missing file, an unread line or a value that
+    is not a finite number fails."""
     if not os.path.exists(path):
         raise DeckError(f"no node voltages in {path}")
-    found = []
+    levels = {}
     with open(path) as record:
         for line in record:
             if line.startswith("*") or not line.strip():
@@ -139,11 +141,8 @@ def nodesets(path, driven=(), free=()):
                 raise DeckError(f"{path}: {node} is not a number: {level}") from err
             if not math.isfinite(level):
                 raise DeckError(f"{path}: {node} is {level}")
-            if node.lower() not in driven and not node.lower().startswith(tuple(free)):
-                found.append(f".nodeset v({node})={level:.6g}\n")
-    if not found:
-        raise DeckError(f"no node voltages in {path}")
-    return "".join(found)
+            levels[node] = level
+    return levels
 
 
 def value(output, name):
