@@ -575,10 +575,12 @@ proc triodes {cells pairs ring} {
     set second {}
     foreach {a b} $pairs {
         foreach cell [list $a $b] list {first second} {
-            # unit B at a fifth of unit A, but no narrower than the kit's 0.15 um
-            set w [expr {max(0.15, [r [expr {[dict get $cells $cell] / 5.0}]])}]
+            # unit B as three in series at 0.6 of unit A's width
+            set w [r [expr {0.6 * [dict get $cells $cell]}]]
             set gate [expr {$cell in $ring ? "vtc" : "vtf"}]
-            lappend $list [list sg13_lv_nmos $w 8 1 ${cell}b1 $gate ${cell}b2]
+            foreach from {b1 t1 t2} to {t1 t2 b2} {
+                lappend $list [list sg13_lv_nmos $w 8 1 $cell$from $gate $cell$to]
+            }
         }
     }
     set lower [list $dummy {*}$halves {*}$first $dummy]
@@ -1036,14 +1038,15 @@ proc core {cells pairs ring rows} {
     set parts [list [list ring_body $map]]
     lappend parts {*}[rail i v1qn v1qp cmci]
     lappend parts {*}[rail q v1ip v1in cmcq]
+    lappend parts [list replicas {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss}]
     lappend parts [list caps {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn ringp ringp ringn ringn bp bp bn bn vss vss}]
     set map {vtf vtf vtc vtc vss vss}
     dict for {cell wt} $cells {
         foreach end {a1 a2 b1 b2} { lappend map $cell$end $cell$end }
     }
-    # over the rails: the triode array from pole 1's first cell, the replicas from the Q rail's fourth
-    lappend parts [list triodes $map {1 9}]
-    lappend parts [list replicas {v1ip v1ip v1in v1in v1qp v1qp v1qn v1qn nbc nbc vcm vcm vdd vdd vss vss} {11 14}]
+    # The triode array over the rails and the replicas. With unit B in three devices it is wider
+    # than the rails, so the replicas sit in the row rather than over the Q rail.
+    lappend parts [list triodes $map {1 15}]
     set ports {xip xin xqp xqn v2ip v2in v2qp v2qn v1ip v1in v1qp v1qn vtf vtc ringp ringn nba nbb pba pbb nbc vcm pdb vdd vss}
     assemble core $parts $ports 1
     # pd reaches no device of the core: its port is a labelled stub
