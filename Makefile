@@ -1,5 +1,6 @@
 # ALLIF: build, testbenches and sign-off
 CONFIG := signoff/allif.toml
+CORE_CONFIG := signoff/core.toml
 CORNER ?= tt
 BENCHES := system startup imrr tracking ota_gm pd seqidd stability pllstep ringcheck bias pfd logic
 
@@ -11,7 +12,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing-%.$
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build system test pytest signoff logic layout layout-png $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
+.PHONY: all build system test pytest signoff signoff-core logic layout layout-png $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
 
 all: build
 
@@ -30,13 +31,17 @@ build/sequencer.vvp: rtl/sequencer.sv
 system: build
 	python3 scripts/standin.py system $(CORNER)
 
-test: pytest signoff
+test: pytest signoff signoff-core
 
 pytest:
 	python3 -m pytest -q tests
 
 signoff: build
 	signoff run $(CONFIG)
+
+# the drawn core, extracted from the GDS that make layout writes
+signoff-core: build layout
+	signoff run $(CORE_CONFIG)
 
 logic:
 	sh tests/logic/run.sh

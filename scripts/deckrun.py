@@ -20,21 +20,21 @@ def levels(names=LEVELS):
     return "".join(f".include {os.path.join(ROOT, 'spice', name + '.spice')}\n" for name in names)
 
 
-def run(name, body, folder=None, settle=False, hold=None, free=()):
+def run(name, body, folder=None, settle=False, hold=None, free=(), names=LEVELS):
     """Writes NAME.sp in the run folder, runs it, and returns ngspice's output. With settle, the
     deck's operating point starts from the nodesets that settled() gives: hold maps lines of the
     deck to the lines that its settling transient runs instead, and the nodes under the instance
-    prefixes in free get no nodeset."""
+    prefixes in free get no nodeset. The levels of spice/ in names are included after the cells."""
     folder = os.path.abspath(folder or os.environ.get("SIGNOFF_DIR", "."))
     if settle:
-        body = settled(name, body, folder, hold, free) + body.replace(".control", ".control\n" + NO_FALLBACK, 1)
+        body = settled(name, body, folder, hold, free, names) + body.replace(".control", ".control\n" + NO_FALLBACK, 1)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as deck:
-        deck.write(f"* {name}\n.include {header}\n.include {netlist}\n{levels()}{body}\n.end\n")
+        deck.write(f"* {name}\n.include {header}\n.include {netlist}\n{levels(names)}{body}\n.end\n")
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=3600)
     output = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as log:
@@ -66,7 +66,7 @@ FALLBACK = "Transient op started"
 BALANCE = 0.02
 
 
-def settled(name, body, folder=None, hold=None, free=()):
+def settled(name, body, folder=None, hold=None, free=(), names=LEVELS):
     """Nodeset lines for BODY from a converged trial operating point started at a settled
     transient. BODY holds pd and pdb as the lines in RELEASED, and every line that hold maps,
     before its control block."""
@@ -90,14 +90,15 @@ def settled(name, body, folder=None, hold=None, free=()):
         if k < len(INSTANTS):
             control.append(f"stop when time > {INSTANTS[k]}")
         control += ["resume" if k else "run", f"wrnodev {os.path.basename(path)}", "delete all"]
-    run(tag, "\n".join(released) + SETTLE.format(control="\n".join(control)), folder)
+    run(tag, "\n".join(released) + SETTLE.format(control="\n".join(control)), folder, names=names)
 
     for k, path in enumerate(snapshots):
         trial = f"{name}_trial{k}"
         result = os.path.join(folder, trial + ".txt")
         if os.path.exists(result):
             os.remove(result)
-        output = run(trial, nodesets(path, driven, free) + "\n".join(lines) + TRIAL.format(name=trial), folder)
+        output = run(trial, nodesets(path, driven, free) + "\n".join(lines) + TRIAL.format(name=trial), folder,
+                     names=names)
         if FALLBACK not in output and balanced(result):
             return nodesets(result, driven)
     raise DeckError(f"{name}: no trial operating point converged from the settled transient")

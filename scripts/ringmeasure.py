@@ -51,3 +51,20 @@ def tracking_ratios(centres, rings):
         raise MeasureError("tracking needs one positive filter centre for each ring frequency")
     ratios = centres / rings
     return ratios, float(100 * np.max(np.abs(ratios - 1)))
+
+
+def lock_search(tone, start, target):
+    """vtune where the ring runs at target, from tone(vtune) = (frequency, amplitude): a straight
+    line through the two start points gives a third, and the line through the third and the
+    nearer start point gives the answer. Returns it with every (vtune, frequency, amplitude) run."""
+    from measure import lock_point
+
+    if len(start) != 2 or start[0] == start[1]:
+        raise MeasureError("the lock search starts from two different vtunes")
+    points = [(vtune, *tone(vtune)) for vtune in start]
+    guess = lock_point([p[0] for p in points], [p[1] for p in points], target)
+    near = min(points, key=lambda p: abs(p[0] - guess))
+    third = (guess, *tone(guess))
+    if third[0] == near[0]:
+        return guess, points + [third]
+    return lock_point([third[0], near[0]], [third[1], near[1]], target), points + [third]

@@ -58,3 +58,21 @@ def test_settled_tone_skips_the_start():
     y = np.sin(2 * np.pi * np.where(t < 2e-6, 3e6 * t, 3e6 * 2e-6 + 4.092e6 * (t - 2e-6)))
     freq, _, _ = ringmeasure.settled_tone(t, y, 0, skip=20)
     assert freq == pytest.approx(4.092e6, rel=1e-4)
+
+
+def test_lock_search_on_a_bent_curve():
+    # 16 MHz/V at 0.75 V, bending upwards; exact lock at 0.75 V
+    def tone(vtune):
+        return 4.092e6 + 16e6 * (vtune - 0.75) + 40e6 * (vtune - 0.75) ** 2, 0.1
+
+    vlock, points = ringmeasure.lock_search(tone, (0.70, 0.85), 4.092e6)
+    assert vlock == pytest.approx(0.75, abs=2e-3)
+    assert len(points) == 3
+    assert points[2][0] == pytest.approx(0.7389, abs=1e-4)
+
+
+def test_lock_search_refuses_a_falling_ring_or_one_start_point():
+    with pytest.raises(MeasureError):
+        ringmeasure.lock_search(lambda v: (8e6 - 5e6 * v, 0.1), (0.70, 0.85), 4.092e6)
+    with pytest.raises(MeasureError):
+        ringmeasure.lock_search(lambda v: (4e6, 0.1), (0.70,), 4.092e6)

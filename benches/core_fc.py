@@ -1,0 +1,129 @@
+"""Filter centre with the extracted core, tuned where the core's own ring runs at 4.092 MHz."""
+
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import deckrun  # noqa: E402
+import measure  # noqa: E402
+import ringmeasure  # noqa: E402
+
+# The core, ring included, is the extracted netlist among the sign-off's cells, so only the
+# levels above it are read from spice/.
+ABOVE = ["pole2", "pole3", "filter"]
+
+# Both decks solve with KLU. With the extracted core's 9,500 wiring capacitors, the default
+# solver spent nine tenths of a ring transient factoring, and KLU runs it about ten times faster.
+
+# ring of the extracted core from power-down, pole 1 idle with every input at vcm
+RING = """
+.option method=gear reltol=1e-4 klu
+Vdd vdd 0 {vdd}
+Vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
+Vpdb pdb 0 pwl(0 0 0.2u 0 0.21u {vdd})
+Vr1 range1 0 0
+Vr0 range0 0 {vdd}
+XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
+EX xi 0 vcm 0 1
+Vt vt 0 {vtune}
+XC xi xi xi xi xi xi xi xi v1ip v1in v1qp v1qn vt vt ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 core
+XSQ ringp ringn cco nbc pdb vdd 0 squarer
+.save v(ringp) v(ringn)
+.control
+tran 2n {stop} 0 2n
+let d = v(ringp) - v(ringn)
+wrdata {name}.txt d
+.endc
+"""
+STOP = 8.3e-6
+# least amplitude of a running ring, half the 20 mV peak-to-peak that ringcheck asks for
+RUNNING = 0.01
+
+# As in imrr: the coupler's slow test-mode inputs are bypassed in the settling transient.
+BYPASSED = {"Vto tovr 0 {vdd}": "Vto tovr 0 0", "Vpre pre 0 0": "Vpre pre 0 {vdd}"}
+
+FILTER = """
+.option method=gear reltol=1e-4 klu
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+Vr1 range1 0 0
+Vr0 range0 0 {vdd}
+XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
+
+* desired input through 1 kOhm a pin, coupler in test mode
+VIP ips 0 dc 0.3 ac 0.5
+VIN ins 0 dc 0.3 ac 0.5 180
+VQP qps 0 dc 0.9 ac 0.5 -90
+VQN qns 0 dc 0.9 ac 0.5 90
+RIP ips iip 1k
+RIN ins iin 1k
+RQP qps iqp 1k
+RQN qns iqn 1k
+Vto tovr 0 {vdd}
+Vpre pre 0 0
+XIN iip iin iqp iqn xip xin xqp xqn vcm pre tovr vdd 0 incouple
+
+Vt vt 0 {vtune}
+XF xip xin xqp xqn oip oin oqp oqn vt vt ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 filter
+XSQ ringp ringn cco nbc pdb vdd 0 squarer
+CLIP oip 0 0.3p
+CLIN oin 0 0.3p
+CLQP oqp 0 0.3p
+CLQN oqn 0 0.3p
+.control
+ac lin 321 0.5e6 8.5e6
+let hi = v(oip)-v(oin)
+let hq = v(oqp)-v(oqn)
+wrdata response.txt hi hq
+.endc
+"""
+
+# first two vtunes of the lock search, either side of every corner's lock point on the schematic
+START = (0.70, 0.85)
+
+
+def ring_tone(vtune):
+    """Settled frequency and amplitude of the extracted core's ring at one vtune."""
+    name = f"ring_{vtune:.4f}"
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, name + ".txt")
+    if os.path.exists(path):
+        os.remove(path)
+    deck = RING.replace("{vtune}", f"{vtune:.5f}").replace("{stop}", f"{STOP:g}").replace("{name}", name)
+    deckrun.run(name, deck, names=ABOVE)
+    t, (d,) = measure.read_wrdata(path, 1)
+    freq, amplitude, _ = ringmeasure.settled_tone(t, d, deckrun.RELEASE + 20 / measure.F_CENTRE, skip=0)
+    print(f"ring at vtune {vtune:.4f} V: {freq / 1e6:.4f} MHz, {1e3 * amplitude:.2f} mV")
+    if amplitude < RUNNING:
+        raise measure.MeasureError(f"the ring is not running at vtune {vtune:.4f} V")
+    return freq, amplitude
+
+
+def filter_centre(vtune):
+    """Centre and width of the filter's desired response at vtune."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "response.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    deck = FILTER.replace("{vtune}", f"{vtune:.5f}")
+    deckrun.run("filter", deck, settle=True, hold=BYPASSED, free=("xin.",), names=ABOVE)
+    freq, (hi, hq) = measure.read_wrdata(path, 2, complex_values=True)
+    return measure.centre_frequency(freq, measure.complex_response(hi, hq))
+
+
+def main():
+    start = time.monotonic()
+    vlock, _ = ringmeasure.lock_search(ring_tone, START, measure.F_CENTRE)
+    print(f"vtune_lock_v = {vlock:.4f}")
+    print(f"ring_seconds = {time.monotonic() - start:.0f}")
+
+    centre, width = filter_centre(vlock)
+    print(f"fc_mhz = {centre / 1e6:.4f}")
+    print(f"bw_mhz = {width / 1e6:.4f}")
+    print(f"bench_seconds = {time.monotonic() - start:.0f}")
+
+
+if __name__ == "__main__":
+    measure.run_cli(main, "core_fc")
