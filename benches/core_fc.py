@@ -9,9 +9,9 @@ import deckrun  # noqa: E402
 import measure  # noqa: E402
 import ringmeasure  # noqa: E402
 
-# The core, ring included, is the extracted netlist among the sign-off's cells, so only the
-# levels above it are read from spice/.
-ABOVE = ["pole2", "pole3", "filter"]
+# The sign-off's netlist holds the extracted core alone, ring included. The blocks around it
+# and the levels above it are read as schematics from spice/.
+ABOVE = ["gm_cell", "cmfb", "negcell", "bias", "squarer", "incouple", "pole2", "pole3", "filter"]
 
 # Both decks solve with KLU. With the extracted core's 9,500 wiring capacitors, the default
 # solver spent nine tenths of a ring transient factoring, and KLU runs it about ten times faster.
@@ -84,6 +84,17 @@ wrdata response.txt hi hq
 START = (0.70, 0.85)
 
 
+def kit_cells():
+    """.include of the kit's standard cells, which the squarer and the bias use."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise measure.MeasureError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    path = os.path.join(root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    if not os.path.exists(path):
+        raise measure.MeasureError(f"no standard cells at {path}")
+    return f".include {path}\n"
+
+
 def ring_tone(vtune):
     """Settled frequency and amplitude of the extracted core's ring at one vtune."""
     name = f"ring_{vtune:.4f}"
@@ -92,7 +103,7 @@ def ring_tone(vtune):
     if os.path.exists(path):
         os.remove(path)
     deck = RING.replace("{vtune}", f"{vtune:.5f}").replace("{stop}", f"{STOP:g}").replace("{name}", name)
-    deckrun.run(name, deck, names=ABOVE)
+    deckrun.run(name, kit_cells() + deck, names=ABOVE)
     t, (d,) = measure.read_wrdata(path, 1)
     freq, amplitude, _ = ringmeasure.settled_tone(t, d, deckrun.RELEASE + 20 / measure.F_CENTRE, skip=0)
     print(f"ring at vtune {vtune:.4f} V: {freq / 1e6:.4f} MHz, {1e3 * amplitude:.2f} mV")
@@ -107,7 +118,7 @@ def filter_centre(vtune):
     path = os.path.join(folder, "response.txt")
     if os.path.exists(path):
         os.remove(path)
-    deck = FILTER.replace("{vtune}", f"{vtune:.5f}")
+    deck = kit_cells() + FILTER.replace("{vtune}", f"{vtune:.5f}")
     deckrun.run("filter", deck, settle=True, hold=BYPASSED, free=("xin.",), names=ABOVE)
     freq, (hi, hq) = measure.read_wrdata(path, 2, complex_values=True)
     return measure.centre_frequency(freq, measure.complex_response(hi, hq))

@@ -356,23 +356,46 @@ trial). The bench times were 3.2, 4.8, 10.6 and 5.3 minutes.
 Layout of the core
 ------------------
 ``make layout`` draws the core from the kit's generators: pole 1 of both rails, the ring in
-its own substrate guard ring, the 40 triode devices of pole 1 and the ring in one
-point-symmetric array with end dummies, and the node capacitors of both in one array of
-4.34 um unit cap_cmim cells with dummy rows. It is clean in the kit's DRC deck, and every
-block of it matches its schematic alone. The core as a whole matches only against a copy of
-the schematic with two changes, which the layout cannot make:
+its own substrate guard ring, the triode devices of pole 1 and the ring in one point-symmetric
+array with end dummies, and the node capacitors of both in one array of 4.34 um unit cap_cmim
+cells with dummy rows. It is clean in the kit's DRC deck and matches its schematic.
 
-- The unit B triode devices are wt/5 wide, 0.2166 um in most cells and 0.127 um in the
-  terminations. The generator draws in 10 nm steps, so 0.2166 um comes out 1.6 % wide, and
-  0.127 um is below the kit's minimum width of 0.15 um, a size the models simulate but the
-  process cannot make. The unit B triode needs drawable widths (a longer device of a legal
-  width, for example) and a new check of gm at range 11.
-- The estimated wire loads in gm_cell and ring are ideal capacitors, which the match refuses.
-  They go once the core's extracted netlist replaces them.
+Two things first stood in the way of the match. The unit B triode devices were wt/5 wide,
+0.2166 um in most cells and 0.127 um in the terminations. The generator draws in 10 nm steps,
+and 0.127 um is below the kit's minimum width of 0.15 um. Unit B is now three devices in series
+at 0.6 wt and 8 um each, the same W/L in widths that can be drawn (0.65, 0.6 and 0.38 um), and
+gm at range 11 was checked again (1.845 % at slow). The estimated wire loads in gm_cell and
+ring were ideal capacitors, which the match refuses. Those of gm_cell now sit in pole2 and
+pole3 on the nodes the cells drive, and the ring's are gone, since the extracted netlist
+carries the core's real wiring.
 
-The drawn core is 1055 by 125 um, 0.132 mm2, against 0.03 mm2 in the plan. It is one row of
-blocks over metal3 buses, with the triode array and the replicas over the rails and each ring
-node's negative cell and cmfb over its gm cells. The budget needs a two-dimensional floorplan.
+With unit B in three devices the triode array is 492 um wide, wider than the two rails, so the
+replicas moved from over the Q rail into the row. The core is now 1177 by 131 um, 0.154 mm2,
+against 0.03 mm2 in the plan.
+
+The extracted core's ring
+-------------------------
+On the extracted core the ring is much slower and stops as vtune rises. At tt it runs at
+1.65 MHz with 36 mV at vtune 0.70 V and has almost stopped at 0.85 V (2.81 MHz, 0.7 mV), where
+the schematic ring runs at 5.79 MHz with 101 mV. At slow it swings only 6.8 mV at 0.70 V, and
+at fast it gives fewer than four cycles there. core_fc therefore finds no lock point at any
+corner, and fc_core has no value.
+
+Two parts of the wiring cause this. First, each node pair runs side by side in metal3 for the
+length of the core, from the ring and the rails to the capacitor array at its far end. Magic
+finds 408 fF between ringp and ringn and 459 fF between bp and bn, against 282 fF of drawn
+cross capacitance (two MIMs of 141 fF). The same capacitors added to the schematic ring moved it from
+5.79 to 3.46 MHz at 0.85 V, still running. Second, every gm cell's four triode ends run up to
+the common triode array, and Magic gives them 70 to 310 fF each. The schematic ring with 50 fF
+on each triode end of its eight cells still ran at 0.85 V (65 mV), and with 100 fF it
+stopped. We think the capacitance across the degeneration turns the phase of gm at the ring's
+frequency, and the negative cells can no longer make up the loss that this adds.
+
+The fix is in the layout. The triode devices have to sit beside their gm cells, so that each
+triode end stays well under 50 fF, with the matching that the common array gave kept by
+interdigitating within each cell. The node capacitors belong next to the cells of their node,
+and the two nets of a pair must not run side by side for long, or need a shield between them.
+Both call for the two-dimensional floorplan that the area budget needs anyway.
 
 Sequencer current at slow
 -------------------------

@@ -73,9 +73,10 @@ ring gain 16.2, 22.9 and 12.7 MHz/V; ring amplitude 110, 71 and 140 mV; tuning l
 crossover 153 to 223 kHz over corners and both ranges; cmfb margins 55.7 to 62.1 degrees.
 The model, the sequencer's flow and the core's extracted fc are not built yet (signoff/pending).
 
-The core is drawn (`make layout`, doc/core_layout.png) and is clean in the kit's DRC deck, but
-it matches its schematic only with two changes there, and it is 0.132 mm2 against the 0.03 mm2
-budget (design notes, layout of the core). It is not yet part of the sign-off.
+The core is drawn (`make layout`, doc/core_layout.png), clean in the kit's DRC deck and matched
+to its schematic in `signoff run signoff/core.toml`. It is 0.154 mm2 against the 0.03 mm2
+budget. On its extracted netlist the ring stops before it reaches 4.092 MHz at every corner, so
+the row fc_core has no value and stands open (design notes, the extracted core's ring).
 
 ![core layout](doc/core_layout.png)
 
@@ -91,14 +92,15 @@ sign-off (about an hour):
 
     make system
 
-Tests, as CI runs them (pytest on the measurement code, then `signoff run signoff/allif.toml`):
+Tests, as CI runs them (pytest on the measurement code, `signoff run signoff/allif.toml`, then
+`make layout` and `signoff run signoff/core.toml` on the drawn core):
 
     make test
 
 One testbench at one corner while designing: `make bench-imrr CORNER=slow`. A bench's deck
 run through outside the sign-off and without its time-out: `make standin-system CORNER=fast`.
 The range crossings, once, outside CI: `make -j 2 crossings` (doc/crossings.rst).
-The core's layout, outside CI (Magic and KLayout from the kit): `make layout`, and
+The core's layout alone (Magic and KLayout from the kit): `make layout`, and
 `make layout-png` for its picture in doc/.
 
 ## Testbenches
@@ -115,6 +117,7 @@ The core's layout, outside CI (Magic and KLayout from the kit): `make layout`, a
 | stability | every cmfb at ranges 01 and 11, and the tuning loop's margin by AC | none |
 | pllstep | a charge packet on the locked loop, fitted by the linear loop model | none |
 | ota_gm, ringcheck, bias, pfd | one cell's gm, the ring over vtune, bias start-up, the clean bit | none |
+| core_fc (core.toml) | the extracted core's ring timed at three vtunes for its lock point, then the filter's AC in test mode there, with poles 2 and 3 as schematics | none |
 | logic | the sequencer's testbench, reset test and d_cosim bridge check in Icarus | RTL |
 
 Every AC deck that holds the ring (imrr, tracking, stability, pllstep) first runs a 3 us
