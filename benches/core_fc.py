@@ -80,7 +80,7 @@ wrdata response.txt hi hq
 .endc
 """
 
-# first two vtunes of the lock search, either side of every corner's lock point on the schematic
+# first two vtunes of the lock search, around the schematic ring's lock points (0.69 to 0.83 V)
 START = (0.70, 0.85)
 
 

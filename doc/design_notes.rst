@@ -379,7 +379,9 @@ On the extracted core the ring is much slower and stops as vtune rises. At tt it
 1.65 MHz with 36 mV at vtune 0.70 V and has almost stopped at 0.85 V (2.81 MHz, 0.7 mV), where
 the schematic ring runs at 5.79 MHz with 101 mV. At slow it swings only 6.8 mV at 0.70 V, and
 at fast it gives fewer than four cycles there. core_fc therefore finds no lock point at any
-corner, and fc_core has no value.
+corner, and fc_core has no value. The rest of the bench works on the extracted core: run
+alone at tt and vtune 0.70 V, the filter's AC in test mode settled, converged and gave a centre
+of 2.53 MHz in 81 s, 4 s of it for the final operating point and sweep.
 
 Two parts of the wiring cause this. First, each node pair runs side by side in metal3 for the
 length of the core, from the ring and the rails to the capacitor array at its far end. Magic
