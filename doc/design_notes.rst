@@ -358,16 +358,20 @@ Layout of the core
 ``make layout`` draws the core from the kit's generators: pole 1 of both rails, the ring in
 its own substrate guard ring, the triode devices of pole 1 and the ring in one point-symmetric
 array with end dummies, and the node capacitors of both in one array of 4.34 um unit cap_cmim
-cells with dummy rows. It is clean in the kit's DRC deck and matches its schematic.
+cells with dummy rows. It is clean in the kit's DRC deck and matches a copy of its schematic
+without the wire estimates.
 
 Two things first stood in the way of the match. The unit B triode devices were wt/5 wide,
 0.2166 um in most cells and 0.127 um in the terminations. The generator draws in 10 nm steps,
 and 0.127 um is below the kit's minimum width of 0.15 um. Unit B is now three devices in series
 at 0.6 wt and 8 um each, the same W/L in widths that can be drawn (0.65, 0.6 and 0.38 um), and
 gm at range 11 was checked again (1.845 % at slow). The estimated wire loads in gm_cell and
-ring were ideal capacitors, which the match refuses. Those of gm_cell now sit in pole2 and
-pole3 on the nodes the cells drive, and the ring's are gone, since the extracted netlist
-carries the core's real wiring.
+ring are ideal capacitors, which the match refuses. With those of gm_cell moved to pole2 and
+pole3 and the ring's dropped, the core matched (557 devices, 26 ports). The schematic then ran
+pole 1 and the ring with no wiring at all, and the tracking row missed, 3.32 % at tt and
+3.58 % at fast (against 0.17 and 0.40 % with the estimates). The extracted netlist cannot take
+their place while its ring stops (below), so the estimates stay in the schematic, and the
+sign-off's match fails on them alone.
 
 With unit B in three devices the triode array is 492 um wide, wider than the two rails, so the
 replicas moved from over the Q rail into the row. The core is now 1177 by 131 um, 0.154 mm2,

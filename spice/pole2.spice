@@ -26,11 +26,4 @@ XQCA v2qp v2qn cap_cmim w=17.27u l=17.27u
 XQCB v2qn v2qp cap_cmim w=17.27u l=17.27u
 XQGP v2qp vss cap_cmim w=17.3u l=17.3u
 XQGN v2qn vss cap_cmim w=17.3u l=17.3u
-
-* Wire estimate, 3 fF at each output of the six cells on a node. The drawn core carries its
-* own wiring in the extracted netlist, so only the poles not yet drawn keep an estimate.
-CWIP v2ip vss 18f
-CWIN v2in vss 18f
-CWQP v2qp vss 18f
-CWQN v2qn vss 18f
 .ends pole2

@@ -10,6 +10,8 @@ XACA ringp ringn cap_cmim w=9.7u l=9.7u
 XACB ringn ringp cap_cmim w=9.7u l=9.7u
 XAGP ringp vss cap_cmim w=17.3u l=17.3u
 XAGN ringn vss cap_cmim w=17.3u l=17.3u
+CWAP ringp vss 30f
+CWAN ringn vss 30f
 
 * node B from node A
 XGB1 ringp ringn bp bn vtune nba nbb pba pbb cmb vdd vss gm_cell
@@ -20,6 +22,8 @@ XBCA bp bn cap_cmim w=9.7u l=9.7u
 XBCB bn bp cap_cmim w=9.7u l=9.7u
 XBGP bp vss cap_cmim w=17.3u l=17.3u
 XBGN bn vss cap_cmim w=17.3u l=17.3u
+CWBP bp vss 30f
+CWBN bn vss 30f
 
 * With vcm as their reference the ring's nodes sit about 11 mV above pole 1's at every
 * corner, which is 4 % of gm. Their cmfb compares against vcm less 2.1 % instead, from a
@@ -49,6 +53,8 @@ XDOA9 ringp vdd fa9 vdd sg13_lv_pmos w=2.4u l=2u ng=1 $ four unit B fixed loads
 XDOA10 ringn vdd fa10 vdd sg13_lv_pmos w=2.4u l=2u ng=1
 XDOA11 ringp vdd fa11 vdd sg13_lv_pmos w=0.8u l=2u ng=1 $ four unit B steered loads
 XDOA12 ringn vdd fa12 vdd sg13_lv_pmos w=0.8u l=2u ng=1
+CDOAP ringp vss 12f
+CDOAN ringn vss 12f
 XDOB1 bp vss fb1 vss sg13_lv_nmos w=64u l=0.5u ng=8
 XDOB2 bn vss fb2 vss sg13_lv_nmos w=64u l=0.5u ng=8
 XDOB3 bp vss fb3 vss sg13_lv_nmos w=12.8u l=0.5u ng=1
@@ -61,6 +67,8 @@ XDOB9 bp vdd fb9 vdd sg13_lv_pmos w=2.4u l=2u ng=1
 XDOB10 bn vdd fb10 vdd sg13_lv_pmos w=2.4u l=2u ng=1
 XDOB11 bp vdd fb11 vdd sg13_lv_pmos w=0.8u l=2u ng=1
 XDOB12 bn vdd fb12 vdd sg13_lv_pmos w=0.8u l=2u ng=1
+CDOBP bp vss 12f
+CDOBN bn vss 12f
 
 * squarer input replica on node B
 XSRP sx bp st vss sg13_lv_nmos w=2u l=0.5u ng=1

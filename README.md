@@ -73,10 +73,13 @@ ring gain 16.2, 22.9 and 12.7 MHz/V; ring amplitude 110, 71 and 140 mV; tuning l
 crossover 153 to 223 kHz over corners and both ranges; cmfb margins 55.7 to 62.1 degrees.
 The model, the sequencer's flow and the core's extracted fc are not built yet (signoff/pending).
 
-The core is drawn (`make layout`, doc/core_layout.png), clean in the kit's DRC deck and matched
-to its schematic in `signoff run signoff/core.toml`. It is 0.154 mm2 against the 0.03 mm2
-budget. On its extracted netlist the ring stops before it reaches 4.092 MHz at every corner, so
-the row fc_core has no value and stands open (design notes, the extracted core's ring).
+The core is drawn (`make layout`, doc/core_layout.png) and clean in the kit's DRC deck in
+`signoff run signoff/core.toml`. It matched a copy of its schematic without the wire estimates,
+but in the sign-off the match fails on those ideal capacitors alone, because the schematic
+keeps them until the extracted core can take their place. It is 0.154 mm2 against the
+0.03 mm2 budget. On its extracted netlist the ring stops before it reaches 4.092 MHz at every
+corner, so the row fc_core has no value and stands open (design notes, the extracted core's
+ring).
 
 ![core layout](doc/core_layout.png)
 
