@@ -63,10 +63,8 @@ CLQN oqn 0 0.3p
 .tran 0.5n {tend} 0 2n
 
 .control
-* With XSPICE devices present ngspice drops trtol from 7 to 1, which doubles the timesteps
-* on every logic edge. xtrtol puts the default back. Larger values stopped the run at the
-* first reference edges.
-set xtrtol=7
+* ngspice runs this deck at trtol 1, as it does any deck with XSPICE devices. At its usual 7
+* the PFD's down flip-flop set now and then with no cco edge, and the loop never locked.
 
 * Stop at ready, then run on for one measurement window. Without ready the run ends at tend.
 * Never resume after 'timestep too small': ngspice then starts the run again from time zero

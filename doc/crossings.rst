@@ -253,3 +253,25 @@ To tell the crossings' failures from the corner's, two runs were made outside ``
 crossings`` at the sign-off slow corner, through ``signoff/allif.toml`` on commit e578fb9 and
 the same day. ``pd`` failed in its operating point exactly as above. ``imrr`` with two samples
 converged in both and gave 28.15 and 27.94 dB (imrr_fc 31.70 and 31.11 dB).
+
+Rerun with settled operating points
+-----------------------------------
+
+After the AC decks started from a settled transient, we ran the listed misses again with
+``make -j 3 crossing-imrr.slow_cold_typ crossing-imrr.ss_passives_bcs
+crossing-ringcheck.ss_passives_bcs`` on commit 8d4ab35 (schematic, two imrr samples each).
+
+================================  ===============  ====================================
+Case                              Sample 1         Sample 2
+================================  ===============  ====================================
+imrr, slow_cold_typ               27.54 dB, met    failed: the ring's frequency moved
+                                  (imrr_fc 30.77)  0.275 % within its timing window
+imrr, ss_passives_bcs             26.98 dB, met    failed: the ring gave no whole cycle
+                                  (imrr_fc 30.21)  at one of the lock search's vtunes
+ringcheck, ss_passives_bcs        1 dead point (vtune 1.08 V), as before
+================================  ===============  ====================================
+
+The settled start turned the first samples into passes, so the earlier misses were the
+operating point's. The second samples now fail in the lock search instead. At ss_passives_bcs
+that is the ring stopping at high vtune, the same dead point as ringcheck shows. At
+slow_cold_typ the ring had not settled within the bench's window. Neither is mended yet.

@@ -193,11 +193,36 @@ variant with breakpoints 0.5 ns apart ran through all 24 us at tt in about 70 mi
 ready never rose. After the precharge (pre fell 3.45 us after en) vtf drifted down from 0.757 V
 to 0.707 V over 14 us, against a lock point of 0.756 V on the ring alone, then moved back up
 to 0.73 V, and the AC map at the final 0.726 V gave fc 3.61 MHz. The tuning loop did not
-acquire at tt in that run, while the runs at fast and slow locked 12 to 13 us after en. The
-cause is not found yet: the loop's small-signal margins are met at every corner, so the next
-step is a run of the tuning loop alone with the PFD's up and down pulses saved. A stop is a
-matter of chance at every setting we tried, and none of them brings a run to ready within the
-bench's 25 minutes.
+acquire at tt in that run, while the runs at fast and slow locked 12 to 13 us after en.
+
+Flip-flops that set with no clock edge
+--------------------------------------
+We ran the same tt deck again to 9 us with the PFD's up, down, ref and cco saved. The loop
+was pulling in normally when, at 6.787 us, the down flip-flop set while cco stood still at
+1.2 V, 1.5 ns before its falling edge and 125 ns after its last rising one. The dn pulse that
+followed lasted until the next reference edge, the pump took vtc down by 45 mV, and the loop
+started its acquisition again. That is the wander of vtf in the 24 us run.
+
+``tests/cases/pfd_flip.sp`` shows it without the rest of the macro: bias, squarer driven by an
+ideal 3.98 MHz sine, reference divider and PFD, with the same 0.5 ns reference windows.
+Run 20 us at tt, the down flip-flop set twice with no cco edge (3.52 and 15.83 us), each time
+in the first step after a 2 ns step, 1.5 ns before the squarer began to switch. The same
+deck with trtol 1 or with reltol 1e-5 ran 20 us with no such edge and no stop, at 1.7 and
+1.8 times the CPU time. A 0.5 ns step limit or trapezoidal integration stopped with 'timestep
+too small' at 4.9 and 3.0 us. So this is the same Newton run-away as above, landing on the
+latch's other stable state instead of on a NaN, and the truncation check at trtol 7 lets the
+step through. The loop itself acquires. A short behavioural model in Python (ideal PFD, the
+pump, R, C1 and C2, and a linear ring of 19 MHz/V; a scratch script, not kept in the project)
+pulls in from the 57 ns offset that one of these runs had at release and is within 2 ns about
+11 us later, the slow part set by the zero of R and C1 (3.6 us).
+
+ngspice lowers trtol to 1 in any deck with XSPICE devices, and the system deck had put it
+back to 7 to halve its timesteps. It now keeps trtol at 1, because a run that locks on a
+false edge is worse than a slow one. The whole tt deck at trtol 1 took 4.7 minutes a simulated
+microsecond, and it stopped with 'timestep too small' at 4.25 us, just after the precharge.
+With ready about 14 us after the start, a tt run through ready and its window needs over an
+hour, against the bench's 25 minutes in CI. These three runs are the recorded attempts for
+function_tt with the final ring (signoff/pending).
 
 Sequencer RTL in an event simulator
 -----------------------------------
