@@ -383,20 +383,30 @@ Layout of the core
 ``make layout`` draws the core from the kit's generators: pole 1 of both rails, the ring in
 its own substrate guard ring, the triode devices of pole 1 and the ring in one point-symmetric
 array with end dummies, and the node capacitors of both in one array of 4.34 um unit cap_cmim
-cells with dummy rows. It is clean in the kit's DRC deck and matches a copy of its schematic
-without the wire estimates.
+cells with dummy rows. It is clean in the kit's DRC deck and matched a copy of its schematic
+with two changes, both of which the schematic has since given back.
 
-Two things first stood in the way of the match. The unit B triode devices were wt/5 wide,
-0.2166 um in most cells and 0.127 um in the terminations. The generator draws in 10 nm steps,
-and 0.127 um is below the kit's minimum width of 0.15 um. Unit B is now three devices in series
-at 0.6 wt and 8 um each, the same W/L in widths that can be drawn (0.65, 0.6 and 0.38 um), and
-gm at range 11 was checked again (1.845 % at slow). The estimated wire loads in gm_cell and
-ring are ideal capacitors, which the match refuses. With those of gm_cell moved to pole2 and
-pole3 and the ring's dropped, the core matched (557 devices, 26 ports). The schematic then ran
-pole 1 and the ring with no wiring at all, and the tracking row missed, 3.32 % at tt and
-3.58 % at fast (against 0.17 and 0.40 % with the estimates). The extracted netlist cannot take
-their place while its ring stops (below), so the estimates stay in the schematic, and the
-sign-off's match fails on them alone.
+The unit B triode devices are wt/5 wide, 0.2166 um in most cells and 0.127 um in the
+terminations. The generator draws in 10 nm steps, and 0.127 um is below the kit's minimum width
+of 0.15 um. We tried unit B as three devices in series at 0.6 wt and 8 um each, the same W/L in
+widths that can be drawn (0.65, 0.6 and 0.38 um), and drew it so. gm at range 11 stayed flat
+(1.845 % at slow), but the CI run of commit 6407912 showed the cost. The stack has nine times
+the gate area of the single device, and its channel capacitance behind some 500 kOhm of triode
+puts a pole near 2 MHz into unit B. The cmfb margin at range 11 and slow fell from about 56 to
+44.21 degrees, below the 45 of the stability row, and one imrr11 sample at slow failed its lock
+search with the ring still drifting 1.1 % in the timing window. The schematic is back at the
+single wt/5 device, and the drawn core still carries the stack. With it, the stability bench
+at slow gave 55.68 degrees again and imrr11 at slow 27.71 and 27.90 dB in its two samples
+(``signoff sim`` runs of each bench alone). The next try keeps the gate
+area small instead: the narrowest drawable width (0.15 to 0.22 um) and the length that gives
+W/L = wt/40 (8.1 to 9.5 um).
+
+The estimated wire loads in gm_cell and ring are ideal capacitors, which the match refuses.
+With those of gm_cell moved to pole2 and pole3 and the ring's dropped, the core matched
+(557 devices, 26 ports). The schematic then ran pole 1 and the ring with no wiring at all, and
+the tracking row missed, 3.32 % at tt and 3.58 % at fast (against 0.17 and 0.40 % with the
+estimates). The extracted netlist cannot take their place while its ring stops (below), so the
+estimates stay in the schematic, and the sign-off's match fails.
 
 With unit B in three devices the triode array is 492 um wide, wider than the two rails, so the
 replicas moved from over the Q rail into the row. The core is now 1177 by 131 um, 0.154 mm2,

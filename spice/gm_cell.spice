@@ -17,11 +17,7 @@ XMAC2 outp cmc vdd vdd sg13_lv_pmos w={1u*k} l=2u ng=1
 * unit B, one fifth of unit A
 XMB1 outn inp sb1 vss sg13_lv_nmos w={wp/5} l=0.5u ng=1
 XMB2 outp inn sb2 vss sg13_lv_nmos w={wp/5} l=0.5u ng=1
-* unit B triode, three in series at 0.6 wt, the W/L of wt/5 at 8 um in widths that can be
-* drawn (wt/5 falls off the 10 nm grid and below the 0.15 um minimum)
-XMBT1 sb1 vtune sbt1 vss sg13_lv_nmos w={0.6*wt} l=8u ng=1
-XMBT2 sbt1 vtune sbt2 vss sg13_lv_nmos w={0.6*wt} l=8u ng=1
-XMBT3 sbt2 vtune sb2 vss sg13_lv_nmos w={0.6*wt} l=8u ng=1
+XMBT sb1 vtune sb2 vss sg13_lv_nmos w={wt/5} l=8u ng=1
 XMBN1 sb1 nbb vss vss sg13_lv_nmos w=1.2u l=2u ng=1
 XMBN2 sb2 nbb vss vss sg13_lv_nmos w=1.2u l=2u ng=1
 * unit B loads, 0.9 uA fixed and 0.3 uA steered, so the cmfb keeps its balance at range 11

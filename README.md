@@ -32,6 +32,13 @@ Figures come from one `signoff run signoff/allif.toml` in CI on 23 December 2026
 estimated wire loads. Nothing is extracted and there is no model yet. The run ended in
 SIGNOFF OPEN.
 
+The next CI run, of commit 6407912 (clean clone, empty HOME, 58 minutes and 448 minutes of CPU),
+ended in SIGNOFF FAIL. Its gm_cell had unit B's triode as three series devices, and the cmfb
+margin at range 11 fell to 44.21 degrees at slow (stability) while one imrr11 sample at slow
+failed its lock search. gm_cell is back at the single device of 69797d4, so the table below
+still holds for the circuits as they are, but no whole CI run has been made of them since.
+core.toml did not run in that CI, because make stopped at the failed allif.toml.
+
 The whole-macro system transient does not reach ready within its 25-minute slot at any corner,
 so its rows are not measured in the sign-off and stand open (signoff/pending). Full runs
 outside the sign-off (`make standin-system`, design notes, stops in long transients):
@@ -42,9 +49,14 @@ outside the sign-off (`make standin-system`, design notes, stops in long transie
 | slow, 0.2 ns step, no windows, 43 min | 13.23 us | 32.7 dB | AC map failed | AC map failed | 0.588 mA | |
 | tt, 0.5 ns windows, about 70 min | never (24 us) | 33.2 dB at the end | 3.61 MHz at the final vtune | 27.1 dB | 0.619 mA | |
 | tt, ring before its last change, 57 min | 7.61 us | 32.3 dB | 4.069 MHz | 22.6 dB | 0.619 mA | 0.585 us |
+| tt, 0.5 ns windows, to 9 us with the PFD saved, 24 min | never (9 us) | | | | | |
+| tt, 0.5 ns windows, trtol 1, 20 min | stopped at 4.25 us | | | | | |
 
-At tt with the final ring the tuning loop did not acquire in the one run that went through:
-vtf drifted from 0.757 V after the precharge down to 0.707 V. That stands open as function_tt.
+At tt with the final ring the tuning loop did not acquire in the run that went through, and the
+run to 9 us showed why: the PFD's down flip-flop set with no cco edge, a numerical flip of the
+kit-cell latch at ngspice's trtol of 7 (design notes, flip-flops that set with no clock edge).
+The system deck now runs at trtol 1, where the small deck of that flip runs clean, and the tt
+run at trtol 1 stopped at 4.25 us. That stands open as function_tt.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -74,9 +86,9 @@ crossover 153 to 223 kHz over corners and both ranges; cmfb margins 55.7 to 62.1
 The model, the sequencer's flow and the core's extracted fc are not built yet (signoff/pending).
 
 The core is drawn (`make layout`, doc/core_layout.png) and clean in the kit's DRC deck in
-`signoff run signoff/core.toml`. It matched a copy of its schematic without the wire estimates,
-but in the sign-off the match fails on those ideal capacitors alone, because the schematic
-keeps them until the extracted core can take their place. It is 0.154 mm2 against the
+`signoff run signoff/core.toml`. It matched a copy of its schematic with unit B's triode as
+three series devices and without the wire estimates. The schematic has neither change (design
+notes, layout of the core), so in the sign-off the match fails. It is 0.154 mm2 against the
 0.03 mm2 budget. On its extracted netlist the ring stops before it reaches 4.092 MHz at every
 corner, so the row fc_core has no value and stands open (design notes, the extracted core's
 ring).
