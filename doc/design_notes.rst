@@ -399,7 +399,10 @@ single wt/5 device, and the drawn core still carries the stack. With it, the sta
 at slow gave 55.68 degrees again and imrr11 at slow 27.71 and 27.90 dB in its two samples
 (``signoff sim`` runs of each bench alone). The next try keeps the gate
 area small instead: the narrowest drawable width (0.15 to 0.22 um) and the length that gives
-W/L = wt/40 (8.1 to 9.5 um).
+W/L = wt/40 (8.1 to 9.5 um). A trial of that device, w = max(0.15 um, wt/5 rounded to 10 nm)
+and l = 40 um times w / wt, gave gm_lin_r11 1.620 % and a worst margin of 55.66 degrees in
+the stability bench at slow (``signoff sim`` runs of ota_gm and stability alone). It is not in
+the schematic yet, because neither the layout nor a whole CI run has been made with it.
 
 The estimated wire loads in gm_cell and ring are ideal capacitors, which the match refuses.
 With those of gm_cell moved to pole2 and pole3 and the ring's dropped, the core matched
