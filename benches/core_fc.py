@@ -40,39 +40,7 @@ STOP = 8.3e-6
 # least amplitude of a running ring, half the 20 mV peak-to-peak that ringcheck asks for
 RUNNING = 0.01
 
-# As in imrr: the coupler's slow test-mode inputs are bypassed in the settling transient.
-BYPASSED = {"Vto tovr 0 {vdd}": "Vto tovr 0 0", "Vpre pre 0 0": "Vpre pre 0 {vdd}"}
-
-FILTER = """
-.option method=gear reltol=1e-4 klu
-Vdd vdd 0 {vdd}
-Vpd pd 0 0
-Vpdb pdb 0 {vdd}
-Vr1 range1 0 0
-Vr0 range0 0 {vdd}
-XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
-
-* desired input through 1 kOhm a pin, coupler in test mode
-VIP ips 0 dc 0.3 ac 0.5
-VIN ins 0 dc 0.3 ac 0.5 180
-VQP qps 0 dc 0.9 ac 0.5 -90
-VQN qns 0 dc 0.9 ac 0.5 90
-RIP ips iip 1k
-RIN ins iin 1k
-RQP qps iqp 1k
-RQN qns iqn 1k
-Vto tovr 0 {vdd}
-Vpre pre 0 0
-XIN iip iin iqp iqn xip xin xqp xqn vcm pre tovr vdd 0 incouple
-
-Vt vt 0 {vtune}
-XF xip xin xqp xqn oip oin oqp oqn vt vt ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 filter
-XSQ ringp ringn cco nbc pdb vdd 0 squarer
-CLIP oip 0 0.3p
-CLIN oin 0 0.3p
-CLQP oqp 0 0.3p
-CLQN oqn 0 0.3p
-.control
+FILTER = ".option klu\n" + deckrun.TEST_FILTER + """.control
 ac lin 321 0.5e6 8.5e6
 let hi = v(oip)-v(oin)
 let hq = v(oqp)-v(oqn)
@@ -118,8 +86,8 @@ def filter_centre(vtune):
     path = os.path.join(folder, "response.txt")
     if os.path.exists(path):
         os.remove(path)
-    deck = kit_cells() + FILTER.replace("{vtune}", f"{vtune:.5f}")
-    deckrun.run("filter", deck, settle=True, hold=BYPASSED, free=("xin.",), names=ABOVE)
+    deck = kit_cells() + FILTER.replace("{vlock}", f"{vtune:.5f}").replace("{range1}", "0")
+    deckrun.run("filter", deck, settle=True, hold=deckrun.TEST_BYPASSED, free=("xin.",), names=ABOVE)
     freq, (hi, hq) = measure.read_wrdata(path, 2, complex_values=True)
     return measure.centre_frequency(freq, measure.complex_response(hi, hq))
 

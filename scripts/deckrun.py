@@ -159,6 +159,46 @@ def value(output, name):
 
 # The ring starts from its power-down state, as in the macro, and is timed from 20 cycles of
 # 4.092 MHz after the release on.
+# The filter in test mode at one vtune, its coupler fed at opposite common modes, with the
+# squarer on the ring and the output pins' load. In test mode the inputs settle through
+# 1.6 MOhm and 2 pF, too slowly for the transient that starts the operating point, so that
+# transient runs with the bypass on (TEST_BYPASSED). The coupler's logic then stands the other
+# way, and its nodes start free.
+TEST_BYPASSED = {"Vto tovr 0 {vdd}": "Vto tovr 0 0", "Vpre pre 0 0": "Vpre pre 0 {vdd}"}
+
+TEST_FILTER = """
+.option method=gear reltol=1e-4
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+Vr1 range1 0 {range1}
+Vr0 range0 0 {vdd}
+XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
+
+* I pins at 0.3 V and Q pins at 0.9 V, 1 kOhm each, coupler in test mode
+VIP ips 0 dc 0.3 ac 0.5
+VIN ins 0 dc 0.3 ac 0.5 180
+VQP qps 0 dc 0.9 ac 0.5 -90
+VQN qns 0 dc 0.9 ac 0.5 90
+RIP ips iip 1k
+RIN ins iin 1k
+RQP qps iqp 1k
+RQN qns iqn 1k
+Vto tovr 0 {vdd}
+Vpre pre 0 0
+XIN iip iin iqp iqn xip xin xqp xqn vcm pre tovr vdd 0 incouple
+
+* filter and ring at the ring's lock point, the squarer on the ring
+Vt vt 0 {vlock}
+XF xip xin xqp xqn oip oin oqp oqn vt vt ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 filter
+XSQ ringp ringn cco nbc pdb vdd 0 squarer
+CLIP oip 0 0.3p
+CLIN oin 0 0.3p
+CLQP oqp 0 0.3p
+CLQN oqn 0 0.3p
+"""
+
+
 RING = """
 .option method=gear reltol=1e-4
 Vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, lock_point
 
 
 def rising_crossings(t, y):
@@ -57,8 +57,6 @@ def lock_search(tone, start, target):
     """vtune where the ring runs at target, from tone(vtune) = (frequency, amplitude): a straight
     line through the two start points gives a third, and the line through the third and the
     nearer start point gives the answer. Returns it with every (vtune, frequency, amplitude) run."""
-    from measure import lock_point
-
     if len(start) != 2 or start[0] == start[1]:
         raise MeasureError("the lock search starts from two different vtunes")
     points = [(vtune, *tone(vtune)) for vtune in start]
