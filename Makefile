@@ -27,9 +27,9 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/sequencer.sv
 
-# main job: the whole macro at one corner, run through (about an hour), outside the sign-off
+# main job: the whole macro from power-down at one corner
 system: build
-	python3 scripts/standin.py system $(CORNER)
+	signoff sim $(CONFIG) system --corner $(CORNER)
 
 test: pytest signoff signoff-core
 

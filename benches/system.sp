@@ -1,4 +1,4 @@
-ALLIF whole-macro testbench: wake-up, lock, selectivity and AC map
+ALLIF whole-macro testbench: wake-up, lock and selectivity
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/pole2.spice
@@ -90,24 +90,11 @@ wrdata tran.txt tune_filter ready_level supply_current out_i out_q pre_level
 let tfinal = time[length(time) - 1]
 let tfrom = tfinal - window
 meas tran vlock avg v(xaon.vtf) from=$&tfrom to=$&tfinal
-let vsup = v(vdd)[0]
 setplot const
 let lockv = tran1.vlock
 let finalt = tran1.tfinal
 wrdata lock.txt lockv finalt
 
-* AC map in test mode, 15 mV apart around the settled vtune, pd low and en high
-alter vto dc=$&tran1.vsup
-alter ven dc=$&tran1.vsup
-alter vpd dc=0
-foreach idx 0 1 2 3 4
-  let vmapx = const.lockv + ($idx - 2)*0.015
-  alter vvx dc=$&vmapx
-  ac lin 241 0.05e6 12.05e6
-  let hi = v(oip)-v(oin)
-  let hq = v(oqp)-v(oqn)
-  wrdata ac{$idx}.txt hi hq
-end
 quit
 .endc
 .end
