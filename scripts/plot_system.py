@@ -4,6 +4,7 @@ Usage: python3 scripts/plot_system.py RUN_FOLDER OUT_PREFIX
 Writes OUT_PREFIX_response.png and OUT_PREFIX_wake.png (doc/ holds the committed ones).
 """
 
+import glob
 import os
 import sys
 
@@ -17,7 +18,11 @@ import measure  # noqa: E402
 
 
 def main(folder, prefix):
-    freq, (hi, hq) = measure.read_wrdata(os.path.join(folder, "ac2.txt"), 2, complex_values=True)
+    # the AC map's middle point is the settled vtune
+    maps = sorted(glob.glob(os.path.join(folder, "map_*.txt")))
+    if not maps:
+        raise measure.MeasureError(f"no AC map in {folder}")
+    freq, (hi, hq) = measure.read_wrdata(maps[len(maps) // 2], 2, complex_values=True)
     response = measure.complex_response(hi, hq)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(freq / 1e6, 20 * np.log10(np.abs(response)), label="desired input, test mode at the settled vtune")
@@ -30,7 +35,7 @@ def main(folder, prefix):
     figure.tight_layout()
     figure.savefig(prefix + "_response.png")
 
-    t, (vtf, ready, _, _, _) = measure.read_wrdata(os.path.join(folder, "tran.txt"), 5)
+    t, (vtf, ready, _, _, _, _) = measure.read_wrdata(os.path.join(folder, "tran.txt"), 6)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(t * 1e6, vtf, label="filter vtune (V)")
     axes.plot(t * 1e6, ready / max(ready.max(), 1e-9), label="ready (scaled)", linewidth=0.8)
