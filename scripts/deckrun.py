@@ -244,19 +244,21 @@ def ring_tones(points, range11=False, name="ring", stop=8.3e-6):
     return tones
 
 
-def ring_frequencies(points, range11=False):
-    """Settled ring frequency at each vtune."""
+def ring_lock(range11=False, target=4.092e6, start=(0.70, 0.80)):
+    """vtune where the settled ring runs at target, and the ring's gain there in Hz/V, from the
+    last line of the lock search: its third run and the nearer start point."""
     tag = "ring11" if range11 else "ring"
-    return [freq for freq, _ in ring_tones(points, range11, tag)]
+    runs = iter(range(3))
 
+    def tone(vtune):
+        return ring_tones([vtune], range11, f"{tag}_{next(runs)}")[0]
 
-def ring_lock(range11=False, target=4.092e6):
-    """vtune where the settled ring runs at target, and the ring's gain there in Hz/V."""
-    coarse = [0.70, 0.80]
-    vlock = measure.lock_point(coarse, ring_frequencies(coarse, range11), target)
-    fine = [vlock - 0.01, vlock + 0.01]
-    freqs = ring_frequencies(fine, range11)
-    return measure.lock_point(fine, freqs, target), (freqs[1] - freqs[0]) / 0.02
+    vlock, points = ringmeasure.lock_search(tone, list(start), target)
+    third = points[-1]
+    near = min(points[:2], key=lambda point: abs(point[0] - third[0]))
+    if third[0] == near[0]:
+        near, third = points[:2]
+    return vlock, (third[1] - near[1]) / (third[0] - near[0])
 
 
 # pump current and loop filter impedance at the lock point

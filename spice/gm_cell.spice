@@ -17,7 +17,11 @@ XMAC2 outp cmc vdd vdd sg13_lv_pmos w={1u*k} l=2u ng=1
 * unit B, one fifth of unit A
 XMB1 outn inp sb1 vss sg13_lv_nmos w={wp/5} l=0.5u ng=1
 XMB2 outp inn sb2 vss sg13_lv_nmos w={wp/5} l=0.5u ng=1
-XMBT sb1 vtune sb2 vss sg13_lv_nmos w={wt/5} l=8u ng=1
+* Triode as one narrow device of unit A's W/L over five, at least 0.15 um wide and on the
+* 10 nm grid. A stack of wider devices had nine times the gate area, which put a pole near
+* 2 MHz into unit B and cost the range-11 cmfb its margin.
+XMBT sb1 vtune sb2 vss sg13_lv_nmos w={max(0.15u, floor(wt/50n + 0.5)*10n)}
++ l={floor(40u*max(0.15u, floor(wt/50n + 0.5)*10n)/wt/10n + 0.5)*10n} ng=1
 XMBN1 sb1 nbb vss vss sg13_lv_nmos w=1.2u l=2u ng=1
 XMBN2 sb2 nbb vss vss sg13_lv_nmos w=1.2u l=2u ng=1
 * unit B loads, 0.9 uA fixed and 0.3 uA steered, so the cmfb keeps its balance at range 11
