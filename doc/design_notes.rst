@@ -90,7 +90,7 @@ reltol 5e-3, vntol 50 uV and abstol 10 pA only moved the stop to 3.1 us.
 The system testbench also gave its pd, en and input sources DC values that differed from
 their values at time zero. ngspice 45 takes the DC value for the transient's operating point,
 so the run started enabled and was thrown into power-down at the first step. The DC values
-now equal the starting values and are changed with alter before the AC map.
+now equal the starting values.
 
 Tuning loop margin
 ------------------
@@ -378,6 +378,18 @@ tuning loop and cmfb margins 55.68 degrees (first trial), the charge-packet marg
 degrees, and two image rejection samples 27.98 and 28.26 dB (the second converged at its third
 trial). The bench times were 3.2, 4.8, 10.6 and 5.3 minutes.
 
+System AC map
+-------------
+The system deck first mapped vtune to centre frequency with AC runs of the whole macro in test
+mode after its transient, from ngspice's own operating point, and at slow that operating point
+failed, so fc and rej10 had no value there even where the transient went through. The map now
+runs on the filter in test mode from the settled start that ``imrr`` uses (a 3 us transient
+from power-down, then a trial operating point from its snapshots), with every input at 0.6 V,
+at five vtunes 15 mV apart around the transient's settled vtune. Run alone at the lock points
+of the README's last full run (0.756, 0.691 and 0.834 V), it converged at tt, slow and fast in
+about a minute each and gave fc 4.101, 4.088 and 4.109 MHz and rej10 22.27, 22.72 and
+21.62 dB, so on the schematic rej10 already misses at fast.
+
 Layout of the core
 ------------------
 ``make layout`` draws the core from the kit's generators: pole 1 of both rails, the ring in
@@ -401,8 +413,9 @@ at slow gave 55.68 degrees again and imrr11 at slow 27.71 and 27.90 dB in its tw
 area small instead: the narrowest drawable width (0.15 to 0.22 um) and the length that gives
 W/L = wt/40 (8.1 to 9.5 um). A trial of that device, w = max(0.15 um, wt/5 rounded to 10 nm)
 and l = 40 um times w / wt, gave gm_lin_r11 1.620 % and a worst margin of 55.66 degrees in
-the stability bench at slow (``signoff sim`` runs of ota_gm and stability alone). It is not in
-the schematic yet, because neither the layout nor a whole CI run has been made with it.
+the stability bench at slow (``signoff sim`` runs of ota_gm and stability alone). The schematic
+now has that device, and the same runs on it gave 1.620 % and 55.66 degrees at slow and
+56.86 degrees at fast. The drawn core still carries the stack.
 
 The estimated wire loads in gm_cell and ring are ideal capacitors, which the match refuses.
 With those of gm_cell moved to pole2 and pole3 and the ring's dropped, the core matched
