@@ -2,6 +2,7 @@
 CONFIG := signoff/allif.toml
 CORE_CONFIG := signoff/core.toml
 CORNER ?= tt
+LOOP_CORNERS := tt slow fast
 BENCHES := system startup imrr tracking ota_gm pd seqidd stability pllstep ringcheck bias pfd logic
 
 # range crossings, each block's shortest bench, pd last
@@ -12,11 +13,11 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing-%.$
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build system test pytest signoff signoff-core logic layout layout-png $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
+.PHONY: all build system test pytest signoff signoff-core logic pfdrtl layout layout-png $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
 
 all: build
 
-build: build/sequencer.spice build/sequencer.vvp
+build: build/sequencer.spice build/sequencer.vvp $(LOOP_CORNERS:%=build/loop_rtl_%.vvp)
 
 build/sequencer.spice: rtl/sequencer.sv flow/synth.ys scripts/synth_sequencer.py
 	mkdir -p build
@@ -26,6 +27,11 @@ build/sequencer.spice: rtl/sequencer.sv flow/synth.ys scripts/synth_sequencer.py
 build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/sequencer.sv
+
+# loop flip-flops and sequencer for d_cosim, one file a corner with that corner's cell timing
+build/loop_rtl_%.vvp: rtl/loop_rtl.sv rtl/kit_flop.sv rtl/loop_timing.svh rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -DCORNER_$* -I rtl -o $@ rtl/loop_rtl.sv rtl/kit_flop.sv rtl/sequencer.sv
 
 # main job: the whole macro at one corner, run through (about an hour), outside the sign-off
 system: build

@@ -41,3 +41,25 @@ for signal in ("pre", "ready"):
 print(f"cosim_mismatches = {mismatches}")
 PY
 fi
+
+# Loop model through its bridges
+# At tt the loop model's clock-to-output and clear delays, seen from the analog side, must
+# be the kit flip-flops' of rtl/loop_timing.svh within 1 ps.
+if [ "${GATES:-0}" != 1 ]; then
+  iverilog -g2012 -DCORNER_tt -I rtl -o "$out/loop_rtl_tt.vvp" rtl/loop_rtl.sv rtl/kit_flop.sv rtl/sequencer.sv
+  sed "s#\$ROOT/build/#$PWD/$out/#" benches/loop_rtl.spice > "$out/loop_rtl.spice"
+  cp tests/cases/loop_bridges.sp "$out/"
+  (cd "$out" && ngspice -b loop_bridges.sp > loop_bridges.log 2>&1)
+  python3 - rtl/loop_timing.svh "$out/loop_bridges.log" <<'PY'
+import re
+import sys
+
+block = open(sys.argv[1]).read().split("`ifdef CORNER_tt")[1].split("`elsif")[0]
+timing = {name: float(value) * 1e3 for name, value in re.findall(r"real (\w+) = ([-\d.]+);", block)}
+seen = {name: float(value) for name, value in re.findall(r"^(\w+_ps) = ([-\d.e+]+)", open(sys.argv[2]).read(), re.M)}
+wanted = {"up_rise_ps": timing["UP_RISE"], "up_clear_ps": timing["UP_CLEAR"],
+          "div_ps": timing["DIV_QN_RISE"] + timing["DIV_Q_RISE"]}
+mismatches = sum(name not in seen or abs(seen[name] - value) > 1 for name, value in wanted.items())
+print(f"loop_bridge_mismatches = {mismatches}")
+PY
+fi

@@ -1,0 +1,40 @@
+// Kit flip-flop timing of the loop at each sign-off corner, in ns, from the ffdelay bench
+// (benches/ffdelay.sp): 50 % of the clock or reset pin to 50 % of the output, with the pin
+// loads of the loop. A negative setup is a D edge still taken after the clock.
+`ifdef CORNER_tt
+localparam real DIV_Q_RISE = 0.191;
+localparam real DIV_Q_FALL = 0.169;
+localparam real DIV_QN_RISE = 0.144;
+localparam real DIV_QN_FALL = 0.164;
+localparam real UP_RISE = 0.226;
+localparam real UP_CLEAR = 0.258;
+localparam real SAMPLE_RISE = 0.271;
+localparam real SAMPLE_FALL = 0.267;
+localparam real SETUP_RISE = 0.052;
+localparam real SETUP_FALL = -0.004;
+`elsif CORNER_slow
+localparam real DIV_Q_RISE = 0.701;
+localparam real DIV_Q_FALL = 0.658;
+localparam real DIV_QN_RISE = 0.615;
+localparam real DIV_QN_FALL = 0.652;
+localparam real UP_RISE = 0.726;
+localparam real UP_CLEAR = 0.406;
+localparam real SAMPLE_RISE = 0.648;
+localparam real SAMPLE_FALL = 0.627;
+localparam real SETUP_RISE = 0.019;
+localparam real SETUP_FALL = -0.150;
+`elsif CORNER_fast
+localparam real DIV_Q_RISE = 0.235;
+localparam real DIV_Q_FALL = 0.219;
+localparam real DIV_QN_RISE = 0.203;
+localparam real DIV_QN_FALL = 0.218;
+localparam real UP_RISE = 0.249;
+localparam real UP_CLEAR = 0.183;
+localparam real SAMPLE_RISE = 0.215;
+localparam real SAMPLE_FALL = 0.208;
+localparam real SETUP_RISE = 0.031;
+localparam real SETUP_FALL = -0.022;
+`endif
+
+// The sample flip-flops see their clock this much later, so that no D delay is negative
+localparam real SAMPLE_SKEW = SETUP_FALL < 0.0 ? -SETUP_FALL : 0.0;
