@@ -1,13 +1,13 @@
-ALLIF whole-macro testbench: wake-up, lock, selectivity and AC map
+ALLIF whole-macro testbench: wake-up, lock and selectivity
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/pole2.spice
 .include $ROOT/spice/pole3.spice
 .include $ROOT/spice/filter.spice
-.include $ROOT/spice/allif_aon.spice
-.include $ROOT/benches/sequencer_rtl.spice
+.include $ROOT/benches/allif_aon_rtl.spice
+.include $ROOT/benches/pfd_gates.spice
+.include $ROOT/benches/loop_rtl.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/benches/refsteps.spice
 .option method=gear reltol=1e-4 rshunt=1e12 klu
 
 * tones and timeline
@@ -20,8 +20,6 @@ Vdd vdd 0 {vdd}
 * logic pins, each from a kit buffer on the digital core's own supply
 Vcore core 0 {vdd}
 Vref refs 0 pulse(0 {vdd} 10n 1n 1n 29.55n 61.095n)
-* short steps at the reference edges, for the divider and PFD flip-flops
-XSTEPS refsteps
 XDREF refs ref core 0 drive
 Vpd pds 0 dc {vdd} pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
 XDPD pds pd core 0 drive
@@ -48,10 +46,9 @@ RIN ins iin 1k
 RQP qps iqp 1k
 RQN qns iqn 1k
 
-* macro, with the sequencer as RTL
-XAON iip iin iqp iqn oip oin oqp oqn ref en pd range1 range0 tovr vtune_x refdiv cco clean pre prech vdd 0 allif_aon
+* macro, with the loop's flip-flops and the sequencer in the loop model
+XAON iip iin iqp iqn oip oin oqp oqn ref en pd range1 range0 tovr vtune_x refdiv cco clean pre prech rst_g pre_g ready_g vdd 0 allif_aon_rtl
 XPWR pd en pre_g ready_g rst_g vddg pre prech ready vdd 0 seqpower
-XSEQ refdiv rst_g en cco clean pre_g ready_g vddg 0 sequencer_rtl
 
 * output pins, 0.3 pF each
 CLIP oip 0 0.3p
@@ -63,8 +60,9 @@ CLQN oqn 0 0.3p
 .tran 0.5n {tend} 0 2n
 
 .control
-* ngspice runs this deck at trtol 1, as it does any deck with XSPICE devices. At its usual 7
-* the PFD's down flip-flop set now and then with no cco edge, and the loop never locked.
+* ngspice lowers trtol to 1 in any deck with XSPICE devices. No kit flip-flop switches here,
+* so the usual 7 is restored.
+set xtrtol=7
 
 * Stop at ready, then run on for one measurement window. Without ready the run ends at tend.
 * Never resume after 'timestep too small': ngspice then starts the run again from time zero
@@ -90,24 +88,11 @@ wrdata tran.txt tune_filter ready_level supply_current out_i out_q pre_level
 let tfinal = time[length(time) - 1]
 let tfrom = tfinal - window
 meas tran vlock avg v(xaon.vtf) from=$&tfrom to=$&tfinal
-let vsup = v(vdd)[0]
 setplot const
 let lockv = tran1.vlock
 let finalt = tran1.tfinal
 wrdata lock.txt lockv finalt
 
-* AC map in test mode, 15 mV apart around the settled vtune, pd low and en high
-alter vto dc=$&tran1.vsup
-alter ven dc=$&tran1.vsup
-alter vpd dc=0
-foreach idx 0 1 2 3 4
-  let vmapx = const.lockv + ($idx - 2)*0.015
-  alter vvx dc=$&vmapx
-  ac lin 241 0.05e6 12.05e6
-  let hi = v(oip)-v(oin)
-  let hq = v(oqp)-v(oqn)
-  wrdata ac{$idx}.txt hi hq
-end
 quit
 .endc
 .end
