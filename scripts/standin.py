@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """Full run of a whole-macro testbench outside the sign-off, without the CI time-out.
 
-The system bench runs through with the breakpoints of benches/refsteps.spice, but takes about
-an hour a corner, beyond its slot in CI. This runs the deck that signoff writes for one bench
-and corner, with the kit's models as they are, then the bench's post script. With --step it
-also sets the transient's step limit (0.1n was the stand-in before the breakpoints). Its
-figures stand in for the open rows and are never a sign-off.
+This runs the deck that signoff writes for one bench and corner, with the kit's models as
+they are, then the bench's post script, for a run longer than the bench's slot in CI. With
+--step it also sets the transient's step limit. Its figures stand in for the open rows and
+are never a sign-off.
 
 Usage: python3 scripts/standin.py BENCH [CORNER] [--step STEP]
 """
