@@ -117,19 +117,17 @@ print up_rise_ps up_clear_ps div1_qn_fall_ps div1_qn_rise_ps div2_q_rise_ps div2
 * Setup
 * A pass finds the first sample that missed each D edge, and the next pass spreads its seven
 * samples over the step before it. A sample that took D after the clock shows as a negative
-* setup. The edge must lie inside the first pass, or the run stops.
-let fbase = -0.45e-9
-let rbase = -0.45e-9
-let step = 0.15e-9
-let pass = 0
-while pass < 3
-  if pass > 0
-    alterparam fbase=$&fbase
-    alterparam rbase=$&rbase
-    alterparam step=$&step
-    reset
-    run
-  end
+* setup. The edge must lie inside the first pass, or the run stops. Each run is a new plot,
+* so the passes keep their state in shell variables.
+set fbase = -0.45e-9
+set rbase = -0.45e-9
+set step = 0.15e-9
+set pass = 1
+repeat 3
+  let half = 0.5*v(vdd)[0]
+  let fb = $fbase
+  let rb = $rbase
+  let st = $step
   meas tran tdf when v(d0)=half fall=1
   meas tran tdr when v(d0)=half rise=1
   meas tran tcf when v(clk0)=half rise=2
@@ -152,13 +150,27 @@ while pass < 3
     echo "Error: the setup sweep does not reach the capture edge"
     quit
   end
-  let setup_fall_ps = (tcf - tdf)*1e12 - (late_fall - 1)*step*1e12
-  let setup_rise_ps = (tcr - tdr)*1e12 - (late_rise - 1)*step*1e12
-  let fbase = fbase + (late_fall - 1)*step
-  let rbase = rbase + (late_rise - 1)*step
-  let step = step/6
-  let pass = pass + 1
+  let setup_fall = (tcf - tdf - (late_fall - 1)*st)*1e12
+  let setup_rise = (tcr - tdr - (late_rise - 1)*st)*1e12
+  set setup_fall_ps = "$&setup_fall"
+  set setup_rise_ps = "$&setup_rise"
+  let nf = fb + (late_fall - 1)*st
+  let nr = rb + (late_rise - 1)*st
+  let ns = st/6
+  set fbase = "$&nf"
+  set rbase = "$&nr"
+  set step = "$&ns"
+  if $pass < 3
+    alterparam fbase=$fbase
+    alterparam rbase=$rbase
+    alterparam step=$step
+    reset
+    run
+  end
+  let next = $pass + 1
+  set pass = "$&next"
 end
-print setup_fall_ps setup_rise_ps
+echo "setup_fall_ps = $setup_fall_ps"
+echo "setup_rise_ps = $setup_rise_ps"
 .endc
 .end
