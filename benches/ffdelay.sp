@@ -1,6 +1,6 @@
 ALLIF loop flip-flops: clock-to-output, clear and setup of the kit cells, for the loop's RTL
 
-.param t1=10n t2=30n t3=50n tclear=20n
+.param t1=10n t2=30n t3=50n t4=70n tclear=20n
 
 vdd vdd 0 {vdd}
 
@@ -38,44 +38,44 @@ xdiv2l q2l q2 vdd 0 sg13g2_buf_1
 
 * clean-bit samples
 * Seven samples take D edges step apart, from base after their clock's source edge: D falls
-* near t2 and rises near t3. Each pass narrows base and step around the capture edge. Each
+* near t2 and rises near t4, so every sample holds 0 from t3 before its rising D. Each pass narrows base and step around the capture edge. Each
 * sample has its own clock inverter, fed from a 5.8 ns ramp, the slope at mid-swing of the
 * sampling chain's 2.9 ns RC. The first Q drives the clean nor2 as in the PFD, for the
 * clock-to-output delays.
 .param fbase=-0.45n rbase=-0.45n step=0.15n
 vclkb clkbs 0 pulse({vdd} 0 {t1-2.9n} 5.8n 5.8n 4.2n 20n)
-vs0 ds0 0 pwl(0 0 {t2+fbase+0*step} 0 {t2+fbase+0*step+0.1n} {vdd} {t3+rbase+0*step} {vdd} {t3+rbase+0*step+0.1n} 0)
+vs0 ds0 0 pwl(0 0 {t2+fbase+0*step} 0 {t2+fbase+0*step+0.1n} {vdd} {t4+rbase+0*step} {vdd} {t4+rbase+0*step+0.1n} 0)
 xsd0 d0 ds0 vdd 0 sg13g2_inv_1
 xsc0 clk0 clkbs vdd 0 sg13g2_inv_1
 xs0 s0 clk0 d0 rb vdd 0 sg13g2_dfrbpq_1
-vs1 ds1 0 pwl(0 0 {t2+fbase+1*step} 0 {t2+fbase+1*step+0.1n} {vdd} {t3+rbase+1*step} {vdd} {t3+rbase+1*step+0.1n} 0)
+vs1 ds1 0 pwl(0 0 {t2+fbase+1*step} 0 {t2+fbase+1*step+0.1n} {vdd} {t4+rbase+1*step} {vdd} {t4+rbase+1*step+0.1n} 0)
 xsd1 d1 ds1 vdd 0 sg13g2_inv_1
 xsc1 clk1 clkbs vdd 0 sg13g2_inv_1
 xs1 s1 clk1 d1 rb vdd 0 sg13g2_dfrbpq_1
-vs2 ds2 0 pwl(0 0 {t2+fbase+2*step} 0 {t2+fbase+2*step+0.1n} {vdd} {t3+rbase+2*step} {vdd} {t3+rbase+2*step+0.1n} 0)
+vs2 ds2 0 pwl(0 0 {t2+fbase+2*step} 0 {t2+fbase+2*step+0.1n} {vdd} {t4+rbase+2*step} {vdd} {t4+rbase+2*step+0.1n} 0)
 xsd2 d2 ds2 vdd 0 sg13g2_inv_1
 xsc2 clk2 clkbs vdd 0 sg13g2_inv_1
 xs2 s2 clk2 d2 rb vdd 0 sg13g2_dfrbpq_1
-vs3 ds3 0 pwl(0 0 {t2+fbase+3*step} 0 {t2+fbase+3*step+0.1n} {vdd} {t3+rbase+3*step} {vdd} {t3+rbase+3*step+0.1n} 0)
+vs3 ds3 0 pwl(0 0 {t2+fbase+3*step} 0 {t2+fbase+3*step+0.1n} {vdd} {t4+rbase+3*step} {vdd} {t4+rbase+3*step+0.1n} 0)
 xsd3 d3 ds3 vdd 0 sg13g2_inv_1
 xsc3 clk3 clkbs vdd 0 sg13g2_inv_1
 xs3 s3 clk3 d3 rb vdd 0 sg13g2_dfrbpq_1
-vs4 ds4 0 pwl(0 0 {t2+fbase+4*step} 0 {t2+fbase+4*step+0.1n} {vdd} {t3+rbase+4*step} {vdd} {t3+rbase+4*step+0.1n} 0)
+vs4 ds4 0 pwl(0 0 {t2+fbase+4*step} 0 {t2+fbase+4*step+0.1n} {vdd} {t4+rbase+4*step} {vdd} {t4+rbase+4*step+0.1n} 0)
 xsd4 d4 ds4 vdd 0 sg13g2_inv_1
 xsc4 clk4 clkbs vdd 0 sg13g2_inv_1
 xs4 s4 clk4 d4 rb vdd 0 sg13g2_dfrbpq_1
-vs5 ds5 0 pwl(0 0 {t2+fbase+5*step} 0 {t2+fbase+5*step+0.1n} {vdd} {t3+rbase+5*step} {vdd} {t3+rbase+5*step+0.1n} 0)
+vs5 ds5 0 pwl(0 0 {t2+fbase+5*step} 0 {t2+fbase+5*step+0.1n} {vdd} {t4+rbase+5*step} {vdd} {t4+rbase+5*step+0.1n} 0)
 xsd5 d5 ds5 vdd 0 sg13g2_inv_1
 xsc5 clk5 clkbs vdd 0 sg13g2_inv_1
 xs5 s5 clk5 d5 rb vdd 0 sg13g2_dfrbpq_1
-vs6 ds6 0 pwl(0 0 {t2+fbase+6*step} 0 {t2+fbase+6*step+0.1n} {vdd} {t3+rbase+6*step} {vdd} {t3+rbase+6*step+0.1n} 0)
+vs6 ds6 0 pwl(0 0 {t2+fbase+6*step} 0 {t2+fbase+6*step+0.1n} {vdd} {t4+rbase+6*step} {vdd} {t4+rbase+6*step+0.1n} 0)
 xsd6 d6 ds6 vdd 0 sg13g2_inv_1
 xsc6 clk6 clkbs vdd 0 sg13g2_inv_1
 xs6 s6 clk6 d6 rb vdd 0 sg13g2_dfrbpq_1
 xsl0 sl0 s0 0 vdd 0 sg13g2_nor2_1
 
 .option method=gear reltol=1e-4
-.tran 20p 60n
+.tran 20p 80n
 .save v(vdd) v(clk) v(clk0) v(clkdiv1) v(clkdiv2) v(clr) v(up) v(q1b) v(q2) v(d0) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6)
 
 .control
@@ -131,13 +131,13 @@ repeat 3
   meas tran tdf when v(d0)=half fall=1
   meas tran tdr when v(d0)=half rise=1
   meas tran tcf when v(clk0)=half rise=2
-  meas tran tcr when v(clk0)=half rise=3
+  meas tran tcr when v(clk0)=half rise=4
   let late_fall = -1
   let late_rise = -1
   let k = 6
   while k >= 0
     meas tran qmid find v(s$&k) at=40n
-    meas tran qend find v(s$&k) at=58n
+    meas tran qend find v(s$&k) at=78n
     if qmid > half
       let late_fall = k
     end
