@@ -38,10 +38,10 @@ xdiv2l q2l q2 vdd 0 sg13g2_buf_1
 
 * clean-bit samples
 * Seven samples take D edges step apart, from base after their clock's source edge: D falls
-* near t2 and rises near t4, so every sample holds 0 from t3 before its rising D. Each pass narrows base and step around the capture edge. Each
-* sample has its own clock inverter, fed from a 5.8 ns ramp, the slope at mid-swing of the
-* sampling chain's 2.9 ns RC. The first Q drives the clean nor2 as in the PFD, for the
-* clock-to-output delays.
+* near t2 and rises near t4, so every sample holds 0 from t3 before its rising D. Each pass
+* narrows base and step around the capture edge. Each sample has its own clock inverter, fed
+* from a 5.8 ns ramp, the slope at mid-swing of the sampling chain's 2.9 ns RC. The first Q
+* drives the clean nor2 as in the PFD, for the clock-to-output delays.
 .param fbase=-0.45n rbase=-0.45n step=0.15n
 vclkb clkbs 0 pulse({vdd} 0 {t1-2.9n} 5.8n 5.8n 4.2n 20n)
 vs0 ds0 0 pwl(0 0 {t2+fbase+0*step} 0 {t2+fbase+0*step+0.1n} {vdd} {t4+rbase+0*step} {vdd} {t4+rbase+0*step+0.1n} 0)
