@@ -24,16 +24,16 @@ localparam real SAMPLE_FALL = 0.627;
 localparam real SETUP_RISE = 0.019;
 localparam real SETUP_FALL = -0.150;
 `elsif CORNER_fast
-localparam real DIV_Q_RISE = 0.235;
-localparam real DIV_Q_FALL = 0.219;
-localparam real DIV_QN_RISE = 0.203;
-localparam real DIV_QN_FALL = 0.218;
-localparam real UP_RISE = 0.249;
-localparam real UP_CLEAR = 0.183;
-localparam real SAMPLE_RISE = 0.215;
-localparam real SAMPLE_FALL = 0.208;
-localparam real SETUP_RISE = 0.031;
-localparam real SETUP_FALL = -0.022;
+localparam real DIV_Q_RISE = 0.129;
+localparam real DIV_Q_FALL = 0.122;
+localparam real DIV_QN_RISE = 0.106;
+localparam real DIV_QN_FALL = 0.112;
+localparam real UP_RISE = 0.152;
+localparam real UP_CLEAR = 0.187;
+localparam real SAMPLE_RISE = 0.183;
+localparam real SAMPLE_FALL = 0.180;
+localparam real SETUP_RISE = 0.040;
+localparam real SETUP_FALL = -0.001;
 `endif
 
 // The sample flip-flops see their clock this much later, so that no D delay is negative
