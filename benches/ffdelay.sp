@@ -42,7 +42,7 @@ xdiv2l q2l q2 vdd 0 sg13g2_buf_1
 * narrows base and step around the capture edge. Each sample has its own clock inverter, fed
 * from a 5.8 ns ramp, the slope at mid-swing of the sampling chain's 2.9 ns RC. The first Q
 * drives the clean nor2 as in the PFD, for the clock-to-output delays.
-.param fbase=-0.45n rbase=-0.45n step=0.15n
+.param fbase=-0.6n rbase=-0.6n step=0.25n
 vclkb clkbs 0 pulse({vdd} 0 {t1-2.9n} 5.8n 5.8n 4.2n 20n)
 vs0 ds0 0 pwl(0 0 {t2+fbase+0*step} 0 {t2+fbase+0*step+0.1n} {vdd} {t4+rbase+0*step} {vdd} {t4+rbase+0*step+0.1n} 0)
 xsd0 d0 ds0 vdd 0 sg13g2_inv_1
@@ -119,11 +119,11 @@ print up_rise_ps up_clear_ps div1_qn_fall_ps div1_qn_rise_ps div2_q_rise_ps div2
 * samples over the step before it. A sample that took D after the clock shows as a negative
 * setup. The edge must lie inside the first pass, or the run stops. Each run is a new plot,
 * so the passes keep their state in shell variables.
-set fbase = -0.45e-9
-set rbase = -0.45e-9
-set step = 0.15e-9
+set fbase = -0.6e-9
+set rbase = -0.6e-9
+set step = 0.25e-9
 set pass = 1
-repeat 3
+repeat 4
   let half = 0.5*v(vdd)[0]
   let fb = $fbase
   let rb = $rbase
@@ -160,7 +160,7 @@ repeat 3
   set fbase = "$&nf"
   set rbase = "$&nr"
   set step = "$&ns"
-  if $pass < 3
+  if $pass < 4
     alterparam fbase=$fbase
     alterparam rbase=$rbase
     alterparam step=$step
