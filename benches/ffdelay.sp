@@ -117,13 +117,15 @@ print up_rise_ps up_clear_ps div1_qn_fall_ps div1_qn_rise_ps div2_q_rise_ps div2
 * Setup
 * A pass finds the first sample that missed each D edge, and the next pass spreads its seven
 * samples over the step before it. A sample that took D after the clock shows as a negative
-* setup. The edge must lie inside the first pass, or the run stops. Each run is a new plot,
-* so the passes keep their state in shell variables.
+* setup. The edge must lie inside the first pass, or the run stops. Within a few picoseconds
+* of the edge the sample takes D or not from run to run, so a later pass whose samples all
+* fall on one side keeps the edge at its nearest end. Each run is a new plot, so the passes
+* keep their state in shell variables.
 set fbase = -0.6e-9
 set rbase = -0.6e-9
 set step = 0.25e-9
 set pass = 1
-repeat 4
+repeat 3
   let half = 0.5*v(vdd)[0]
   let fb = $fbase
   let rb = $rbase
@@ -146,9 +148,21 @@ repeat 4
     end
     let k = k - 1
   end
-  if (late_fall < 1) | (late_rise < 1)
+  if ($pass = 1) & ((late_fall < 1) | (late_rise < 1))
     echo "Error: the setup sweep does not reach the capture edge"
     quit
+  end
+  if late_fall = 0
+    let late_fall = 1
+  end
+  if late_rise = 0
+    let late_rise = 1
+  end
+  if late_fall < 0
+    let late_fall = 7
+  end
+  if late_rise < 0
+    let late_rise = 7
   end
   let setup_fall = (tcf - tdf - (late_fall - 1)*st)*1e12
   let setup_rise = (tcr - tdr - (late_rise - 1)*st)*1e12
@@ -160,7 +174,7 @@ repeat 4
   set fbase = "$&nf"
   set rbase = "$&nr"
   set step = "$&ns"
-  if $pass < 4
+  if $pass < 3
     alterparam fbase=$fbase
     alterparam rbase=$rbase
     alterparam step=$step
