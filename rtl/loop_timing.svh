@@ -13,16 +13,16 @@ localparam real SAMPLE_FALL = 0.267;
 localparam real SETUP_RISE = 0.052;
 localparam real SETUP_FALL = -0.004;
 `elsif CORNER_slow
-localparam real DIV_Q_RISE = 0.701;
-localparam real DIV_Q_FALL = 0.658;
-localparam real DIV_QN_RISE = 0.615;
-localparam real DIV_QN_FALL = 0.652;
-localparam real UP_RISE = 0.726;
-localparam real UP_CLEAR = 0.406;
-localparam real SAMPLE_RISE = 0.648;
-localparam real SAMPLE_FALL = 0.627;
-localparam real SETUP_RISE = 0.019;
-localparam real SETUP_FALL = -0.150;
+localparam real DIV_Q_RISE = 0.315;
+localparam real DIV_Q_FALL = 0.280;
+localparam real DIV_QN_RISE = 0.236;
+localparam real DIV_QN_FALL = 0.267;
+localparam real UP_RISE = 0.374;
+localparam real UP_CLEAR = 0.420;
+localparam real SAMPLE_RISE = 0.462;
+localparam real SAMPLE_FALL = 0.454;
+localparam real SETUP_RISE = 0.059;
+localparam real SETUP_FALL = -0.034;
 `elsif CORNER_fast
 localparam real DIV_Q_RISE = 0.129;
 localparam real DIV_Q_FALL = 0.122;
