@@ -3,15 +3,15 @@
 // loads of the loop. A negative setup is a D edge still taken after the clock.
 `ifdef CORNER_tt
 localparam real DIV_Q_RISE = 0.191;
-localparam real DIV_Q_FALL = 0.169;
-localparam real DIV_QN_RISE = 0.144;
+localparam real DIV_Q_FALL = 0.172;
+localparam real DIV_QN_RISE = 0.147;
 localparam real DIV_QN_FALL = 0.164;
 localparam real UP_RISE = 0.226;
 localparam real UP_CLEAR = 0.258;
 localparam real SAMPLE_RISE = 0.271;
-localparam real SAMPLE_FALL = 0.267;
-localparam real SETUP_RISE = 0.052;
-localparam real SETUP_FALL = -0.004;
+localparam real SAMPLE_FALL = 0.264;
+localparam real SETUP_RISE = 0.047;
+localparam real SETUP_FALL = -0.007;
 `elsif CORNER_slow
 localparam real DIV_Q_RISE = 0.315;
 localparam real DIV_Q_FALL = 0.280;
