@@ -32,8 +32,8 @@ localparam real UP_RISE = 0.152;
 localparam real UP_CLEAR = 0.187;
 localparam real SAMPLE_RISE = 0.183;
 localparam real SAMPLE_FALL = 0.180;
-localparam real SETUP_RISE = 0.040;
-localparam real SETUP_FALL = -0.001;
+localparam real SETUP_RISE = 0.046;
+localparam real SETUP_FALL = 0.001;
 `endif
 
 // The sample flip-flops see their clock this much later, so that no D delay is negative
