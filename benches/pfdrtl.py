@@ -37,9 +37,11 @@ XUPLOAD up_load up vdd vdd 0 sg13g2_nand2_1
 XDNLOAD dn_load dn vdd vdd 0 sg13g2_nand2_1
 """
 
+# The transistor run takes steps of at most 0.5 ns: with 20 ns it stopped at 4.95 us at tt
+# ('timestep too small' in the reference's drive buffer, 0.4 ns into a reference edge).
 TRANSISTOR = """XPFD ref cco pd up upb dn dnb clean vdd 0 pfd
 .save v(vdd) v(up) v(dn) v(clean) v(xpfd.ref_sample)
-.tran 5n {end}n 0 20n
+.tran 5n {end}n 0 0.5n
 .control
 run
 wrdata {name}.txt v(vdd) v(up) v(dn) v(clean) v(xpfd.ref_sample)
