@@ -4,11 +4,12 @@ ALLIF loop flip-flops: clock-to-output, clear and setup of the kit cells, for th
 
 vdd vdd 0 {vdd}
 
-* clock and reset, each through two kit inverters for a real cell edge
-* The up flip-flop's clock also carries the ref sampling chain's nand4 (three pins, 9 fF).
+* clock and reset through kit gates for real cell edges
+* The up flip-flop's clock comes from a buf_1, as the divided reference does, and also
+* carries the ref sampling chain's nand4 (three pins, 9 fF). Its reset comes from the PFD's
+* a21oi, loaded by the other flip-flop's RESET_B (inv_2) and the wire estimate.
 vclk clks 0 pulse(0 {vdd} {t1-0.1n} 0.1n 0.1n 9.9n 20n)
-xck1 clkn clks vdd 0 sg13g2_inv_1
-xck2 clk clkn vdd 0 sg13g2_inv_1
+xck2 clk clks vdd 0 sg13g2_buf_1
 cck clk 0 9f
 xckdiv1 clkdiv1n clks vdd 0 sg13g2_inv_1
 xckdiv1b clkdiv1 clkdiv1n vdd 0 sg13g2_inv_1
@@ -19,7 +20,9 @@ xrb1 rbn rbs vdd 0 sg13g2_inv_1
 xrb2 rb rbn vdd 0 sg13g2_inv_1
 vclr clrs 0 pwl(0 0 4n 0 4.1n {vdd} {tclear} {vdd} {tclear+0.1n} 0)
 xcl1 clrn clrs vdd 0 sg13g2_inv_1
-xcl2 clr clrn vdd 0 sg13g2_inv_1
+xcl2 clr clrn clrn 0 vdd 0 sg13g2_a21oi_1
+xclrload clr_load clr vdd 0 sg13g2_inv_2
+cclr clr 0 2f
 
 * PFD up flip-flop, D high, cleared at tclear
 * Q loads as in the loop: the pump's nand2, the reset gate and a sample's D
