@@ -6,9 +6,10 @@ PERIOD = 1e9 / 4.092e6
 START = 60.0
 EDGE = 1.0
 
-# sweeps of lag and lead across the clean threshold
+# Sweeps of lag and lead across the clean threshold. The points sit half a step off the
+# transistor PFD's own threshold, since a point on it reads clean or not by a picosecond.
 STEP = 0.05
-SWEEP = 13
+SWEEP = 14
 
 # Walking cases, each (cycles, cco period over the reference's, first cco edge after its
 # reference edge in ns). The 1 % case walks through the clean window from a lead of 10 ns, the

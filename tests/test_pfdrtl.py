@@ -101,6 +101,7 @@ def test_sweeps_walk_50_ps_a_cycle_across_the_threshold_and_the_fast_case_5_perc
     assert np.diff(phase[lead]) == pytest.approx(-0.05, abs=1e-9)
     assert phase[lag][0] < 3.0 < phase[lag][-1]
     assert -phase[lead][0] < 3.0 < -phase[lead][-1]
+    assert min(abs(abs(phase[1:1 + 2 * pfdrtl_edges.SWEEP]) - 3.0)) == pytest.approx(0.025, abs=1e-9)
     fast = 1 + 2 * pfdrtl_edges.SWEEP + pfdrtl_edges.WALKS[0][0]
     assert np.diff(cco[fast:fast + 5]) == pytest.approx(0.95 * pfdrtl_edges.PERIOD)
     assert len(cco) == len(ref) + pfdrtl_edges.STOPPED
