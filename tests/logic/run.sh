@@ -43,22 +43,24 @@ PY
 fi
 
 # Loop model through its bridges
-# At tt the loop model's clock-to-output and clear delays, seen from the analog side, must
-# be the kit flip-flops' of rtl/loop_timing.svh within 1 ps.
+# At tt the loop model's clock-to-output and clear delays, seen from the analog side with
+# 5 ps steps, must be the kit flip-flops' of rtl/loop_timing.svh less the model's ADC_LAG,
+# within 1 ps.
 if [ "${GATES:-0}" != 1 ]; then
   iverilog -g2012 -DCORNER_tt -I rtl -o "$out/loop_rtl_tt.vvp" rtl/loop_rtl.sv rtl/kit_flop.sv rtl/sequencer.sv
   sed "s#\$ROOT/build/#$PWD/$out/#" benches/loop_rtl.spice > "$out/loop_rtl.spice"
   cp tests/cases/loop_bridges.sp "$out/"
   (cd "$out" && ngspice -b loop_bridges.sp > loop_bridges.log 2>&1)
-  python3 - rtl/loop_timing.svh "$out/loop_bridges.log" <<'PY'
+  python3 - rtl/loop_timing.svh "$out/loop_bridges.log" rtl/loop_rtl.sv <<'PY'
 import re
 import sys
 
 block = open(sys.argv[1]).read().split("`ifdef CORNER_tt")[1].split("`elsif")[0]
 timing = {name: float(value) * 1e3 for name, value in re.findall(r"real (\w+) = ([-\d.]+);", block)}
 seen = {name: float(value) for name, value in re.findall(r"^(\w+_ps) = ([-\d.e+]+)", open(sys.argv[2]).read(), re.M)}
-wanted = {"up_rise_ps": timing["UP_RISE"], "up_clear_ps": timing["UP_CLEAR"],
-          "div_ps": timing["DIV_QN_RISE"] + timing["DIV_Q_RISE"]}
+lag = float(re.search(r"real ADC_LAG = ([\d.]+);", open(sys.argv[3]).read())[1]) * 1e3
+wanted = {"up_rise_ps": timing["UP_RISE"] - lag, "up_clear_ps": timing["UP_CLEAR"] - lag,
+          "div_ps": timing["DIV_QN_RISE"] + timing["DIV_Q_RISE"] - lag}
 mismatches = sum(name not in seen or abs(seen[name] - value) > 1 for name, value in wanted.items())
 print(f"loop_bridge_mismatches = {mismatches}")
 PY
