@@ -9,11 +9,12 @@
 
 * The flip-flop timing of each corner is compiled into its own file, chosen here by the
 * corner's supply. A supply of no sign-off corner leaves loop_logic undefined and stops the run.
-* d_cosim's delay is 50 ps, not less, so that an output from Icarus can go out directly. With
-* 1 ps ngspice cut its step back to each output, and when that shortened step failed in turn,
-* it fell behind Icarus ('time reversal' in the shim).
+* d_cosim's delay is 50 ps, 150 ps at slow, so that an output from Icarus can go out
+* directly. With less, ngspice cut its step back to each output, and when that shortened step
+* failed in turn, it fell behind Icarus ('time reversal' in the shim): with 1 ps at tt, and
+* with 50 ps at slow, once a divided reference cycle. rtl/loop_timing.svh must match.
 .if (vdd == 1.08)
-.model loop_logic d_cosim simulation="ivlng" delay=50p sim_args=["$ROOT/build/loop_rtl_slow.vvp"]
+.model loop_logic d_cosim simulation="ivlng" delay=150p sim_args=["$ROOT/build/loop_rtl_slow.vvp"]
 .elseif (vdd == 1.2)
 .model loop_logic d_cosim simulation="ivlng" delay=50p sim_args=["$ROOT/build/loop_rtl_tt.vvp"]
 .elseif (vdd == 1.32)

@@ -31,13 +31,13 @@ module loop_rtl (
   // Bridge delay
   // From an input crossing vdd/2 to an output crossing it, the bridges of
   // benches/loop_rtl.spice add the adc_bridge delay, half the dac_bridge edge and what d_cosim
-  // adds, which is 52 ps with its delay at 50 ps (tests/cases/loop_bridges.sp, at tt).
+  // adds, which is 2 ps more than its delay (tests/cases/loop_bridges.sp, at tt). COSIM_DELAY
+  // is the corner's, in rtl/loop_timing.svh.
   // The adc_bridge also sees a crossing only at the first timestep after it. With 5 ps steps
   // that costs nothing, but in the steps of a whole run the model's up and dn edges came
   // 13 ps late (pfdrtl at tt), so ADC_LAG is taken off as well.
   localparam real ADC_DELAY = 0.001;
   localparam real ADC_LAG = 0.013;
-  localparam real COSIM_DELAY = 0.052;
   localparam real DAC_EDGE = 0.060;
   localparam real BRIDGE = ADC_DELAY + ADC_LAG + COSIM_DELAY + DAC_EDGE / 2;
 

@@ -1,6 +1,7 @@
 // Kit flip-flop timing of the loop at each sign-off corner, in ns, from the ffdelay bench
 // (benches/ffdelay.sp): 50 % of the clock or reset pin to 50 % of the output, with the pin
-// loads of the loop. A negative setup is a D edge still taken after the clock.
+// loads of the loop. A negative setup is a D edge still taken after the clock. COSIM_DELAY is
+// d_cosim's delay in benches/loop_rtl.spice for the corner, plus the 2 ps that it adds.
 `ifdef CORNER_tt
 localparam real DIV_Q_RISE = 0.191;
 localparam real DIV_Q_FALL = 0.172;
@@ -12,6 +13,7 @@ localparam real SAMPLE_RISE = 0.271;
 localparam real SAMPLE_FALL = 0.264;
 localparam real SETUP_RISE = 0.047;
 localparam real SETUP_FALL = -0.007;
+localparam real COSIM_DELAY = 0.052;
 `elsif CORNER_slow
 localparam real DIV_Q_RISE = 0.315;
 localparam real DIV_Q_FALL = 0.280;
@@ -23,6 +25,7 @@ localparam real SAMPLE_RISE = 0.462;
 localparam real SAMPLE_FALL = 0.454;
 localparam real SETUP_RISE = 0.059;
 localparam real SETUP_FALL = -0.034;
+localparam real COSIM_DELAY = 0.152;
 `elsif CORNER_fast
 localparam real DIV_Q_RISE = 0.129;
 localparam real DIV_Q_FALL = 0.122;
@@ -34,6 +37,7 @@ localparam real SAMPLE_RISE = 0.183;
 localparam real SAMPLE_FALL = 0.180;
 localparam real SETUP_RISE = 0.046;
 localparam real SETUP_FALL = 0.001;
+localparam real COSIM_DELAY = 0.052;
 `endif
 
 // The sample flip-flops see their clock this much later, so that no D delay is negative
