@@ -42,13 +42,30 @@ def vdd_level():
     return float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 
+def with_root(text):
+    """Deck text with the project's root filled in, and each included file of the project that
+    names the root itself (the d_cosim model's compiled logic) written out in its place."""
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            path = os.path.join(deckrun.ROOT, words[1][len("$ROOT/"):])
+            with open(path) as included:
+                body = included.read()
+            if "$ROOT" in body:
+                lines.append(with_root(body.rstrip()))
+                continue
+        lines.append(line.replace("$ROOT", deckrun.ROOT))
+    return "\n".join(lines)
+
+
 def transient_deck():
     """benches/system.sp without its title and end lines, with the project's root filled in."""
     with open(DECK) as deck:
         lines = deck.read().rstrip().split("\n")
     if lines[-1].strip().lower() != ".end":
         raise measure.MeasureError(f"{DECK} does not end in .end")
-    return "\n".join(lines[1:-1]).replace("$ROOT", deckrun.ROOT)
+    return with_root("\n".join(lines[1:-1]))
 
 
 def transient_figures(folder):
