@@ -238,8 +238,53 @@ d_cosim bridges
 An adc_bridge level between its low and high thresholds reads as unknown, and Verilog counts
 0 to x and x to 1 as two clock edges. The bridges use one threshold at vdd/2. With XSPICE
 devices in a deck ngspice lowers trtol from 7 to 1, which doubles the timesteps at every
-logic edge; ``set xtrtol=7`` restores it. After a stop, ``resume`` restarts the run from
-time zero and d_cosim comes back with no ports, so the benches never resume.
+logic edge; ``set xtrtol=7`` restores it. After a failed timestep, ``resume`` restarts the
+run from time zero and d_cosim comes back with no ports, so the benches never resume after a
+failure. A ``stop when`` condition followed by ``resume`` keeps the instance: the system run
+at tt stopped at ready and ran on to 21.06 us with ready held high.
+
+Loop model for the long transients
+----------------------------------
+The system and startup benches run the loop's kit flip-flops as a model in Icarus through
+d_cosim: the divider's two dfrbp_1, the PFD's tri-state pair and its two dfrbpq_1 samples,
+with the sequencer in the same module (``rtl/loop_rtl.sv``, ``benches/allif_aon_rtl.spice``).
+The gates around them stay transistors: the reference pin's nor2 and the divider's output
+buffer, the PFD's a21oi reset gate, both sampling chains with their rppd and MIM, the clean
+nor2, the squarer, the pump's input gates, and the precharge and ready gates. Each flip-flop
+pin that left a kit gate's output is replaced by a kit gate of about its Liberty capacitance
+(inv_1 for CLK, 2.9 against 2.8 fF, and inv_2 for RESET_B, 5.7 against 5.1 fF), so the
+squarer, the chains and the reset gate keep their real loads.
+
+The model's flip-flops switch with the kit cells' clock-to-output, clear and setup times at
+the corner, which ``benches/ffdelay.sp`` measures with the loop's pin loads and drivers
+(up's clock-to-output 227, 375 and 152 ps and its clear 302, 505 and 217 ps at tt, slow and
+fast). ``make build`` compiles one file a corner, and ``benches/loop_rtl.spice`` picks it by
+the corner's supply, so a supply that matches no sign-off corner stops the run. The model
+takes from each cell delay what the bridges add: the adc_bridge's delay and its lag to the
+next timestep (about 13 ps, fitted at tt and used at every corner), d_cosim's delay plus
+2 ps, and half the dac_bridge's 60 ps edge. The logic bench checks the sum at tt
+(``tests/cases/loop_bridges.sp``).
+
+The delays depend on the edges that drive the cell. With one inverter clocking three
+flip-flops, up rose 400 ps after its clock at tt; with a buf_1 of its own, as the divided
+reference has, it rose in 227 ps. With an inverter on its reset, up cleared in 258 ps; with
+the PFD's a21oi and its loads, in 302 ps, and the shorter figure had left the model's pulses
+40 to 55 ps short in ``pfdrtl``.
+
+With d_cosim's delay at 1 ps, ngspice printed "time reversal" from the Icarus shim and the
+run was void. d_cosim cuts ngspice's step back to each output that Icarus makes, and when
+the cut step failed in turn, ngspice fell behind Icarus. With 50 ps the outputs go out
+directly and the tt runs were clean; slow needs 150 ps. ``pfdrtl`` runs the transistor PFD
+and its model in two separate runs for the same reason: with switching kit flip-flops beside
+the model, the message came 32 times in 3 us.
+
+The clean bit of the model still differs from the transistor PFD's near the threshold: the
+transistor form reads clean up to about 75 ps past its threshold at tt and 125 ps at slow,
+where the model reads unclean from 25 ps (4 and 7 cycles differ). The timing deck clocks
+the samples from a 5.8 ns ramp, where the real sampling chain's inverter is slower, so the
+samples hold D longer in the real PFD. The fix is a copy of the real chain in the deck. At
+fast the transistor run of ``pfdrtl`` stopped with 'timestep too small' in the reference's
+drive buffer at 1.77 us, even at 0.5 ns steps.
 
 Clean-bit delay
 ---------------
