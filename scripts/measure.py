@@ -3,6 +3,7 @@
 import numpy as np
 
 F_CENTRE = 4.092e6
+F_REJECT = 10.092e6
 
 
 class MeasureError(Exception):
@@ -120,6 +121,35 @@ def gain_db(freq, response, f):
     if f < freq[0] or f > freq[-1]:
         raise MeasureError(f"{f:g} Hz lies outside the sweep")
     return float(np.interp(f, freq, 20 * np.log10(np.abs(response))))
+
+
+def rejection_db(freq, response, f_pass=F_CENTRE, f_stop=F_REJECT):
+    """Gain of a complex response at f_pass over its gain at f_stop, in dB. Each frequency must be
+    a point of the sweep or lie between two points at most 2 % of it apart."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+    if freq.ndim != 1 or freq.shape != response.shape or len(freq) < 2:
+        raise MeasureError("the response needs one value at each of at least two frequencies")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(response))):
+        raise MeasureError("the response holds values that are not numbers")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("the frequency scale does not rise")
+    if np.any(np.abs(response) == 0):
+        raise MeasureError("the response has no power at some frequency")
+    level = 20 * np.log10(np.abs(response))
+    return _level_at(freq, level, f_pass) - _level_at(freq, level, f_stop)
+
+
+def _level_at(freq, level, f):
+    exact = np.nonzero(np.abs(freq - f) <= 1e-6 * f)[0]
+    if len(exact):
+        return float(level[exact[0]])
+    above = int(np.searchsorted(freq, f))
+    if above == 0 or above == len(freq):
+        raise MeasureError(f"{f:g} Hz lies outside the sweep")
+    if freq[above] - freq[above - 1] > 0.02 * f:
+        raise MeasureError(f"the sweep is too coarse at {f:g} Hz")
+    return float(np.interp(f, freq[above - 1:above + 1], level[above - 1:above + 1]))
 
 
 def tuning_window(vtunes, centres, f0=F_CENTRE, tolerance=0.03):

@@ -221,3 +221,47 @@ def test_period_average_removes_the_ripple():
     assert found == pytest.approx([0.75, 0.752], abs=2e-5)
     with pytest.raises(measure.MeasureError):
         measure.period_average(t, y, 1 / 4.092e6, [2.5e-6])
+
+
+LADDER_REJECTION = 10 * np.log10(1 + (6 / 2.2) ** 6)
+
+
+def test_rejection_of_the_ideal_ladder_from_its_ac_record():
+    freq, (hi, hq) = measure.read_wrdata(os.path.join(CASES, "rej10_ladder.txt"), 2, complex_values=True)
+    rejection = measure.rejection_db(freq, measure.complex_response(hi, hq))
+    assert rejection == pytest.approx(LADDER_REJECTION, abs=0.01)
+
+
+def test_rejection_with_the_quadrature_sign_swapped_fails():
+    freq, (hi, hq) = measure.read_wrdata(os.path.join(CASES, "rej10_ladder.txt"), 2, complex_values=True)
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(freq, measure.complex_response(hi, -hq))
+
+
+def test_rejection_interpolates_a_fine_sweep_and_keeps_its_sign():
+    freq = np.linspace(0.05e6, 12.05e6, 241)
+    response = butterworth_band(freq, 4.092e6, 4.4e6)
+    assert measure.rejection_db(freq, response) == pytest.approx(LADDER_REJECTION, abs=0.1)
+    mirrored = butterworth_band(freq, 10.092e6, 4.4e6)
+    assert measure.rejection_db(freq, mirrored) == pytest.approx(-LADDER_REJECTION, abs=0.1)
+
+
+def test_rejection_needs_both_frequencies_in_a_fine_sweep():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "rej10_short.txt"), 2, complex_values=True)
+    freq = np.linspace(3e6, 9e6, 121)
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(freq, butterworth_band(freq, 4.092e6, 4.4e6))
+    coarse = np.array([4.092e6, 9e6, 11e6])
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(coarse, butterworth_band(coarse, 4.092e6, 4.4e6))
+
+
+def test_rejection_refuses_garbled_responses():
+    freq = np.array([4.092e6, 10.092e6])
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(freq, np.array([1.0, np.nan]))
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(freq, np.array([1.0]))
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(freq[::-1], np.array([0.05, 1.0]))
