@@ -16,6 +16,10 @@ ac lin 41 3.069e6 5.115e6
 let hi = v(oip)-v(oin)
 let hq = v(oqp)-v(oqn)
 wrdata desired.txt hi hq
+ac lin 2 4.092e6 10.092e6
+let hi = v(oip)-v(oin)
+let hq = v(oqp)-v(oqn)
+wrdata rej10.txt hi hq
 alter vqp acphase=90
 alter vqn acphase=-90
 ac lin 41 3.069e6 5.115e6
@@ -41,6 +45,10 @@ def main():
     rejection = measure.power_ratio_db(di, dq, ii, iq)
     print(f"imrr_db = {rejection.min():.3f}")
     print(f"imrr_fc_db = {np.interp(measure.F_CENTRE, freq, rejection):.3f}")
+
+    # printed only, the row rej10 takes the system bench's figure
+    freq, (hi, hq) = measure.read_wrdata(os.path.join(folder, "rej10.txt"), 2, complex_values=True)
+    print(f"rej10_db = {measure.rejection_db(freq, measure.complex_response(hi, hq)):.3f}")
 
 
 if __name__ == "__main__":
