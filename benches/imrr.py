@@ -16,7 +16,8 @@ ac lin 41 3.069e6 5.115e6
 let hi = v(oip)-v(oin)
 let hq = v(oqp)-v(oqn)
 wrdata desired.txt hi hq
-ac lin 2 4.092e6 10.092e6
+* ngspice 45 gives a single point for lin 2
+ac lin 3 4.092e6 10.092e6
 let hi = v(oip)-v(oin)
 let hq = v(oqp)-v(oqn)
 wrdata rej10.txt hi hq
