@@ -7,6 +7,19 @@ XIG1 v2qn v2qp v2ip v2in vtune nba nbb pba pbb cmci vdd vss gm_cell
 XIG2 v2qn v2qp v2ip v2in vtune nba nbb pba pbb cmci vdd vss gm_cell
 XIG3 v2qn v2qp v2ip v2in vtune nba nbb pba pbb cmci vdd vss gm_cell
 XIG4 v2qn v2qp v2ip v2in vtune nba nbb pba pbb cmci vdd vss gm_cell
+* Negative conductance for the cells' losses. The rhigh degeneration falls with temperature
+* and at the fast corner, as the cells' output conductance rises, where a cell on vtune would
+* stay at a fixed share of g_u. Tails and loads are unit A's, so the cmfb keeps its balance.
+XIN1 v2in v2ip ins1 vss sg13_lv_nmos w=8u l=0.5u ng=1 $ gm well above 2/R, half a cell's gate load
+XIN2 v2ip v2in ins2 vss sg13_lv_nmos w=8u l=0.5u ng=1
+XINR ins1 ins2 vss rhigh w=0.5u l=70u $ 0.19 MOhm, rej10 of 23.5 dB or more at every corner
+XINS1 ins1 nba vss vss sg13_lv_nmos w=6u l=2u ng=1 $ unit A tail
+XINS2 ins2 nba vss vss sg13_lv_nmos w=6u l=2u ng=1
+* 3.2 um rather than unit A's 3 um, which left node 2's common mode 1 to 2 mV below node 1's
+XINL1 v2in pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
+XINL2 v2ip pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
+XINC1 v2in cmci vdd vdd sg13_lv_pmos w=1u l=2u ng=1 $ quarter load on the cmfb line
+XINC2 v2ip cmci vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 XICM v2ip v2in vcm cmci nbc pdb vdd vss cmfb kt=3
 * C2 less the devices' share, with a grounded part for the common-mode loop
 XICA v2ip v2in cap_cmim w=17.27u l=17.27u
@@ -21,6 +34,15 @@ XQG1 v2ip v2in v2qp v2qn vtune nba nbb pba pbb cmcq vdd vss gm_cell
 XQG2 v2ip v2in v2qp v2qn vtune nba nbb pba pbb cmcq vdd vss gm_cell
 XQG3 v2ip v2in v2qp v2qn vtune nba nbb pba pbb cmcq vdd vss gm_cell
 XQG4 v2ip v2in v2qp v2qn vtune nba nbb pba pbb cmcq vdd vss gm_cell
+XQN1 v2qn v2qp qns1 vss sg13_lv_nmos w=8u l=0.5u ng=1
+XQN2 v2qp v2qn qns2 vss sg13_lv_nmos w=8u l=0.5u ng=1
+XQNR qns1 qns2 vss rhigh w=0.5u l=70u
+XQNS1 qns1 nba vss vss sg13_lv_nmos w=6u l=2u ng=1
+XQNS2 qns2 nba vss vss sg13_lv_nmos w=6u l=2u ng=1
+XQNL1 v2qn pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
+XQNL2 v2qp pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
+XQNC1 v2qn cmcq vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+XQNC2 v2qp cmcq vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 XQCM v2qp v2qn vcm cmcq nbc pdb vdd vss cmfb kt=3
 XQCA v2qp v2qn cap_cmim w=17.27u l=17.27u
 XQCB v2qn v2qp cap_cmim w=17.27u l=17.27u
