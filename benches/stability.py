@@ -80,7 +80,7 @@ LA aco acl 1e9
 CA acl ainj 1e3
 VAI ainj 0 dc 0 ac 1
 
-* node 2: six cells into it, six more read it
+* node 2: six cells and the negative conductance into it, six more read it
 XB1 vcm vcm bp bn vtune nba nbb pba pbb bcl vdd 0 gm_cell wt=1.083u
 XB2 vcm vcm bp bn vtune nba nbb pba pbb bcl vdd 0 gm_cell wt=1.083u
 XB3 vcm vcm bp bn vtune nba nbb pba pbb bcl vdd 0 gm_cell
@@ -96,9 +96,18 @@ XB12 bp bn bxp bxn vtune nba nbb pba pbb bxc vdd 0 gm_cell
 VBX1 bxp vcm 0
 VBX2 bxn vcm 0
 VBXC bxc pba 0
+XBN1 bn bp bns1 0 sg13_lv_nmos w=8u l=0.5u ng=1
+XBN2 bp bn bns2 0 sg13_lv_nmos w=8u l=0.5u ng=1
+XBNR bns1 bns2 0 rhigh w=0.5u l=70u
+XBNS1 bns1 nba 0 0 sg13_lv_nmos w=6u l=2u ng=1
+XBNS2 bns2 nba 0 0 sg13_lv_nmos w=6u l=2u ng=1
+XBNL1 bn pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
+XBNL2 bp pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
+XBNC1 bn bcl vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+XBNC2 bp bcl vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 XBC bp bn vcm bco nbc pdb vdd 0 cmfb kt=3
-XBCA bp bn cap_cmim w=18.6u l=18.6u
-XBCB bn bp cap_cmim w=18.6u l=18.6u
+XBCA bp bn cap_cmim w=17.27u l=17.27u
+XBCB bn bp cap_cmim w=17.27u l=17.27u
 XBGP bp 0 cap_cmim w=17.3u l=17.3u
 XBGN bn 0 cap_cmim w=17.3u l=17.3u
 CBWP bp 0 30f
