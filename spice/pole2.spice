@@ -12,10 +12,11 @@ XIG4 v2qn v2qp v2ip v2in vtune nba nbb pba pbb cmci vdd vss gm_cell
 * stay at a fixed share of g_u. Tails and loads are unit A's, so the cmfb keeps its balance.
 XIN1 v2in v2ip ins1 vss sg13_lv_nmos w=8u l=0.5u ng=1 $ gm well above 2/R, half a cell's gate load
 XIN2 v2ip v2in ins2 vss sg13_lv_nmos w=8u l=0.5u ng=1
-XINR ins1 ins2 vss rhigh w=0.5u l=70u $ 0.19 MOhm, rej10 of 23.5 dB or more at every corner
+XINR ins1 ins2 vss rhigh w=0.5u l=70u $ about 0.19 MOhm, for rej10 of 23.5 dB or more at every corner
 XINS1 ins1 nba vss vss sg13_lv_nmos w=6u l=2u ng=1 $ unit A tail
 XINS2 ins2 nba vss vss sg13_lv_nmos w=6u l=2u ng=1
-* 3.2 um rather than unit A's 3 um, which left node 2's common mode 1 to 2 mV below node 1's
+* 3.2 um, not unit A's 3 um, which put node 2's common mode 1.2 to 2.3 mV lower. Each mV there
+* moves the filter's centre about 0.35 % at the slow corner, through the cells that read node 2.
 XINL1 v2in pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
 XINL2 v2ip pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
 XINC1 v2in cmci vdd vdd sg13_lv_pmos w=1u l=2u ng=1 $ quarter load on the cmfb line
