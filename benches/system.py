@@ -22,7 +22,6 @@ A_IMAGE = 0.06
 # AC map, 15 mV apart around the settled vtune
 MAP_STEP = 0.015
 MAP_POINTS = 5
-F_REJECT = 10.092e6
 
 # The map runs the filter in test mode with every input at the transient's common mode.
 MAP = """.control
@@ -132,7 +131,7 @@ def ac_map(folder, vlock):
             passband = measure.gain_db(freq, response, measure.F_CENTRE)
             print(f"fc_mhz = {centre / 1e6:.4f}")
             print(f"bw_mhz = {width / 1e6:.4f}")
-            print(f"rej_db = {passband - measure.gain_db(freq, response, F_REJECT):.3f}")
+            print(f"rej_db = {measure.rejection_db(freq, response):.3f}")
             print(f"gain_db = {passband:.3f}")
     return vtunes, centres
 
