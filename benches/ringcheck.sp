@@ -69,7 +69,7 @@ XNF tcm tcm tf tnba tnbc tpba vdd vdd 0 negcell
 * still gives the phase detector edges and so counts as running.
 *
 * The reserve at a running point of the bare ring is the cell's small-signal -g at the free
-* ctl less its -g at the ring's settled ctl. The settled cell at about 95 mV gives a little less
+* ctl less its -g at the ring's settled ctl. The settled cell at about 85 mV gives a little less
 * than its small-signal -g, so the reserve printed errs low. At the lock the reserve is the
 * smaller of the first two running points whose ring frequencies bracket 4.092 MHz. Below
 * about 2 MHz the ring gives fewer than three periods from 3.7 us, so its period measure
