@@ -5,7 +5,7 @@ XN1 inn inp s1 vss sg13_lv_nmos w=2u l=0.5u ng=1 $ wide, near weak inversion for
 XN2 inp inn s2 vss sg13_lv_nmos w=2u l=0.5u ng=1
 * Degeneration on ctl. Wiring on the gm cells' triode ends adds a loss at every corner, so
 * the cell must reach well beyond its settled -g at a ctl the loop can always drive to.
-XNT s1 ctl s2 vss sg13_lv_nmos w=0.5u l=1u ng=1 $ about 7 uS at full ctl, under 2 uS at lock
+XNT s1 ctl s2 vss sg13_lv_nmos w=0.5u l=1u ng=1 $ 6.8 to 7.8 uS at full ctl, about 2 uS at lock
 * Tails and loads from the unit A lines. The ring node's cmfb steers only two cells, so a
 * net current here moves the node by a different amount at each corner. The loads are sized
 * so the node's common mode follows pole 1's by the same offset at every corner, and the ring
