@@ -40,8 +40,8 @@ XIRM1 v1ip v1ip vss rhigh w=0.5u l=368u $ as the ring's divider
 XIRM2 v1in v1in vss rhigh w=0.5u l=368u
 XID1 vdd v1ip idt vss sg13_lv_nmos w=2u l=2u ng=1 $ as the detector's node devices
 XID2 vdd v1in idt vss sg13_lv_nmos w=2u l=2u ng=1
-XID3 vdd vcm idt vss sg13_lv_nmos w=2.2u l=2u ng=1 $ as its reference devices
-XID4 vdd vcm idt vss sg13_lv_nmos w=2.2u l=2u ng=1
+XID3 vdd vcm idt vss sg13_lv_nmos w=2.5u l=2u ng=1 $ as its reference devices
+XID4 vdd vcm idt vss sg13_lv_nmos w=2.5u l=2u ng=1
 XIDT idt nbc vss vss sg13_lv_nmos w=4u l=2u ng=1 $ as the detector's tail
 XQS1 qsx v1qp qst vss sg13_lv_nmos w=2u l=0.5u ng=1
 XQS2 qsx v1qn qst vss sg13_lv_nmos w=2u l=0.5u ng=1
@@ -51,7 +51,7 @@ XQRM1 v1qp v1qp vss rhigh w=0.5u l=368u
 XQRM2 v1qn v1qn vss rhigh w=0.5u l=368u
 XQD1 vdd v1qp qdt vss sg13_lv_nmos w=2u l=2u ng=1
 XQD2 vdd v1qn qdt vss sg13_lv_nmos w=2u l=2u ng=1
-XQD3 vdd vcm qdt vss sg13_lv_nmos w=2.2u l=2u ng=1
-XQD4 vdd vcm qdt vss sg13_lv_nmos w=2.2u l=2u ng=1
+XQD3 vdd vcm qdt vss sg13_lv_nmos w=2.5u l=2u ng=1
+XQD4 vdd vcm qdt vss sg13_lv_nmos w=2.5u l=2u ng=1
 XQDT qdt nbc vss vss sg13_lv_nmos w=4u l=2u ng=1
 .ends core
