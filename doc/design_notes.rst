@@ -317,6 +317,72 @@ capped the control at 0.75 V and the ring died above 1.1 V of vtune. The amplitu
 69 mV at slow, 111 mV at tt and 141 mV at fast, because the detector's offset is a
 weak-inversion width ratio, and the ring's frequency falls with the square of amplitude.
 
+Ring reserve
+------------
+With 100 fF added on each triode end of the ring's cells, the ring stopped at high vtune. The
+capacitors sit on the cells' inner nodes by their flattened names (xr.xga1.sa1 and so on); a
+check with 1 pF there stopped the ring at tt and vtune 0.75 V, so they do load those nodes.
+
+The first negative cell could not make up that loss. By an AC run of one cell at 4.092 MHz,
+its -g at the ctl that the loop reaches with no swing was 3.5 to 3.7 uS. It settles at about
+1.5 to 2 uS, which leaves a reserve near 2 uS against the roughly 4 uS that 100 fF costs at
+lock. Its 1 uA, 0.5/0.5 um pair limited the gm, and its 0.5/6 um triode the degeneration.
+
+A stronger pair and triode alone did not help at slow. The detector's drains sat on ctl, so
+the amplifier's balance moved with ctl through channel-length modulation, and at small swing
+it pulled ctl up with under 0.1 uA. In a loaded ring at slow, ctl crept up a few mV per
+microsecond and was still at 0.54 V at 5.2 us, so the ring died. The detector now drives two
+PMOS diodes, one per side, and a mirror pair (8/4 um PMOS, 4/4 um NMOS) drives ctl. With no
+swing ctl reaches 0.91 to 0.95 V. Reference devices 1.25 times as wide as the node devices
+hold 80 to 86 mV, and the amplitude settles within about 2 us of the end of the start-up
+window, without ringing.
+
+We first raised the tails to 3 uA, with loads scaled to keep the node's common mode at tt and
+fast. With swing, the node then sat about 1.5 mV high at slow, the ring ran about 1 % slow
+there, and tracking gave 1.062 % at fast. The tails and loads are back at 1 uA and 0.73 um,
+and the gm comes from a 2/0.5 um pair and the degeneration from a 0.5/1 um triode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -g at free ctl
+     - Reserve at lock
+     - Reserve at vdd
+     - Dead points, bare and with 100 fF
+   * - tt
+     - 7.35 uS (0.951 V)
+     - 5.28 uS
+     - 4.06 uS
+     - 0 and 0
+   * - slow
+     - 7.76 uS (0.946 V)
+     - 5.73 uS
+     - 4.41 uS
+     - 0 and 0
+   * - fast
+     - 6.76 uS (0.908 V)
+     - 4.53 uS
+     - 3.33 uS
+     - 0 and 0
+
+These figures come from ``ringcheck`` runs alone (commits 76533ba and d05980b). The reserve
+printed uses the cell's small-signal -g at the settled ctl, a little more than its -g at
+85 mV, so it errs low. At vdd the ring runs 2.2 to 2.7 times faster than at lock, so wiring
+costs more there, and the reserve at fast falls under 4 uS; the ring_reserve row is judged at
+the lock.
+
+A sweep of added capacitance on each triode end, started from power-down and timed to 5.2 us,
+was run outside CI. At the lock the ring ran with up to 300 fF at tt and slow and 200 fF at
+fast (300 fF at the edge, 21 mV peak-to-peak). At vdd it ran with 100 fF at every corner and
+stopped with 150 fF. The drawn limit of 20 fF a triode end is well inside that.
+
+The new detector holds about 85 mV at every corner, where the old one held 71, 110 and 140 mV,
+and the ring's frequency at a fixed vtune falls with its amplitude (about 1 % from 100 to
+140 mV at fast). Tracking on this ring alone went from 0.17, 0.27 and 0.40 % to 0.56, 0.69 and
+0.83 %. ``ringcheck`` runs 28 transients of 5.2 us and takes 11 to 14 CPU minutes a corner. A
+vtune staircase in one transient a pass, or fewer points in the loaded pass, would cut it.
+
 Filter nodes 2 and 3 against pole 1
 -----------------------------------
 With the ring a copy of pole 1, the whole filter sat 5 to 7 % below the ring at the same
