@@ -315,7 +315,8 @@ are one weak-inversion pair. Dummy cell outputs with their sources on the rails 
 fast and pulled the node 26 mV down, so their sources float. A mirror in strong inversion
 capped the control at 0.75 V and the ring died above 1.1 V of vtune. The amplitude held is
 69 mV at slow, 111 mV at tt and 141 mV at fast, because the detector's offset is a
-weak-inversion width ratio, and the ring's frequency falls with the square of amplitude.
+weak-inversion width ratio, and the ring's frequency falls with the square of amplitude. The
+detector has since been rebuilt with its own diodes and a mirrored output (ring reserve).
 
 Ring reserve
 ------------
