@@ -286,6 +286,26 @@ samples hold D longer in the real PFD. The fix is a copy of the real chain in th
 fast the transistor run of ``pfdrtl`` stopped with 'timestep too small' in the reference's
 drive buffer at 1.77 us, even at 0.5 ns steps.
 
+System runs with the loop model
+-------------------------------
+With the loop model the whole-macro transient ran through to one window after ready at every
+corner, in 20 to 25 CPU minutes (``signoff sim`` runs of the system bench alone on the final
+circuits). Ready came 17.87 us after en at tt, 13.96 us at slow and 15.92 us at fast, the
+desired tone stood 34.5, 34.2 and 34.8 dB over its image, and the supply took 0.647, 0.615 and
+0.713 mA. The precharge put vtune on its lock point within a few millivolts at tt, so the time
+goes to pulling in the phase after pre falls (3.0 to 4.2 us after en) and to the 16 clean
+cycles: the phase error's tail decays with R C1 (3.6 us) and must fall inside the clean
+window of about 2.4 ns.
+
+Only the run at slow is clean. At tt the Icarus shim reported one time reversal at 11.28 us
+(19 ps) and at fast eight (up to 50 ps), each where ngspice cut back a step after d_cosim had
+already run the logic to its end, just before a step that did not converge. The bench treats
+any ngspice error as a void run, as the sign-off does for decks, so tt and fast give no
+figure. Raising d_cosim's delay leaves the model no room at fast, where the divider's
+clock-to-output (129 ps) is already close to what the bridges take. An earlier run with the
+previous ring and node 2 had it the other way round (slow void, fast clean, ready 12.49 us at
+fast), so the reversals follow the step sequence and not the corner.
+
 Clean-bit delay
 ---------------
 Each sampling delay of the PFD was eight nand4 and nor4 stages, and their edges took a large

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, and again by a second reading that added
 four cases (C1 to C4). The first transistor cut was then reviewed by reading its netlists and
 running its decks, which gave R12 to R23 and changed the plan (two-stage ring, the sequencer
-as RTL in the long transients and gated in power-down, a time budget). Each finding below names the failing case, how it was settled in the
+as RTL in the long transients and gated in power-down, a time budget). The corners-and-core
+landing was reviewed the same way, which gave R24 to R35 (the loop's flip-flops as RTL in the
+long transients, the core as matched tiles, ring reserve, node 2's loss, the CPU budget). Each finding below names the failing case, how it was settled in the
 first transistor cut, and the testbench or run that shows the result. Figures come from the
 schematic (transistors with junction areas and estimated wire loads), with the run named.
 
@@ -21,13 +23,13 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - The 0.3 pF pin load on each output adds 0.15 pF to C3 and moves the centre 3.5 % low.
      - high
      - The pin load is part of C3; the node 3 MIM is sized with it.
-     - ``system`` bench with the pin loads, ``fc_mhz`` at every corner (3.858 MHz at fast, 5.7 % low; at tt and slow the system transient stops (design notes), so fc stands open. A development AC run at tt gave 4.10 MHz at the vtune where the ring ran at 4.11 MHz).
+     - ``system`` bench with the pin loads, ``fc_mhz`` at every corner: 4.081 MHz at slow; the runs at tt and fast are void (design notes, system runs with the loop model), so fc stands open there.
    * - R2
      - A 16 MHz ring cannot track the filter's g/C.
      - high
      - The ring runs at 4.092 MHz; each stage is a node of C1/2 with a unit load cell.
        The reference is divided by four.
-     - ``fc_mhz`` at every corner; ``cco_tone_mv`` prints the ring's tone at the outputs (open with fc; the ring's tone at the outputs is below 0.1 uV at fast).
+     - ``fc_mhz`` at every corner; ``cco_tone_mv`` prints the ring's tone at the outputs (3.06 mV at slow; about 3.1 mV in the void runs at tt and fast).
    * - R3
      - A dead ring at high vtune locks the loop up.
      - high
@@ -158,7 +160,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - Without the sequencer the whole-macro transient still misses an 8-minute budget.
      - high
      - Both tones applied together and separated by projection, so the system run ends one window after ready.
-     - ``system``, outside the sign-off: desired over image printed from one window after ready (README).
+     - ``system``: desired over image from one window after ready, 34.2 dB at slow (34.5 and 34.8 dB in the void runs at tt and fast).
    * - R21
      - The gated sequencer's outputs float into always-on gates and the ready pin.
      - high
@@ -174,3 +176,63 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - high
      - Flops reset from an always_comb copy of pd, which SystemVerilog evaluates at time zero.
      - Reset test from pd high at time zero with en high and no cco edge (0 unknown outputs); the bridge check agrees with Icarus alone within 1.4 ns.
+   * - R24
+     - The whole-macro transient reaches ready at no corner within its slot: switching kit flip-flops run their Newton iterations away and force short steps.
+     - high
+     - In system and startup the loop's flip-flops (divider, PFD, sequencer) run as RTL in Icarus through d_cosim, behind the kit gates at each boundary; fc and rej10 come from the filter's AC in test mode from the settled start that imrr uses.
+     - ``startup`` on the loop model at every corner: bias 1.10, 1.17 and 1.03 us, ring 1.10, 1.64 and 0.71 us, 4 to 5 CPU minutes a corner (17 to 18 before). ``system``: ready and the AC map measured at slow (ready 13.96 us, fc 4.081 MHz, rej10 24.04 dB, 34.2 dB desired over image); the runs at tt and fast are void on a time reversal in the Icarus shim (design notes, system runs with the loop model).
+   * - R25
+     - The drawn core's common triode array puts 70 to 310 fF on each triode end, the extracted ring stops, and the core is 0.154 mm2.
+     - high
+     - Four matched node tiles with each triode device inside its cell.
+     - Not drawn yet; fc_core has no value and the layout row stays open (signoff/pending).
+   * - R26
+     - The schematic ring stops with 100 fF added at each triode end.
+     - high
+     - The negative cell's pair is 2/0.5 um with a 0.5/1 um triode, and its detector drives ctl through its own diodes and a mirror, so ctl reaches 0.91 to 0.95 V with no swing.
+     - ``ringcheck`` rows ring_alive_100f (0 dead points with 100 fF on every triode end at every corner) and ring_reserve (5.28, 5.73 and 4.53 uS at the lock at tt, slow and fast).
+   * - R27
+     - Wire estimates inside drawn cells, and a unit B triode 0.127 um wide, cannot be drawn.
+     - high
+     - Unit B's triode is one device of unit A's W/L over five, at least 0.15 um wide on the 10 nm grid. The wire estimates leave the drawn cells with the tiled layout.
+     - ``stability`` at slow 55.66 and at fast 56.86 degrees, ``ota_gm`` at slow gm_lin_r11 1.62 %, ``imrr11`` at slow 27.68 and 27.88 dB in two samples (single-bench runs of commit 72993cb); the estimates stay until the tiles are drawn (core:lvs pending).
+   * - R28
+     - Rejection at 10.092 MHz is 22.35 dB at tt and 21.67 dB at fast, under 0.5 dB of margin.
+     - high
+     - A cross-coupled pair degenerated by rhigh on each rail of node 2 makes up about 4 uS of the cells' loss, and follows it over the corners.
+     - ``imrr`` prints rej10 24.05 to 25.27 dB at every corner (two samples a corner); ``system`` rej10 24.04 dB at slow, where its run is clean.
+   * - R29
+     - Open system rows carried 'tool:' reasons, though the stops lie in the kit flip-flops and the slot is the project's.
+     - medium
+     - Plain reasons; the rows are measured by the system bench in the sign-off.
+     - signoff/pending.
+   * - R30
+     - CI took 340 to 448 CPU minutes, over three hours on a 2-core machine.
+     - high
+     - Per-bench budget with the cut named for each bench over it.
+     - The README gives each bench's CPU time from the final CI run, against its budget.
+   * - R31
+     - Ready cannot come within 5 us with the loop as sized.
+     - medium
+     - Ready within 20 us is the project's row ready_us; 5 us is a stretch row.
+     - ``system`` ready 13.96 us at slow; 17.87 and 15.92 us in the void runs at tt and fast (row ready_us pending there).
+   * - R32
+     - With the whole PFD as RTL, its sampling RCs become typed delays and bridges drive the pump.
+     - high
+     - Only the flip-flops are RTL; the reset gate, sampling chains, squarer loads and pump drivers stay transistors. pfdrtl compares the two forms.
+     - ``pfdrtl`` at every corner: pulse widths agree within 23.0 and 38.6 ps at tt and slow, but 4 and 7 cycles of the clean bit differ near its threshold and the transistor run stops at fast (rows pending).
+   * - R33
+     - The ring tiles miss pole 1's route to pole 2, about 2 % of tracking.
+     - high
+     - A drawn copy of the route on each ring node, the same guard ring round pole 1.
+     - Not drawn yet (layout pending); the schematic keeps the ring's 30 fF estimate.
+   * - R34
+     - The CPU budget did not add up.
+     - high
+     - Budget from measured times, with the cut for each bench over it (README).
+     - Measured times and cuts in the README; the run is still above 180 CPU minutes.
+   * - R35
+     - Triode-end wiring is budgeted nowhere.
+     - high
+     - At most 20 fF of drawn wiring on each triode end; the negative cells' reserve covers 100 fF.
+     - ``ringcheck`` reserve and ring_alive_100f; the drawn 20 fF limit waits for the tiles (layout pending).
