@@ -50,13 +50,10 @@ CLIN oin 0 0.3p
 CLQP oqp 0 0.3p
 CLQN oqn 0 0.3p
 
-* From 20 ns before the release the step is held at 0.1 ns by the breakpoints of Vsteps,
-* because with 2 ns steps ngspice stopped with 'timestep too small' at single edges of the
-* gated logic (power-up, reset release, cco falling).
-Vsteps steps 0 pulse(0 1u {tpd-20n} 0.05n 0.05n 0 0.1n)
-Rsteps steps 0 1g
+* The step is held at 0.1 ns, because with 2 ns ngspice stopped with 'timestep too small'
+* at single edges of the gated logic (power-up, reset release, cco falling).
 .save i(Vdd) v(vdd) v(pd) v(ready) v(xa.vddg) v(xa.rst_g) v(xa.pre_g) v(xa.ready_g) v(xa.pre) v(xa.prech)
-.tran 0.1n {tend} 0 2n
+.tran 0.1n {tend} 0 0.1n
 .control
 run
 let idd = -i(Vdd)

@@ -98,12 +98,11 @@ ring).
 ## Running it
 
 The project needs the chip machine's tools: ngspice 45 with the IHP models under `PDK_ROOT`,
-Yosys with read_slang, Icarus Verilog, and `signoff`, the project's sign-off command. Only a
-`signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
-failure stands in `signoff/pending`.
+Yosys with read_slang, Icarus Verilog, Magic and KLayout, and `signoff`, the project's sign-off
+command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that every failure stands in `signoff/pending`.
 
-Main job, the whole macro from power-down at the typical corner, run through outside the
-sign-off (about an hour):
+Main job, the whole macro from power-down at the typical corner (about 25 minutes):
 
     make system
 
@@ -112,51 +111,50 @@ Tests, as CI runs them (pytest on the measurement code, `signoff run signoff/all
 
     make test
 
-One testbench at one corner while designing: `make bench-imrr CORNER=slow`. A bench's deck
-run through outside the sign-off and without its time-out: `make standin-system CORNER=fast`.
-The range crossings, once, outside CI: `make -j 2 crossings` (doc/crossings.rst).
-The core's layout alone (Magic and KLayout from the kit): `make layout`, and
-`make layout-png` for its picture in doc/.
+One testbench at one corner while designing: `make bench-imrr CORNER=slow`. The range
+crossings, once, outside CI: `make -j 2 crossings` (doc/crossings.rst). The core's layout alone
+(Magic and KLayout from the kit): `make layout`, and `make layout-png` for its picture in doc/.
 
 ## Testbenches
 
-| Bench | What it runs | Sequencer |
+| Bench | What it runs | Loop logic |
 |---|---|---|
-| system | the macro from power-down to one window after ready, then the AC map in test mode | RTL through d_cosim, behind the kit cells it drives |
-| startup | the macro released from power-down with en high, until the ring is at full swing | RTL through d_cosim |
-| pd | power-down current with the reference running, then the gated rail's power-up | transistors, with the header |
-| seqidd | the sequencer's enabled current on its gated rail | transistors, with the header |
-| imrr | 10 mismatch samples: the ring's lock point, then the filter's AC with I and Q at opposite common modes | none |
+| system | the macro from power-down to one window after ready, then the filter's AC in test mode at five vtunes around the settled one, from a settled operating point | model in Icarus through d_cosim |
+| startup | the macro released from power-down with en high, until the ring is at full swing | model in Icarus through d_cosim |
+| pfdrtl | the transistor PFD and its model form driven by the same edges: cco 1 % and 5 % off, lead and lag across the clean threshold, a stopped reference | both, in two runs |
+| pd | power-down current with the reference running, then the gated rail's power-up | kit cells, with the header |
+| seqidd | the sequencer's enabled current on its gated rail | kit cells, with the header |
+| imrr | 10 mismatch samples: the ring's lock point, then the filter's AC with I and Q at opposite common modes; also prints rej10 | none |
 | imrr11 | the same at range 11, 4 samples a corner | none |
 | tracking | filter centre over the settled ring frequency at three vtunes | none |
 | stability | every cmfb at ranges 01 and 11, and the tuning loop's margin by AC | none |
-| pllstep | a charge packet on the locked loop, fitted by the linear loop model | none |
-| ota_gm, ringcheck, bias, pfd | one cell's gm, the ring over vtune, bias start-up, the clean bit | none |
-| core_fc (core.toml) | the extracted core's ring timed at three vtunes for its lock point, then the filter's AC in test mode there, with poles 2 and 3 as schematics | none |
-| logic | the sequencer's testbench, reset test and d_cosim bridge check in Icarus | RTL |
+| pllstep | a charge packet on the locked loop, fitted by the linear loop model | kit cells |
+| ringcheck | the ring over vtune from 0 to vdd, bare and with 100 fF on every triode end, and its negative cells' reserve | none |
+| ota_gm, bias, pfd | one cell's gm, bias start-up, the clean bit | pfd: kit cells |
+| core_fc (core.toml) | the extracted core's ring timed for its lock point, then the filter's AC in test mode there, with poles 2 and 3 as schematics | none |
+| logic | the sequencer's testbench, reset test and the d_cosim bridge checks in Icarus | RTL |
 
-Every AC deck that holds the ring (imrr, tracking, stability, pllstep) first runs a 3 us
-transient from power-down, and the first of its six snapshots that leads to a converged
-operating point with the ring balanced gives the deck's nodesets. A deck whose operating point
-falls back to ngspice's transient one fails (design notes, operating points at slow).
+The loop model (rtl/loop_rtl.sv) holds the divider's and the PFD's flip-flops and the
+sequencer, with the kit flip-flops' delays at each corner from benches/ffdelay.sp; every gate
+with an analog time constant around it stays transistors (design notes, loop model for the long
+transients). Every lock search times the ring alone from power-down, at least 20 cycles after
+the release, in three runs. Every AC deck that holds the ring first runs a 3 us transient from
+power-down, and the first of its six snapshots that leads to a converged operating point with
+the ring balanced gives the deck's nodesets. A deck whose operating point falls back to
+ngspice's transient one fails (design notes, operating points at slow).
 
-Wall times of the benches in that run, on 8 cores with every run in parallel: system 25 min a
-corner (its time-out), startup 17 to 18 min a corner, pd 13 min (fast only, at a 0.1 ns step),
-pllstep 11 to 12 min a corner, imrr and imrr11 2.4 to 3.3 min a sample, stability 5 to 6 min,
-seqidd 4 to 5 min, tracking and ringcheck 3 to 4 min, pfd 2 to 3 min a corner, ota_gm, bias and
-logic under a minute. The whole CI run took 44 minutes and 340 minutes of CPU, far above
-the 180 core-minutes aimed at; the system and startup transients alone take about 130 of them.
+{BENCHTIMES}
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
-| rtl/ | the sequencer |
+| rtl/ | the sequencer, and the loop model for the long transients |
 | flow/ | Yosys script that maps the sequencer to kit cells (build/sequencer.spice) |
-| benches/ | ngspice testbenches, their Python post-processing, the d_cosim wrapper and pin drivers |
-| scripts/ | measurement code shared by the testbenches, and the stand-in runner |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| benches/ | ngspice testbenches, their Python parts, the loop model's bridges and pin drivers |
+| scripts/ | measurement code shared by the testbenches, and the stand-in runner for long decks |
+| signoff/ | the configurations, the copy of the locked limits, and the pending list |
 | tests/ | pytest tests of the measurement code, Icarus tests of the sequencer, test inputs in tests/cases/ |
 | layout/ | the Magic script that draws the core |
 | doc/ | design review, design notes, crossings, the layout picture (written by `make layout-png`) |
