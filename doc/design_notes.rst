@@ -179,7 +179,7 @@ loop filter behind kit-cell drivers, a charge packet at 3 us), each run at tt:
   every corner, runs through at all three corners.
 
 The pd and step benches run at a 0.1 ns step, which costs them little, because the ring keeps
-the steps short anyway. ``scripts/standin.py BENCH CORNER`` (``make standin-system``) runs
+the steps short anyway. ``scripts/standin.py BENCH CORNER`` runs
 the deck that the sign-off writes, with the kit's models as they are, outside the sign-off and
 without its time-out, and prints its figures as a stand-in.
 

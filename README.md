@@ -27,71 +27,54 @@ wake-up from power-down.
 
 ## Results
 
-Figures come from one `signoff run signoff/allif.toml` in CI on 23 December 2026 (commit
-69797d4, clean clone, empty HOME), on the schematic: transistors with junction areas and
-estimated wire loads. Nothing is extracted and there is no model yet. The run ended in
-SIGNOFF OPEN.
-
-The next CI run, of commit 6407912 (clean clone, empty HOME, 58 minutes and 448 minutes of CPU),
-ended in SIGNOFF FAIL. Its gm_cell had unit B's triode as three series devices, and the cmfb
-margin at range 11 fell to 44.21 degrees at slow (stability) while one imrr11 sample at slow
-failed its lock search. gm_cell is back at the single device of 69797d4, so the table below
-still holds for the circuits as they are, but no whole CI run has been made of them since.
-core.toml did not run in that CI, because make stopped at the failed allif.toml.
-
-The whole-macro system transient does not reach ready within its 25-minute slot at any corner,
-so its rows are not measured in the sign-off and stand open (signoff/pending). Full runs
-outside the sign-off (`make standin-system`, design notes, stops in long transients):
-
-| Run | ready after en | desired over image | fc | rej10 | idd | wake |
-|---|---|---|---|---|---|---|
-| fast, 0.1 ns windows, 82 min | 12.25 us | 31.6 dB | 4.019 MHz | 22.5 dB | 0.681 mA | 0.50 us |
-| slow, 0.2 ns step, no windows, 43 min | 13.23 us | 32.7 dB | AC map failed | AC map failed | 0.588 mA | |
-| tt, 0.5 ns windows, about 70 min | never (24 us) | 33.2 dB at the end | 3.61 MHz at the final vtune | 27.1 dB | 0.619 mA | |
-| tt, ring before its last change, 57 min | 7.61 us | 32.3 dB | 4.069 MHz | 22.6 dB | 0.619 mA | 0.585 us |
-| tt, 0.5 ns windows, to 9 us with the PFD saved, 24 min | never (9 us) | | | | | |
-| tt, 0.5 ns windows, trtol 1, 20 min | stopped at 4.25 us | | | | | |
-
-At tt with the final ring the tuning loop did not acquire in the run that went through, and the
-run to 9 us showed why: the PFD's down flip-flop set with no cco edge, a numerical flip of the
-kit-cell latch at ngspice's trtol of 7 (design notes, flip-flops that set with no clock edge).
-The system deck now runs at trtol 1, where the small deck of that flip runs clean, and the tt
-run at trtol 1 stopped at 4.25 us. That stands open as function_tt.
+Figures come from `.ci/run` on a clean clone of commit 5bfa977 with an empty HOME, on 24
+December 2026: `signoff run signoff/allif.toml` and `signoff run signoff/core.toml`, both
+ending in SIGNOFF OPEN. They are schematic figures (transistors with junction areas and
+estimated wire loads), except where a row names the extracted core. There is no model yet.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Centre frequency (system) | 3.969 to 4.215 MHz | not measured | not measured | not measured | open |
-| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 27.22 | 27.39 | 26.46 | met |
-| Rejection at 10.092 MHz (system) | at least 22 dB | not measured | not measured | not measured | open |
-| OTA gm flatness over +-150 mV (ota_gm) | at most 3 % | | 0.42 % | | met |
-| OTA gm flatness at range 11 (ota_gm) | at most 3 % | | 1.62 % | | met |
-| Image rejection at range 11, worst of 4 samples (imrr11) | at least 25 dB | 27.05 | 27.26 | 26.40 | met |
-| Enabled supply current (system) | at most 0.9 mA | not measured | | | open |
-| Power-down current (pd) | at most 1 uA | | | 0.804 uA | met |
-| Wake-up (system) | at most 20 us | not measured | not measured | not measured | open |
-| Whole macro, desired over image (system) | at least 25 dB | not measured | not measured | not measured | open |
-| Worst loop phase margin (stability) | at least 45 deg | 56.83 | 55.68 | 56.88 | met |
-| Tuning loop margin fitted to a charge packet (pllstep) | at least 45 deg | 58.00 | 59.83 | 56.59 | met |
-| Bias settling after pd (startup) | at most 2 us | 1.101 us | 1.169 us | 1.027 us | met |
-| Ring at full swing after pd (startup) | at most 2 us | 1.097 us | 1.639 us | 0.713 us | met |
-| Filter centre over ring frequency (tracking) | at most 1 % | 0.172 % | 0.273 % | 0.403 % | met |
+| Centre frequency (system) | 3.969 to 4.215 MHz | void run | 4.081 | void run | open |
+| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 29.46 | 29.07 | 29.71 | met |
+| Rejection at 10.092 MHz (system) | at least 22 dB | void run | 24.04 | void run | open |
+| OTA gm flatness over +-150 mV (ota_gm) | at most 3 % | | 0.42 | | met |
+| Enabled supply current (system) | at most 0.9 mA | void run | | | open |
+| Power-down current (pd) | at most 1 uA | | | 0.876 | met |
+| Wake-up (system) | at most 20 us | void run | 5.20 | void run | open |
+| Whole macro, desired over image (system) | at least 25 dB | void run | 34.25 | void run | open |
+| Worst loop phase margin (stability) | at least 45 deg | 55.32 | 54.01 | 55.80 | met |
+| Bias settling after pd (startup) | at most 2 us | 1.131 | 1.196 | 1.054 | met |
+| Ring at full swing after pd (startup) | at most 2 us | 1.093 | 1.637 | 0.713 | met |
+| OTA gm flatness at range 11 (ota_gm) | at most 3 % | | 1.62 | | met |
+| Image rejection at range 11, worst of 4 samples (imrr11) | at least 25 dB | 29.32 | 28.93 | 29.76 | met |
+| Tuning loop margin fitted to a charge packet (pllstep) | at least 45 deg | 57.93 | 59.54 | 56.52 | met |
+| Ready after en (system) | at most 20 us | void run | 13.96 | void run | open |
+| Filter centre over ring frequency (tracking) | at most 1 % | 0.824 | 0.216 | 0.551 | met |
 | Ring dead above its first running vtune (ringcheck) | 0 points | 0 | 0 | 0 | met |
+| The same with 100 fF on every triode end (ringcheck) | 0 points | 0 | 0 | 0 | met |
+| Negative cells' reserve at the lock (ringcheck) | at least 4 uS | 5.28 | 5.73 | 4.53 | met |
+| Clean bit alike, transistor PFD and loop model (pfdrtl) | 0 cycles | 4 | 7 | stops | open |
+| Pulse widths alike (pfdrtl) | at most 50 ps | 23.0 | 38.6 | stops | open |
+| PFD clean bit, four cases, and bias start from a ramp (pfd, bias) | | met | met | met | met |
 | Sequencer testbench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | | met |
-| Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 30.32 | 30.03 | 29.86 | missed at fast (stretch) |
+| Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 31.95 | 31.11 | 32.57 | met (stretch) |
 | Sequencer enabled current on its rail, stretch (seqidd) | beside idd | 3.78 uA | 3.00 uA | 6.79 uA | printed |
 
-Other figures of the same run: vtune at lock 0.756 V (tt), 0.691 V (slow), 0.834 V (fast);
-ring gain 16.2, 22.9 and 12.7 MHz/V; ring amplitude 110, 71 and 140 mV; tuning loop
-crossover 153 to 223 kHz over corners and both ranges; cmfb margins 55.7 to 62.1 degrees.
-The model, the sequencer's flow and the core's extracted fc are not built yet (signoff/pending).
+The system bench runs the whole macro from power-down with the loop's flip-flops as a model in
+Icarus, and it now goes through at every corner, but only the run at slow is clean. At tt and
+fast the Icarus shim reports a time reversal of 19 to 50 ps just before a step that does not
+converge, and the bench counts any ngspice error as a void run (design notes, system runs with
+the loop model). The transients of those void runs locked and gave ready 17.87 and 15.92 us
+after en, desired over image 34.54 and 34.76 dB and a supply current of 0.647 and 0.713 mA;
+these are not sign-off figures. At slow the supply current was 0.615 mA, the ring's tone at the
+outputs 3.06 mV and the filter's vtune ripple 0.81 mV. imrr also prints the rejection at
+10.092 MHz for each sample, 24.05 to 25.27 dB over the corners.
 
-The core is drawn (`make layout`, doc/core_layout.png) and clean in the kit's DRC deck in
-`signoff run signoff/core.toml`. It matched a copy of its schematic with unit B's triode as
-three series devices and without the wire estimates. The schematic has neither change (design
-notes, layout of the core), so in the sign-off the match fails. It is 0.154 mm2 against the
-0.03 mm2 budget. On its extracted netlist the ring stops before it reaches 4.092 MHz at every
-corner, so the row fc_core has no value and stands open (design notes, the extracted core's
-ring).
+The core is drawn (`make layout`, doc/core_layout.png) as the first floorplan, a single row
+with a common triode array, and is clean in the kit's DRC deck in `signoff run
+signoff/core.toml`. Its match fails and its extracted ring stops, so fc_core has no value, and
+it is 0.154 mm2 against the 0.03 mm2 budget. The four matched node tiles that fix this are not
+drawn yet (signoff/pending).
 
 ![core layout](doc/core_layout.png)
 
@@ -102,7 +85,8 @@ Yosys with read_slang, Icarus Verilog, Magic and KLayout, and `signoff`, the pro
 command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failure stands in `signoff/pending`.
 
-Main job, the whole macro from power-down at the typical corner (about 25 minutes):
+Main job, the whole macro from power-down at the typical corner (about 25 minutes; the run
+at tt is void, as the results say):
 
     make system
 
@@ -143,7 +127,26 @@ power-down, and the first of its six snapshots that leads to a converged operati
 the ring balanced gives the deck's nodesets. A deck whose operating point falls back to
 ngspice's transient one fails (design notes, operating points at slow).
 
-{BENCHTIMES}
+## Run times
+
+The whole `.ci/run` of commit 5bfa977 took 44.8 minutes on 8 cores and 329 minutes of CPU,
+above the 180 aimed at, so on a 2-core machine it would not fit CI's 120 minutes. CPU minutes
+a corner of single-bench runs on this machine, against the plan's target and with the cut
+that would bring each one in:
+
+| Bench | CPU min a corner | Target | Time-out | Cut |
+|---|---|---|---|---|
+| system | 20 to 25 | 15 | 90 | ready comes 14 to 18 us after en; a faster acquisition shortens the transient |
+| startup | 4 to 5 | 4 | 20 | |
+| pllstep | 13.5 | 5 | 60 | the locked loop runs 5 us at a 0.1 ns step with the kit flip-flops |
+| stability | 5.5 to 7 | 3 | 30 | one lock search and one settled start for both ranges |
+| tracking | 3.5 to 4.5 | 2 | 20 | the lock search's runs as the tracking points |
+| ringcheck | 11 to 14 | 2 | 50 | a vtune staircase in one transient a pass |
+| imrr, imrr11 | 2.5 a sample | 1 | 30 | the ring's lock point from its small-signal loop by AC |
+| pd (fast) | 13 | 6 | 45 | the 0.1 ns step only around the release |
+| pfdrtl | 2.5 to 3 | 2 | 30 | fewer cycles in the transistor run |
+| seqidd, pfd | 2 to 5 | 3 | 30 | |
+| ota_gm, bias, logic | under 1 | | 30 | |
 
 ## Layout of the repository
 
