@@ -27,6 +27,13 @@ XQCB v1qn v1qp cap_cmim w=9.7u l=9.7u
 XQGP v1qp vss cap_cmim w=17.3u l=17.3u
 XQGN v1qn vss cap_cmim w=17.3u l=17.3u
 
+* Dummy cells, every device off: in each tile where the ring has its dummy input for the
+* termination, and at the outer end where the ring has its dummy inputs for pole 2's cells
+XIDS vss vss vss vss vss vss vss vdd vdd vdd vdd vss gm_cell wt=0.635u
+XQDS vss vss vss vss vss vss vss vdd vdd vdd vdd vss gm_cell wt=0.635u
+XEND1 vss vss vss vss vss vss vss vdd vdd vdd vdd vss gm_cell wt=1.083u
+XEND2 vss vss vss vss vss vss vss vdd vdd vdd vdd vss gm_cell wt=1.083u
+
 * tuning ring, a copy of this node pair
 XRING ringp ringn vtc nba nbb pba pbb nbc vcm pd pdb vdd vss ring
 

@@ -29,8 +29,4 @@ XMBP1 outn pbb vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1
 XMBP2 outp pbb vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1
 XMBC1 outn cmc vdd vdd sg13_lv_pmos w=0.2u l=2u ng=1
 XMBC2 outp cmc vdd vdd sg13_lv_pmos w=0.2u l=2u ng=1
-
-* wire estimate
-CWP outp vss 3f
-CWN outn vss 3f
 .ends gm_cell

@@ -49,4 +49,10 @@ XQCA v2qp v2qn cap_cmim w=17.27u l=17.27u
 XQCB v2qn v2qp cap_cmim w=17.27u l=17.27u
 XQGP v2qp vss cap_cmim w=17.3u l=17.3u
 XQGN v2qn vss cap_cmim w=17.3u l=17.3u
+
+* wire estimate, 3 fF on each side for each of the node's six cell outputs
+CWIP v2ip vss 18f
+CWIN v2in vss 18f
+CWQP v2qp vss 18f
+CWQN v2qn vss 18f
 .ends pole2

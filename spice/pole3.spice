@@ -18,4 +18,10 @@ XQG2 v3ip v3in v3qp v3qn vtune nba nbb pba pbb cmcq vdd vss gm_cell
 XQCM v3qp v3qn vcm cmcq nbc pdb vdd vss cmfb kt=2
 XQCA v3qp v3qn cap_cmim w=11.64u l=11.64u
 XQCB v3qn v3qp cap_cmim w=11.64u l=11.64u
+
+* wire estimate, 3 fF on each side for each of the node's four cell outputs
+CWIP v3ip vss 12f
+CWIN v3in vss 12f
+CWQP v3qp vss 12f
+CWQN v3qn vss 12f
 .ends pole3

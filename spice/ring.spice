@@ -10,8 +10,6 @@ XACA ringp ringn cap_cmim w=9.7u l=9.7u
 XACB ringn ringp cap_cmim w=9.7u l=9.7u
 XAGP ringp vss cap_cmim w=17.3u l=17.3u
 XAGN ringn vss cap_cmim w=17.3u l=17.3u
-CWAP ringp vss 30f
-CWAN ringn vss 30f
 
 * node B from node A
 XGB1 ringp ringn bp bn vtune nba nbb pba pbb cmb vdd vss gm_cell
@@ -22,8 +20,6 @@ XBCA bp bn cap_cmim w=9.7u l=9.7u
 XBCB bn bp cap_cmim w=9.7u l=9.7u
 XBGP bp vss cap_cmim w=17.3u l=17.3u
 XBGN bn vss cap_cmim w=17.3u l=17.3u
-CWBP bp vss 30f
-CWBN bn vss 30f
 
 * With vcm as their reference the ring's nodes sit about 11 mV above pole 1's at every
 * corner, which is 4 % of gm. Their cmfb compares against vcm less 2.1 % instead, from a
@@ -37,38 +33,19 @@ XDIA2 ringp ringn ha2 ha2 vtune nba nbb pba pbb ha2 vdd vss gm_cell wt=1.083u
 XDIB1 bp bn hb1 hb1 vtune nba nbb pba pbb hb1 vdd vss gm_cell wt=0.635u
 XDIB2 bp bn hb2 hb2 vtune nba nbb pba pbb hb2 vdd vss gm_cell wt=1.083u
 
-* Dummy outputs, the drains of four cells on each side, unbiased. An off device keeps the
-* junctions and overlap of a biased one, so they load the node alike. Their sources float,
-* because with a source on the rail they leaked enough at the fast corner to pull the node
-* 26 mV down against a cmfb that steers only two cells.
-XDOA1 ringp vss fa1 vss sg13_lv_nmos w=64u l=0.5u ng=8 $ four unit A pairs
-XDOA2 ringn vss fa2 vss sg13_lv_nmos w=64u l=0.5u ng=8
-XDOA3 ringp vss fa3 vss sg13_lv_nmos w=12.8u l=0.5u ng=1 $ four unit B pairs
-XDOA4 ringn vss fa4 vss sg13_lv_nmos w=12.8u l=0.5u ng=1
-XDOA5 ringp vdd fa5 vdd sg13_lv_pmos w=12u l=2u ng=1 $ four unit A fixed loads
-XDOA6 ringn vdd fa6 vdd sg13_lv_pmos w=12u l=2u ng=1
-XDOA7 ringp vdd fa7 vdd sg13_lv_pmos w=4u l=2u ng=1 $ four unit A steered loads
-XDOA8 ringn vdd fa8 vdd sg13_lv_pmos w=4u l=2u ng=1
-XDOA9 ringp vdd fa9 vdd sg13_lv_pmos w=2.4u l=2u ng=1 $ four unit B fixed loads
-XDOA10 ringn vdd fa10 vdd sg13_lv_pmos w=2.4u l=2u ng=1
-XDOA11 ringp vdd fa11 vdd sg13_lv_pmos w=0.8u l=2u ng=1 $ four unit B steered loads
-XDOA12 ringn vdd fa12 vdd sg13_lv_pmos w=0.8u l=2u ng=1
-CDOAP ringp vss 12f
-CDOAN ringn vss 12f
-XDOB1 bp vss fb1 vss sg13_lv_nmos w=64u l=0.5u ng=8
-XDOB2 bn vss fb2 vss sg13_lv_nmos w=64u l=0.5u ng=8
-XDOB3 bp vss fb3 vss sg13_lv_nmos w=12.8u l=0.5u ng=1
-XDOB4 bn vss fb4 vss sg13_lv_nmos w=12.8u l=0.5u ng=1
-XDOB5 bp vdd fb5 vdd sg13_lv_pmos w=12u l=2u ng=1
-XDOB6 bn vdd fb6 vdd sg13_lv_pmos w=12u l=2u ng=1
-XDOB7 bp vdd fb7 vdd sg13_lv_pmos w=4u l=2u ng=1
-XDOB8 bn vdd fb8 vdd sg13_lv_pmos w=4u l=2u ng=1
-XDOB9 bp vdd fb9 vdd sg13_lv_pmos w=2.4u l=2u ng=1
-XDOB10 bn vdd fb10 vdd sg13_lv_pmos w=2.4u l=2u ng=1
-XDOB11 bp vdd fb11 vdd sg13_lv_pmos w=0.8u l=2u ng=1
-XDOB12 bn vdd fb12 vdd sg13_lv_pmos w=0.8u l=2u ng=1
-CDOBP bp vss 12f
-CDOBN bn vss 12f
+* Dummy outputs: the cells of pole 1's input, termination and node 2 feedback, drawn and
+* wired as those cells but unbiased, so each ring node carries their drains as a pole 1 node
+* does. Inputs, triodes and tails sit on vss and the loads on vdd; the sources float, because
+* with them on a rail the node leaked enough at the fast corner to pull it 26 mV down against a
+* cmfb that steers only two cells.
+XDOA1 vss vss ringp ringn vss vss vss vdd vdd vdd vdd vss gm_cell wt=1.083u
+XDOA2 vss vss ringp ringn vss vss vss vdd vdd vdd vdd vss gm_cell wt=1.083u
+XDOA3 vss vss ringp ringn vss vss vss vdd vdd vdd vdd vss gm_cell wt=0.635u
+XDOA4 vss vss ringp ringn vss vss vss vdd vdd vdd vdd vss gm_cell wt=1.083u
+XDOB1 vss vss bp bn vss vss vss vdd vdd vdd vdd vss gm_cell wt=1.083u
+XDOB2 vss vss bp bn vss vss vss vdd vdd vdd vdd vss gm_cell wt=1.083u
+XDOB3 vss vss bp bn vss vss vss vdd vdd vdd vdd vss gm_cell wt=0.635u
+XDOB4 vss vss bp bn vss vss vss vdd vdd vdd vdd vss gm_cell wt=1.083u
 
 * squarer input replica on node B
 XSRP sx bp st vss sg13_lv_nmos w=2u l=0.5u ng=1
