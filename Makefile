@@ -13,7 +13,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing-%.$
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build system test pytest signoff signoff-core logic pfdrtl layout layout-png $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
+.PHONY: all build system test pytest signoff signoff-core logic pfdrtl layout layout-png corewire $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
 
 all: build
 
@@ -81,6 +81,11 @@ layout:
 	LAYOUT_TOP=$(LAYOUT_TOP) LAYOUT_OUT=build/layout/$(LAYOUT_TOP) $(MAGIC) layout/core.tcl > build/layout/$(LAYOUT_TOP).log 2>&1 \
 		|| (tail -20 build/layout/$(LAYOUT_TOP).log; false)
 	$${PYTHON_EXE:-python3} scripts/resistor_marks.py build/layout/$(LAYOUT_TOP)/$(LAYOUT_TOP).gds
+
+# the drawn core's node wiring for the schematic-level benches, from its extraction
+corewire: layout
+	signoff extract $(CORE_CONFIG) core
+	python3 scripts/corewire.py build/extracted/core.spice spice/corewire.spice
 
 # the picture in doc/, drawn from the core that make layout writes
 layout-png: layout

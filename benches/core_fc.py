@@ -5,9 +5,13 @@ import sys
 import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import corewire  # noqa: E402
 import deckrun  # noqa: E402
 import measure  # noqa: E402
 import ringmeasure  # noqa: E402
+
+# the filter level's stand-in for the core's wiring, empty here
+DRAWN = os.path.join(os.path.dirname(os.path.abspath(__file__)), "corewire_drawn.spice")
 
 # The sign-off's netlist holds the extracted core alone, ring included. The blocks around it
 # and the levels above it are read as schematics from spice/.
@@ -27,7 +31,7 @@ Vr0 range0 0 {vdd}
 XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
 EX xi 0 vcm 0 1
 Vt vt 0 {vtune}
-XC xi xi xi xi xi xi xi xi v1ip v1in v1qp v1qn vt vt ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 core
+XC xi xi xi xi xi xi xi xi v1ip v1in v1qp v1qn vt vt ringp ringn bp bn nba nbb pba pbb nbc vcm pd pdb vdd 0 core
 XSQ ringp ringn cco nbc pdb vdd 0 squarer
 .save v(ringp) v(ringn)
 .control
@@ -60,7 +64,7 @@ def kit_cells():
     path = os.path.join(root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
     if not os.path.exists(path):
         raise measure.MeasureError(f"no standard cells at {path}")
-    return f".include {path}\n"
+    return f".include {path}\n.include {DRAWN}\n"
 
 
 def ring_tone(vtune):
@@ -92,7 +96,31 @@ def filter_centre(vtune):
     return measure.centre_frequency(freq, measure.complex_response(hi, hq))
 
 
+def wiring():
+    """The extraction's wiring on the triode ends and on the node pairs, printed."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise measure.MeasureError("SIGNOFF_NETLIST is not set, so the extraction cannot be read")
+    try:
+        with open(path) as netlist:
+            lines = netlist.readlines()
+        ends = corewire.triode_ends(lines)
+        nodes = {}
+        for names in (corewire.RING, corewire.POLE):
+            ground, pairs = corewire.node_wiring(lines, names)
+            for (p, n), cross in pairs.items():
+                nodes[p] = (ground[p] + ground[n]) / 2 + cross
+    except (OSError, corewire.WireError) as err:
+        raise measure.MeasureError(str(err)) from err
+    worst = max(ends, key=ends.get)
+    print(f"triode ends: {len(ends)}, the most {ends[worst] * 1e15:.1f} fF on {worst}")
+    print(f"triode_end_max_ff = {ends[worst] * 1e15:.2f}")
+    for node, farads in nodes.items():
+        print(f"wiring_{node}_ff = {farads * 1e15:.1f}")
+
+
 def main():
+    wiring()
     start = time.monotonic()
     vlock, _ = ringmeasure.lock_search(ring_tone, START, measure.F_CENTRE)
     print(f"vtune_lock_v = {vlock:.4f}")

@@ -1,6 +1,7 @@
 ALLIF power-down current with the reference running, then power-up of the gated sequencer
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/core.spice
+.include $ROOT/spice/corewire.spice
 .include $ROOT/spice/pole2.spice
 .include $ROOT/spice/pole3.spice
 .include $ROOT/spice/filter.spice

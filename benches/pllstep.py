@@ -32,7 +32,8 @@ XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
 Vref refs 0 pulse(-0.02 {vdd} 10n 1n 1n 29.55n 61.095n)
 XRB ref refs vdd 0 sg13g2_buf_1
 XREF ref pd pdb refdiv vdd 0 refbuf
-XR ringp ringn vtc nba nbb pba pbb nbc vcm pd pdb vdd 0 ring
+XR ringp ringn bp bn vtc nba nbb pba pbb nbc vcm pd pdb vdd 0 ring
+XRW ringp ringn bp bn 0 ringwire
 XSQ ringp ringn cco nbc pdb vdd 0 squarer
 XPFD refdiv cco pd up upb dn dnb clean vdd 0 pfd
 XCP up dn low low vtc nbc vdd 0 chargepump

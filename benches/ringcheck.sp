@@ -1,5 +1,6 @@
 ALLIF ring: vtune sweep from 0 to vdd, bare and with wiring on every triode end, and the negative cells' reserve
 .include $ROOT/spice/ring.spice
+.include $ROOT/spice/corewire.spice
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
@@ -9,7 +10,8 @@ Vr1 range1 0 0
 Vr0 range0 0 {vdd}
 XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
 Vt vt 0 0
-XR ringp ringn vt nba nbb pba pbb nbc vcm pd pdb vdd 0 ring
+XR ringp ringn bp bn vt nba nbb pba pbb nbc vcm pd pdb vdd 0 ring
+XRW ringp ringn bp bn 0 ringwire
 XSQ ringp ringn cco nbc pdb vdd 0 squarer
 
 * Wire on each triode end of the ring's eight cells, 0 in the first pass and 100 fF in the

@@ -1,6 +1,7 @@
 ALLIF whole-macro testbench: wake-up, lock and selectivity
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/core.spice
+.include $ROOT/spice/corewire.spice
 .include $ROOT/spice/pole2.spice
 .include $ROOT/spice/pole3.spice
 .include $ROOT/spice/filter.spice

@@ -566,67 +566,45 @@ about a minute each and gave fc 4.101, 4.088 and 4.109 MHz and rej10 22.27, 22.7
 
 Layout of the core
 ------------------
-``make layout`` draws the core from the kit's generators: pole 1 of both rails, the ring in
-its own substrate guard ring, the triode devices of pole 1 and the ring in one point-symmetric
-array with end dummies, and the node capacitors of both in one array of 4.34 um unit cap_cmim
-cells with dummy rows. It is clean in the kit's DRC deck and matched a copy of its schematic
-with two changes, both of which the schematic has since given back.
+``make layout`` draws the core from the kit's generators with ``layout/core.tcl``. It is two
+halves drawn by the same steps: the ring's (its end dummies, ring A, ring B, and the ring's
+reference divider and start-up window) and pole 1's (its end dummies, pole 1 I, pole 1 Q). Pole
+1's half is placed mirrored to the right of the ring's, so every pole 1 node's wiring is the
+mirror image of the wiring of the ring node that stands for it, and the two nodes share one
+channel track. Each half has one channel of metal3 tracks between two rows of cells, and a
+guard ring of its own.
 
-The unit B triode devices are wt/5 wide, 0.2166 um in most cells and 0.127 um in the
-terminations. The generator draws in 10 nm steps, and 0.127 um is below the kit's minimum width
-of 0.15 um. We tried unit B as three devices in series at 0.6 wt and 8 um each, the same W/L in
-widths that can be drawn (0.65, 0.6 and 0.38 um), and drew it so. gm at range 11 stayed flat
-(1.845 % at slow), but the CI run of commit 6407912 showed the cost. The stack has nine times
-the gate area of the single device, and its channel capacitance behind some 500 kOhm of triode
-puts a pole near 2 MHz into unit B. The cmfb margin at range 11 and slow fell from about 56 to
-44.21 degrees, below the 45 of the stability row, and one imrr11 sample at slow failed its lock
-search with the ring still drifting 1.1 % in the timing window. The schematic is back at the
-single wt/5 device, and the drawn core still carries the stack. With it, the stability bench
-at slow gave 55.68 degrees again and imrr11 at slow 27.71 and 27.90 dB in its two samples
-(``signoff sim`` runs of each bench alone). The next try keeps the gate
-area small instead: the narrowest drawable width (0.15 to 0.22 um) and the length that gives
-W/L = wt/40 (8.1 to 9.5 um). A trial of that device, w = max(0.15 um, wt/5 rounded to 10 nm)
-and l = 40 um times w / wt, gave gm_lin_r11 1.620 % and a worst margin of 55.66 degrees in
-the stability bench at slow (``signoff sim`` runs of ota_gm and stability alone). The schematic
-now has that device, and the same runs on it gave 1.620 % and 55.66 degrees at slow and
-56.86 degrees at fast. The drawn core still carries the stack.
+A tile holds one node: four gm cells in the lower row (pole 1's input, termination and node 2
+cells, or the ring's dummy outputs, which are the same cells with every device off), its cmfb,
+its node capacitors over the lower row, and in the upper row its gyrator pair, one more cell
+(the ring's dummy input for the termination, or an off cell on pole 1) and the negative cell or
+pole 1's replica of it. Each gm cell is one strip with its triode devices between its own pair's
+sources, so a triode end carries under 6 fF of wiring (the most of 128 ends is 5.6 fF in the
+extraction). The core is clean in the kit's DRC deck and matches its schematic, with no wire
+estimate in any drawn cell.
 
-The estimated wire loads in gm_cell and ring are ideal capacitors, which the match refuses.
-With those of gm_cell moved to pole2 and pole3 and the ring's dropped, the core matched
-(557 devices, 26 ports). The schematic then ran pole 1 and the ring with no wiring at all, and
-the tracking row missed, 3.32 % at tt and 3.58 % at fast (against 0.17 and 0.40 % with the
-estimates). The extracted netlist cannot take their place while its ring stops (below), so the
-estimates stay in the schematic, and the sign-off's match fails.
+The first drawing of this floorplan put 300 to 450 fF of wiring on each node, 190 fF of it
+between the two nets of a pair, and the extracted ring ran 33 % slower than the schematic's at
+vtune 0.85 V (3.87 against 5.79 MHz, core_fc at tt); with pole 2 and 3 unchanged the filter's
+centre came out at 5.27 MHz. Two changes brought it to 260 to 330 fF: no node track now runs
+beside its partner or another signal (an empty track either side of each), and no gm cell runs
+its outputs or inputs side by side. The rest is the channel's length and the cells' own
+output wiring, so the node capacitors are sized against it: each node's grounded capacitor is
+C1 less the devices' share and less its own extracted wiring, which sets every node to the
+same total as pole 1's node with its route to pole 2. The ring's nodes carry 35 to 60 fF more
+wiring than pole 1's (their negative cells, the dummy inputs and node B's squarer replica), so
+their grounded capacitors are smaller (14.35 and 13.53 um against 14.67 and 14.35 um).
 
-With unit B in three devices the triode array is 492 um wide, wider than the two rails, so the
-replicas moved from over the Q rail into the row. The core is now 1177 by 131 um, 0.154 mm2,
-against 0.03 mm2 in the plan.
+The schematic-level benches run the schematic core with the drawn core's node wiring entered at
+the filter level and beside every ring run alone (``spice/corewire.spice``, written by ``make
+corewire`` from the extraction). core.toml runs core_fc on the extracted core itself, with that
+stand-in left out. Giving the core its layout key in allif.toml, so that every bench runs the
+extracted core, would cost each whole-macro run about twice its time.
 
-The extracted core's ring
--------------------------
-On the extracted core the ring is much slower and stops as vtune rises. At tt it runs at
-1.65 MHz with 36 mV at vtune 0.70 V and has almost stopped at 0.85 V (2.81 MHz, 0.7 mV), where
-the schematic ring runs at 5.79 MHz with 101 mV. At slow it swings only 6.8 mV at 0.70 V, and
-at fast it gives fewer than four cycles there. core_fc therefore finds no lock point at any
-corner, and fc_core has no value. The rest of the bench works on the extracted core: run
-alone at tt and vtune 0.70 V, the filter's AC in test mode settled, converged and gave a centre
-of 2.53 MHz in 81 s, 4 s of it for the final operating point and sweep.
-
-Two parts of the wiring cause this. First, each node pair runs side by side in metal3 for the
-length of the core, from the ring and the rails to the capacitor array at its far end. Magic
-finds 408 fF between ringp and ringn and 459 fF between bp and bn, against 282 fF of drawn
-cross capacitance (two MIMs of 141 fF). The same capacitors added to the schematic ring moved it from
-5.79 to 3.46 MHz at 0.85 V, still running. Second, every gm cell's four triode ends run up to
-the common triode array, and Magic gives them 70 to 310 fF each. The schematic ring with 50 fF
-on each triode end of its eight cells still ran at 0.85 V (65 mV), and with 100 fF it
-stopped. We think the capacitance across the degeneration turns the phase of gm at the ring's
-frequency, and the negative cells can no longer make up the loss that this adds.
-
-The fix is in the layout. The triode devices have to sit beside their gm cells, so that each
-triode end stays well under 50 fF, with the matching that the common array gave kept by
-interdigitating within each cell. The node capacitors belong next to the cells of their node,
-and the two nets of a pair must not run side by side for long, or need a shield between them.
-Both call for the two-dimensional floorplan that the area budget needs anyway.
+The core is 1247 by 105 um, 0.131 mm2, against 0.03 mm2 in the plan and at most 0.04. The 32 gm
+cells (43 by 25.6 um each) take 0.037 mm2 of it and the two channels about 0.027 mm2. The
+negative cells, the replicas and the start-up window hold 270 rhigh segments of 20 um, and the
+upper row is as tall as the negative cell (52 um) over its whole length.
 
 Sequencer current at slow
 -------------------------

@@ -601,9 +601,11 @@ proc startup {} {
 # Pole 1's nodes run out of the core at its outer end to pole 2, and the ring's nodes to their
 # end dummies, which stand for pole 2's input cells.
 
+# A node's track has an empty track either side, which cuts its coupling to its neighbours to a
+# third: the first drawing, with the nodes between other tracks, put 300 to 450 fF on each node.
 set bus_tracks {
-    vss {ringp v1ip} {vtc vtf} {ringn v1in} nba {bp v1qp} nbb {bn v1qn} pba {xip ha2} pbb {xin hb2} nbc
-    {xqp ha1} vcm {xqn hb1} vcmr v2ip {cma cmci} v2in {cmb cmcq} v2qp pdb v2qn ctl kn kp vdd
+    vss {} {ringp v1ip} {} {vtc vtf} {} {ringn v1in} {} nba {} {bp v1qp} {} nbb {} {bn v1qn} {} pba {xip ha2} pbb
+    {xin hb2} nbc {xqp ha1} vcm {xqn hb1} vcmr v2ip {cma cmci} v2in {cmb cmcq} v2qp pdb v2qn ctl kn kp vdd
 }
 set bus [tracks $bus_tracks 0.6 1]
 set channel_top [expr {$pitch * ([llength $bus_tracks] + 1)}]
@@ -718,11 +720,11 @@ proc guard {x1 x2 y1 y2} {
     }
 }
 
-# Node capacitors of one node: C1 less the devices' and wiring's share, each cross capacitor
+# Node capacitors: C1 less the devices' and the extracted wiring's share, each cross capacitor
 # once each way so both sides carry the same bottom plate, and a grounded part for the
-# common-mode loop. The schematic's core and ring hold the same sizes.
-set cross 9.7
-set ground 17.3
+# common-mode loop, sized for each node as the schematic's core and ring hold them.
+set cross 8.12
+array set ground {A 14.35 B 13.53 I 14.67 Q 14.35}
 
 # The cells of one half. The ring's tiles carry their node's dummy outputs where pole 1 has its
 # input, termination and node 2 cells, the gyrator pair in the same slots, a dummy input for the
@@ -734,18 +736,15 @@ proc half_cells {name} {
     load $name
     set ring [expr {$name eq "ring_half"}]
 
-    # the end: dummy inputs for pole 2's readers on the ring, dummies alike on pole 1
-    set x 2.0
+    # the end: dummy inputs for pole 2's readers on the ring, one in each row, dummies alike on pole 1
     if {$ring} {
-        set x [run $x lower [bias vtc ha2] [list [list gm1083 [io ringp ringn ha2 ha2]]]]
-        set x [run [expr {$x + 1.0}] lower [bias vtc hb2] [list [list gm1083 [io bp bn hb2 hb2]]]]
-        set end [put startup 22.0 upper {vcm vcm vcmr vcmr pdb pdb ctl ctl kn kn kp kp vss vss vdd vdd}]
+        set x [run 2.0 lower [bias vtc ha2] [list [list gm1083 [io ringp ringn ha2 ha2]]]]
+        set x [expr {max($x, [run 14.0 upper [bias vtc hb2] [list [list gm1083 [io bp bn hb2 hb2]]]])}]
     } else {
-        set x [run $x lower $off [list [list gm1083 [io vss vss vss vss]]]]
-        set x [run [expr {$x + 1.0}] lower $off [list [list gm1083 [io vss vss vss vss]]]]
-        set end [expr {22.0 + [lindex $::span(startup) 0]}]
+        set x [run 2.0 lower $off [list [list gm1083 [io vss vss vss vss]]]]
+        set x [expr {max($x, [run 14.0 upper $off [list [list gm1083 [io vss vss vss vss]]]])}]
     }
-    set x [expr {max($x, $end) + 1.0}]
+    set x [expr {$x + 1.0}]
 
     set nodes [expr {$ring ? {A ringp ringn cma vtc bn bp ha1 B bp bn cmb vtc ringp ringn hb1} :
                              {I v1ip v1in cmci vtf v1qn v1qp {} Q v1qp v1qn cmcq vtf v1ip v1in {}}}]
@@ -762,11 +761,11 @@ proc half_cells {name} {
             set xl [run $x0 lower [bias $vt $cm] $lower]
         }
         set xl [put cmfb [expr {$xl + 1.0}] lower [list inp $p inn $n vcm [expr {$ring ? "vcmr" : "vcm"}] cmc $cm nbc nbc pdb pdb vss vss vdd vdd]]
-        nodecaps $x0 [list [list $cross $p $n 12.0] [list $cross $n $p 31.5] [list $ground $p vss 58.0] [list $ground $n vss 80.0]]
+        nodecaps $x0 [list [list $cross $p $n 24.0] [list $cross $n $p 34.0] [list $ground($node) $p vss 70.0] [list $ground($node) $n vss 88.0]]
 
-        # the upper row starts 20 um in, so its columns pass between the lower row's
+        # the upper row starts 12 um in, so its columns pass between the lower row's
         set gyrators [list [list gm1000 [io $from $fromn $p $n]] [list gm1000 [io $from $fromn $p $n]]]
-        set xu [run [expr {$x0 + 20.0}] upper [bias $vt $cm] $gyrators]
+        set xu [run [expr {$x0 + 12.0}] upper [bias $vt $cm] $gyrators]
         if {$ring} {
             set xu [run [expr {$xu + 1.0}] upper [bias $vt $held] [list [list gm0635 [io $p $n $held $held]]]]
             set xu [put negcell [expr {$xu + 1.0}] upper [list inp $p inn $n ctl ctl nba nba nbc nbc pba pba pdb pdb vss vss vdd vdd]]
@@ -778,6 +777,11 @@ proc half_cells {name} {
             set xu [put replica [expr {$xu + 1.0}] upper [list inp $p inn $n nbc nbc vcm vcm vss vss vdd vdd]]
         }
         set x [expr {max($xl, $xu) + 1.0}]
+    }
+
+    # the ring's cmfb reference and start-up window beyond its tiles
+    if {$ring} {
+        set x [expr {[put startup [expr {$x + 20.0}] upper {vcm vcm vcmr vcmr pdb pdb ctl ctl kn kn kp kp vss vss vdd vdd}] + 1.0}]
     }
     return $x
 }
@@ -795,7 +799,7 @@ proc half_tracks {name width} {
     }
     guard 0.5 [expr {$width - 1.0}] [expr {$low - 2.0}] [expr {$high + 2.0}]
 
-    foreach net {ringp ringn v1ip v1in v1qp v1qn xip xin xqp xqn v2ip v2in v2qp v2qn vtc vtf} {
+    foreach net {ringp ringn bp bn v1ip v1in v1qp v1qn xip xin xqp xqn v2ip v2in v2qp v2qn vtc vtf} {
         if {[info exists landing($name,$net)]} { lappend landing($name,$net) 0.15 }
     }
     foreach net {nba nbb pba pbb nbc vcm pdb vdd vss} { lappend landing($name,$net) 0.15 $width }
@@ -836,18 +840,19 @@ proc core {} {
     sqrep
     startup
 
-    set width [expr {max([half_cells ring_half], [half_cells pole_half]) + 1.0}]
-    lassign [half_tracks ring_half $width] ybot ytop
-    half_tracks pole_half $width
+    set ring_width [expr {[half_cells ring_half] + 1.0}]
+    set pole_width [expr {[half_cells pole_half] + 1.0}]
+    lassign [half_tracks ring_half $ring_width] ybot ytop
+    half_tracks pole_half $pole_width
 
     # the ring's half from the left, pole 1's mirrored to its right
+    set edge [expr {$ring_width + $pole_width}]
     load core
     getcell ring_half child 0 0 parent 0 0
-    getcell pole_half h child 0 0 parent [i [expr {2 * $width}]] 0
+    getcell pole_half h child 0 0 parent [i $edge] 0
 
     # ports on their tracks at the outer ends, pd on a stub of its own, since it reaches no device
-    set edge [expr {2 * $width}]
-    foreach net {ringp ringn vtc nba nbb pba pbb nbc vcm pdb vdd vss} {
+    foreach net {ringp ringn bp bn vtc nba nbb pba pbb nbc vcm pdb vdd vss} {
         set y [dict get $bus $net]
         pin $net metal3 0.0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
     }

@@ -9,7 +9,7 @@ import measure
 import ringmeasure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEVELS = ["ring", "core", "pole2", "pole3", "filter", "allif_aon", "allif"]
+LEVELS = ["ring", "core", "corewire", "pole2", "pole3", "filter", "allif_aon", "allif"]
 
 
 class DeckError(measure.MeasureError):
@@ -208,7 +208,8 @@ Vr1 range1 0 {range1}
 Vr0 range0 0 {vdd}
 XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
 Vt vt 0 0.75
-XR ringp ringn vt nba nbb pba pbb nbc vcm pd pdb vdd 0 ring
+XR ringp ringn bp bn vt nba nbb pba pbb nbc vcm pd pdb vdd 0 ring
+XRW ringp ringn bp bn 0 ringwire
 XSQ ringp ringn cco nbc pdb vdd 0 squarer
 .save v(ringp) v(ringn)
 .control

@@ -1,25 +1,25 @@
 * ring: two-stage CCO, a copy of pole 1's I and Q nodes with their gyrators
-.subckt ring ringp ringn vtune nba nbb pba pbb nbc vcm pd pdb vdd vss
+.subckt ring ringp ringn bp bn vtune nba nbb pba pbb nbc vcm pd pdb vdd vss
 * node A (ringp, ringn) from node B, inverted
 XGA1 bn bp ringp ringn vtune nba nbb pba pbb cma vdd vss gm_cell
 XGA2 bn bp ringp ringn vtune nba nbb pba pbb cma vdd vss gm_cell
 XCMA ringp ringn vcmr cma nbc pdb vdd vss cmfb kt=3
 XNA ringp ringn ctl nba nbc pba pdb vdd vss negcell
-* C1 as on pole 1
-XACA ringp ringn cap_cmim w=9.7u l=9.7u
-XACB ringn ringp cap_cmim w=9.7u l=9.7u
-XAGP ringp vss cap_cmim w=17.3u l=17.3u
-XAGN ringn vss cap_cmim w=17.3u l=17.3u
+* C1 as on pole 1, less this node's own extracted wiring
+XACA ringp ringn cap_cmim w=8.12u l=8.12u
+XACB ringn ringp cap_cmim w=8.12u l=8.12u
+XAGP ringp vss cap_cmim w=14.35u l=14.35u
+XAGN ringn vss cap_cmim w=14.35u l=14.35u
 
 * node B from node A
 XGB1 ringp ringn bp bn vtune nba nbb pba pbb cmb vdd vss gm_cell
 XGB2 ringp ringn bp bn vtune nba nbb pba pbb cmb vdd vss gm_cell
 XCMB bp bn vcmr cmb nbc pdb vdd vss cmfb kt=3
 XNB bp bn ctl nba nbc pba pdb vdd vss negcell
-XBCA bp bn cap_cmim w=9.7u l=9.7u
-XBCB bn bp cap_cmim w=9.7u l=9.7u
-XBGP bp vss cap_cmim w=17.3u l=17.3u
-XBGN bn vss cap_cmim w=17.3u l=17.3u
+XBCA bp bn cap_cmim w=8.12u l=8.12u
+XBCB bn bp cap_cmim w=8.12u l=8.12u
+XBGP bp vss cap_cmim w=13.53u l=13.53u
+XBGN bn vss cap_cmim w=13.53u l=13.53u
 
 * With vcm as their reference the ring's nodes sit about 11 mV above pole 1's at every
 * corner, which is 4 % of gm. Their cmfb compares against vcm less 2.1 % instead, from a
