@@ -4,3 +4,6 @@
 
 .subckt polewire v1ip v1in v1qp v1qn vss
 .ends polewire
+
+.subckt node2wire v2ip v2in v2qp v2qn vss
+.ends node2wire

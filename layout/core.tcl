@@ -354,6 +354,7 @@ proc strip {name nrow prow ngates nsd psd pgates columns full {jump {}} {caps {}
     }
 
     # capacitors {w top bottom x} along the top, their plates down on metal4 to the n-side tracks
+    set capx {}
     foreach spec $caps {
         lassign $spec w topnet bottomnet x
         set y [expr {$height - $w - 1.7}]
@@ -363,11 +364,13 @@ proc strip {name nrow prow ngates nsd psd pgates columns full {jump {}} {caps {}
             vline metal4 $xp $yp $yt
             via $xp $yt 3 4
             dict lappend reach ns:$net $xp
+            lappend capx $xp
         }
     }
 
     # A net in jump joins its tracks on metal4 at its first p-side pad, or n-side pad if it has
     # none: an inner net found in several groups, or a port whose p-side track is shared.
+    set inner {}
     foreach net $jump {
         set x {}
         foreach group {ps ns pg ng} {
@@ -382,6 +385,7 @@ proc strip {name nrow prow ngates nsd psd pgates columns full {jump {}} {caps {}
             }
         }
         vline metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        lappend inner $x
     }
 
     # wells and ties
@@ -439,6 +443,8 @@ proc strip {name nrow prow ngates nsd psd pgates columns full {jump {}} {caps {}
     set track_y($name) $all
     set column_x($name) $xs
     set ::full_of($name) $full
+    # metal4 inside the cell, for the check of columns that pass over it
+    set ::inner_of($name) [concat $inner $capx [lmap net $columns { dict get $xs $net }]]
     set ::columns_of($name) $columns
 }
 
@@ -626,23 +632,33 @@ proc land {net x y what} {
 
 # the y of a cell's origin in a row
 proc row_y {cell row} {
-    global span channel_top
+    global span
     lassign $span($cell) width height
-    return [expr {$row eq "lower" ? -0.6 - $height : $channel_top + 0.6}]
+    return [expr {$row eq "lower" ? [edge_y lower] - $height : [edge_y $row]}]
 }
 
+# the bottom of the upper row, the top of the lower, and the bottom of the top row over the
+# upper row's gm cells, whose columns pass down through them
 proc edge_y {row} {
-    global channel_top
-    return [expr {$row eq "lower" ? -0.6 : $channel_top + 0.6}]
+    global channel_top span
+    switch $row {
+        lower { return -0.6 }
+        upper { return [expr {$channel_top + 0.6}] }
+        top { return [expr {$channel_top + 1.2 + [lindex $span(gm1000) 1]}] }
+    }
 }
 
 # a strip cell whose ports all leave on columns; map takes its ports to channel nets
 proc put {cell x row map} {
-    global column_x columns_of span here
+    global column_x columns_of span here verticals inner_of
     load $here
-    place $cell $x [row_y $cell $row]
+    set y [row_y $cell $row]
+    place $cell $x $y
+    foreach xi $inner_of($cell) {
+        lappend verticals($here) [list [expr {$x + $xi}] $y [expr {$y + [lindex $span($cell) 1]}] "$cell@$x"]
+    }
     foreach port $columns_of($cell) {
-        land [dict get $map $port] [expr {$x + [dict get $column_x($cell) $port]}] [edge_y $row] "$cell $port"
+        land [dict get $map $port] [expr {$x + [dict get $column_x($cell) $port]}] [edge_y $row] "$cell@$x $port"
     }
     return [expr {$x + [lindex $span($cell) 0]}]
 }
@@ -662,7 +678,7 @@ proc run {x row tap cells} {
         set yt [expr {$y0 + [dict get $track_y($first) [dict get $group $port]:$port]}]
         hline metal3 $yt $xt [expr {$cx + 0.3}]
         via $xt $yt 3 4
-        land $net $xt $yt "tap $port"
+        land $net $xt $yt "tap@$x $port"
         incr k
     }
     foreach item $cells {
@@ -699,8 +715,8 @@ proc nodecaps {x caps} {
         rect metal5 [expr {$xt - 0.6}] [expr {$yt + 1.5}] [expr {$xt + 0.6}] [expr {$yt + 2.7}]
         rect via5 [expr {$xt - 0.35}] [expr {$yt + 1.75}] [expr {$xt + 0.35}] [expr {$yt + 2.45}]
         via $xt [expr {$yt + 2.1}] 4 5
-        land $top $xt [expr {$yt + 2.1}] "cap $top"
-        land $bottom $xb [expr {$yt + 0.6}] "cap $bottom"
+        land $top $xt [expr {$yt + 2.1}] "cap@$xb $top"
+        land $bottom $xb [expr {$yt + 0.6}] "cap@$xb $bottom"
     }
 }
 
@@ -724,6 +740,8 @@ proc guard {x1 x2 y1 y2} {
 # once each way so both sides carry the same bottom plate, and a grounded part for the
 # common-mode loop, sized for each node as the schematic's core and ring hold them.
 set cross 8.12
+# where the top row starts in a tile
+set over 27.5
 array set ground {A 14.35 B 13.53 I 14.67 Q 14.35}
 
 # The cells of one half. The ring's tiles carry their node's dummy outputs where pole 1 has its
@@ -760,22 +778,24 @@ proc half_cells {name} {
                            [list gm0635 [io $n $p $p $n]] [list gm1083 [io v2${r}n v2${r}p $p $n]]]
             set xl [run $x0 lower [bias $vt $cm] $lower]
         }
-        set xl [put cmfb [expr {$xl + 1.0}] lower [list inp $p inn $n vcm [expr {$ring ? "vcmr" : "vcm"}] cmc $cm nbc nbc pdb pdb vss vss vdd vdd]]
-        nodecaps $x0 [list [list $cross $p $n 24.0] [list $cross $n $p 34.0] [list $ground($node) $p vss 70.0] [list $ground($node) $n vss 88.0]]
+        if {$node eq "B"} {
+            set xl [put sqrep [expr {$xl + 1.0}] lower {inp bp inn bn nbc nbc kn kn kp kp vss vss vdd vdd}]
+        }
+        nodecaps $x0 [list [list $cross $p $n 104.0] [list $cross $n $p 117.0] [list $ground($node) $p vss 128.0] [list $ground($node) $n vss 150.0]]
 
-        # the upper row starts 12 um in, so its columns pass between the lower row's
+        # The upper row starts 12 um in, so its columns pass between the lower row's. Over its
+        # gyrator pair a top row holds the termination's dummy and the cmfb, their columns passing
+        # down through the gyrator cells where these have no metal4.
         set gyrators [list [list gm1000 [io $from $fromn $p $n]] [list gm1000 [io $from $fromn $p $n]]]
         set xu [run [expr {$x0 + 12.0}] upper [bias $vt $cm] $gyrators]
         if {$ring} {
-            set xu [run [expr {$xu + 1.0}] upper [bias $vt $held] [list [list gm0635 [io $p $n $held $held]]]]
             set xu [put negcell [expr {$xu + 1.0}] upper [list inp $p inn $n ctl ctl nba nba nbc nbc pba pba pdb pdb vss vss vdd vdd]]
-            if {$node eq "B"} {
-                set xu [put sqrep [expr {$xu + 1.0}] upper {inp bp inn bn nbc nbc kn kn kp kp vss vss vdd vdd}]
-            }
+            set xt [run [expr {$x0 + $::over}] top [bias $vt $held] [list [list gm0635 [io $p $n $held $held]]]]
         } else {
-            set xu [run [expr {$xu + 1.0}] upper $off [list [list gm0635 [io vss vss vss vss]]]]
             set xu [put replica [expr {$xu + 1.0}] upper [list inp $p inn $n nbc nbc vcm vcm vss vss vdd vdd]]
+            set xt [run [expr {$x0 + $::over}] top $off [list [list gm0635 [io vss vss vss vss]]]]
         }
+        put cmfb [expr {$x0 + $::over + 52.0}] top [list inp $p inn $n vcm [expr {$ring ? "vcmr" : "vcm"}] cmc $cm nbc nbc pdb pdb vss vss vdd vdd]
         set x [expr {max($xl, $xu) + 1.0}]
     }
 
@@ -823,6 +843,7 @@ proc half_tracks {name width} {
         for {set j [expr {$k + 1}]} {$j < [llength $sorted]} {incr j} {
             lassign [lindex $sorted $j] x2 a2 b2 w2
             if {$x2 - $x1 > 0.55} break
+            if {[lindex $w1 0] eq [lindex $w2 0]} continue
             if {$a1 < $b2 + 0.6 && $a2 < $b1 + 0.6} { error "$name: columns of $w1 ($x1 $a1 $b1) and $w2 ($x2 $a2 $b2) meet" }
         }
     }

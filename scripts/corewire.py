@@ -6,6 +6,7 @@ import sys
 
 RING = ("ringp", "ringn", "bp", "bn")
 POLE = ("v1ip", "v1in", "v1qp", "v1qn")
+NODE2 = ("v2ip", "v2in", "v2qp", "v2qn")
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -21,19 +22,24 @@ def value(text):
     return float(match.group(1)) * UNITS[match.group(2)]
 
 
+def capacitors(lines):
+    """Each capacitor of a netlist as (net, net, farads)."""
+    for line in lines:
+        if line[:1] not in "Cc":
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise WireError(f"a capacitor line without its value: {line.strip()}")
+        yield fields[1], fields[2], value(fields[3])
+
+
 def node_wiring(lines, nodes):
     """For each node, its wiring capacitance to everything but its partner, and for each pair
     (first with second, third with fourth) the capacitance between them."""
     ground = {node: 0.0 for node in nodes}
     pairs = {(nodes[0], nodes[1]): 0.0, (nodes[2], nodes[3]): 0.0}
     found = False
-    for line in lines:
-        if not line[:1] in "Cc":
-            continue
-        fields = line.split()
-        if len(fields) < 4:
-            raise WireError(f"a capacitor line without its value: {line.strip()}")
-        a, b, farads = fields[1], fields[2], value(fields[3])
+    for a, b, farads in capacitors(lines):
         found = True
         for pair in pairs:
             if {a, b} == set(pair):
@@ -67,15 +73,10 @@ def triode_ends(lines, least=7e-6):
                     ends.setdefault(net, 0.0)
     if not ends:
         raise WireError("no triode devices found in the netlist")
-    for line in lines:
-        if not line[:1] in "Cc":
-            continue
-        fields = line.split()
-        if len(fields) < 4:
-            raise WireError(f"a capacitor line without its value: {line.strip()}")
-        for net in fields[1:3]:
+    for a, b, farads in capacitors(lines):
+        for net in (a, b):
             if net in ends:
-                ends[net] += value(fields[3])
+                ends[net] += farads
     return ends
 
 
@@ -98,10 +99,11 @@ def main():
     except OSError as err:
         raise WireError(str(err)) from err
     blocks = []
-    for name, nodes in (("ringwire", RING), ("polewire", POLE)):
+    for name, nodes in (("ringwire", RING), ("polewire", POLE), ("node2wire", NODE2)):
         blocks.append(subcircuit(name, nodes, *node_wiring(lines, nodes)))
     with open(sys.argv[2], "w") as out:
-        out.write("* corewire: the drawn core's node wiring, as extracted, for the schematic-level benches\n")
+        out.write("* corewire: the drawn core's wiring of pole 1's and the ring's nodes, and of node 2's nets that\n")
+        out.write("* run into it, as extracted, for the schematic-level benches\n")
         out.write("* Written by scripts/corewire.py (make corewire) from the core's extraction; do not edit.\n")
         out.write("* Wiring to every net but the node's partner is taken to vss.\n")
         out.write("\n\n".join(blocks) + "\n")

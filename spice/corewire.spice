@@ -1,20 +1,30 @@
-* corewire: the drawn core's node wiring, as extracted, for the schematic-level benches
+* corewire: the drawn core's wiring of pole 1's and the ring's nodes, and of node 2's nets that
+* run into it, as extracted, for the schematic-level benches
 * Written by scripts/corewire.py (make corewire) from the core's extraction; do not edit.
 * Wiring to every net but the node's partner is taken to vss.
 .subckt ringwire ringp ringn bp bn vss
-CWRINGP ringp vss 214.6f
-CWRINGN ringn vss 252.5f
-CWBP bp vss 254.7f
-CWBN bn vss 269.3f
-CXRINGP ringp ringn 62.3f
-CXBP bp bn 69.7f
+CWRINGP ringp vss 211.8f
+CWRINGN ringn vss 254.0f
+CWBP bp vss 246.0f
+CWBN bn vss 264.5f
+CXRINGP ringp ringn 70.9f
+CXBP bp bn 75.0f
 .ends ringwire
 
 .subckt polewire v1ip v1in v1qp v1qn vss
-CWV1IP v1ip vss 197.4f
-CWV1IN v1in vss 213.8f
-CWV1QP v1qp vss 228.3f
-CWV1QN v1qn vss 215.0f
-CXV1IP v1ip v1in 55.2f
-CXV1QP v1qp v1qn 54.5f
+CWV1IP v1ip vss 195.1f
+CWV1IN v1in vss 215.2f
+CWV1QP v1qp vss 221.2f
+CWV1QN v1qn vss 212.2f
+CXV1IP v1ip v1in 62.0f
+CXV1QP v1qp v1qn 59.4f
 .ends polewire
+
+.subckt node2wire v2ip v2in v2qp v2qn vss
+CWV2IP v2ip vss 42.6f
+CWV2IN v2in vss 36.1f
+CWV2QP v2qp vss 105.3f
+CWV2QN v2qn vss 85.3f
+CXV2IP v2ip v2in 8.2f
+CXV2QP v2qp v2qn 2.6f
+.ends node2wire

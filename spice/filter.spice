@@ -3,6 +3,7 @@
 * the drawn core's node wiring
 XRW ringp ringn bp bn vss ringwire
 XPW v1ip v1in v1qp v1qn vss polewire
+XNW v2ip v2in v2qp v2qn vss node2wire
 XCORE xip xin xqp xqn v2ip v2in v2qp v2qn v1ip v1in v1qp v1qn vtf vtc ringp ringn bp bn nba nbb pba pbb nbc vcm pd pdb vdd vss core
 XP2 v1ip v1in v1qp v1qn oip oin oqp oqn v2ip v2in v2qp v2qn vtf nba nbb pba pbb nbc vcm pdb vdd vss pole2
 XP3 v2ip v2in v2qp v2qn oip oin oqp oqn vtf nba nbb pba pbb nbc vcm pdb vdd vss pole3
