@@ -46,11 +46,26 @@ def edges(threshold):
     return ref, cco
 
 
+# Each edge is written as this many straight pieces of one ramp, so that every piece ends in a
+# breakpoint. With one piece, ngspice's step grew to 0.2 ns inside a cco edge and the next step
+# failed at fast ('timestep too small' in the reference's drive buffer at 1.77 us).
+PIECES = 5
+
+
+def ramp(start, rising):
+    """PWL points of one edge from start, in ns, the first on its lower or upper level."""
+    points = []
+    for k in range(PIECES + 1):
+        part = k / PIECES if rising else 1 - k / PIECES
+        level = "0" if part == 0 else "{vdd}" if part == 1 else f"{{vdd*{part:g}}}"
+        points.append(f"{start + EDGE * k / PIECES:.4f}n {level}")
+    return points
+
+
 def pwl(name, node, rises):
     """A PWL source of a square wave, high for half the reference period after each rise."""
     points = ["0 0"]
     for rise in rises:
-        fall = rise + PERIOD / 2
-        points += [f"{rise:.4f}n 0", f"{rise + EDGE:.4f}n {{vdd}}", f"{fall:.4f}n {{vdd}}", f"{fall + EDGE:.4f}n 0"]
+        points += ramp(rise, True) + ramp(rise + PERIOD / 2, False)
     lines = [f"{name} {node} 0 pwl("] + [f"+ {' '.join(points[k:k + 8])}" for k in range(0, len(points), 8)] + ["+ )"]
     return "\n".join(lines)

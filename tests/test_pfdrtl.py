@@ -107,3 +107,18 @@ def test_sweeps_walk_50_ps_a_cycle_across_the_threshold_and_the_fast_case_5_perc
     assert len(cco) == len(ref) + pfdrtl_edges.STOPPED
     with pytest.raises(ValueError):
         pfdrtl_edges.edges(-3.0)
+
+
+def test_source_edges_are_one_straight_ramp_in_pieces():
+    text = pfdrtl_edges.pwl("Vref", "refs", [60.0, 304.0]).replace("{vdd}", "1.2").replace("{vdd*", "1.2*")
+    numbers = text.split("pwl(")[1].replace("+", " ").replace(")", " ").replace("}", " ").replace("n ", " ").split()
+    values = [eval(word) for word in numbers]
+    t, y = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(t) >= 0)
+    edge = pfdrtl_edges.EDGE
+    assert np.interp(60.0 + 0.3 * edge, t, y) == pytest.approx(0.36)
+    assert np.interp(60.0 + edge, t, y) == pytest.approx(1.2)
+    fall = 60.0 + pfdrtl_edges.PERIOD / 2
+    assert np.interp(fall + 0.25 * edge, t, y) == pytest.approx(0.9, abs=1e-3)
+    assert np.interp(fall + edge, t, y) == pytest.approx(0.0, abs=1e-3)
+    assert np.count_nonzero((t > 60.0) & (t < 60.0 + edge)) == pfdrtl_edges.PIECES - 1
