@@ -1,42 +1,46 @@
 // Kit flip-flop timing of the loop at each sign-off corner, in ns, from the ffdelay bench
 // (benches/ffdelay.sp): 50 % of the clock or reset pin to 50 % of the output, with the pin
-// loads of the loop. A negative setup is a D edge still taken after the clock. COSIM_DELAY is
-// d_cosim's delay in benches/loop_rtl.spice for the corner, plus the 2 ps that it adds.
+// loads of the loop, and the samples clocked through a copy of the PFD's ref chain. A negative
+// setup is a D edge still taken after the clock. COSIM_DELAY is d_cosim's delay in
+// benches/loop_rtl.spice for the corner, plus the 2 ps that it adds.
 `ifdef CORNER_tt
+// ffdelay at tt, deck of commit c31c9f7
 localparam real DIV_Q_RISE = 0.191;
 localparam real DIV_Q_FALL = 0.172;
-localparam real DIV_QN_RISE = 0.147;
+localparam real DIV_QN_RISE = 0.148;
 localparam real DIV_QN_FALL = 0.164;
 localparam real UP_RISE = 0.227;
 localparam real UP_CLEAR = 0.302;
-localparam real SAMPLE_RISE = 0.271;
-localparam real SAMPLE_FALL = 0.264;
-localparam real SETUP_RISE = 0.047;
-localparam real SETUP_FALL = -0.007;
+localparam real SAMPLE_RISE = 0.295;
+localparam real SAMPLE_FALL = 0.287;
+localparam real SETUP_RISE = 0.049;
+localparam real SETUP_FALL = -0.031;
 localparam real COSIM_DELAY = 0.052;
 `elsif CORNER_slow
+// ffdelay at slow, deck of commit c31c9f7
 localparam real DIV_Q_RISE = 0.315;
-localparam real DIV_Q_FALL = 0.280;
-localparam real DIV_QN_RISE = 0.236;
+localparam real DIV_Q_FALL = 0.282;
+localparam real DIV_QN_RISE = 0.239;
 localparam real DIV_QN_FALL = 0.267;
-localparam real UP_RISE = 0.374;
+localparam real UP_RISE = 0.375;
 localparam real UP_CLEAR = 0.505;
-localparam real SAMPLE_RISE = 0.462;
-localparam real SAMPLE_FALL = 0.454;
-localparam real SETUP_RISE = 0.059;
-localparam real SETUP_FALL = -0.034;
+localparam real SAMPLE_RISE = 0.576;
+localparam real SAMPLE_FALL = 0.564;
+localparam real SETUP_RISE = 0.034;
+localparam real SETUP_FALL = -0.117;
 localparam real COSIM_DELAY = 0.152;
 `elsif CORNER_fast
+// ffdelay at fast, deck of commit c31c9f7
 localparam real DIV_Q_RISE = 0.129;
 localparam real DIV_Q_FALL = 0.122;
 localparam real DIV_QN_RISE = 0.106;
 localparam real DIV_QN_FALL = 0.112;
 localparam real UP_RISE = 0.152;
 localparam real UP_CLEAR = 0.217;
-localparam real SAMPLE_RISE = 0.183;
-localparam real SAMPLE_FALL = 0.180;
-localparam real SETUP_RISE = 0.046;
-localparam real SETUP_FALL = 0.001;
+localparam real SAMPLE_RISE = 0.189;
+localparam real SAMPLE_FALL = 0.185;
+localparam real SETUP_RISE = 0.049;
+localparam real SETUP_FALL = 0.007;
 localparam real COSIM_DELAY = 0.052;
 `endif
 
