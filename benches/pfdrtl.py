@@ -3,6 +3,7 @@ driven by the same reference and cco edges. Prints the reference cycles whose cl
 differ and the largest difference in up and dn pulse widths."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -22,8 +23,10 @@ CLEAN_SLACK = 1e-9
 # pulses of the two forms that start further apart than this are not the same pulse
 PAIR_WINDOW = 2e-9
 
-# lag of the calibration run, in ns
+# lag of the first calibration run, in ns
 CALIBRATION_LAG = 1.0
+
+TIMING = os.path.join(ROOT, "rtl", "loop_timing.svh")
 
 COMMON = """.include {root}/benches/drive.spice
 .option method=gear reltol=1e-4 klu
@@ -112,16 +115,31 @@ def clean_differences(t, first, second, level, edges, end):
     return int(np.count_nonzero(np.diff(total[index]) * step > CLEAN_SLACK))
 
 
-def threshold(t, up, sample, level):
-    """Lag at which the up pulse would end exactly at the ref sample, in ns, from a run whose
-    cco lags by CALIBRATION_LAG: the sample's delay after the reference edge less the time
-    from the cco edge to the end of up."""
+def threshold(t, up, sample, level, lag):
+    """Lag at which the up pulse would end exactly at the ref sample, in ns, from the second
+    cycle of a run whose cco lags by lag: the sample's delay after the reference edge less the
+    time from the cco edge to the end of up."""
     ends = crossings(t, up, level)[1]
     samples = crossings(t, sample, level)[0]
-    if not len(ends) or not len(samples):
-        raise measure.MeasureError("the calibration run shows no up pulse or no ref sample")
-    start = pfdrtl_edges.START
-    return (samples[0] * 1e9 - start) - (ends[0] * 1e9 - start - CALIBRATION_LAG)
+    if len(ends) < 2 or len(samples) < 2:
+        raise measure.MeasureError("the calibration run shows fewer than two up pulses or ref samples")
+    edge = pfdrtl_edges.START + pfdrtl_edges.PERIOD
+    return (samples[1] * 1e9 - edge) - (ends[1] * 1e9 - edge - lag)
+
+
+def capture_offset(corner, path=TIMING):
+    """How long before the sample clock a falling D must arrive to be taken, in ns, from the
+    corner's SETUP_FALL in the loop model's timing file. Negative when D is still taken after
+    the clock."""
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise measure.MeasureError(f"{path}: {err}") from err
+    block = re.search(rf"`(?:ifdef|elsif) CORNER_{corner}\n(.*?)(?=`elsif|`endif)", text, re.S)
+    found = block and re.search(r"real SETUP_FALL = (-?[\d.]+);", block[1])
+    if not found:
+        raise measure.MeasureError(f"{path}: no SETUP_FALL for corner '{corner}'")
+    return float(found[1])
 
 
 def sources(ref, cco):
@@ -167,12 +185,21 @@ def model_files(folder):
         out.write(text)
 
 
-def main(folder):
+def calibrate(name, lag, folder):
     start = pfdrtl_edges.START
-    calibration = run("calibration", TRANSISTOR, [start, start + pfdrtl_edges.PERIOD],
-                      [start + CALIBRATION_LAG, start + pfdrtl_edges.PERIOD + CALIBRATION_LAG], folder)
-    t, (vdd, up, _, _, sample) = calibration
-    found = threshold(t, up, sample, vdd[0] / 2)
+    ref = [start, start + pfdrtl_edges.PERIOD]
+    t, (vdd, up, _, _, sample) = run(name, TRANSISTOR, ref, [edge + lag for edge in ref], folder)
+    return threshold(t, up, sample, vdd[0] / 2, lag)
+
+
+def main(folder, corner):
+    # Calibration
+    # The second run puts the cco edge where the sweeps have it: with the cco chain switching
+    # near the ref sample, the sample moved by up to 25 ps at slow against a lag of 1 ns. The
+    # sweeps then centre on the sample's own capture edge, which takes a falling D up to
+    # 117 ps after its clock at slow, so that no point lies within a few picoseconds of it.
+    rough = calibrate("calibration", CALIBRATION_LAG, folder)
+    found = calibrate("calibration2", rough, folder) - capture_offset(corner)
     print(f"threshold_ns = {found:.3f}")
 
     ref, cco = pfdrtl_edges.edges(found)
@@ -186,4 +213,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    measure.run_cli(lambda: main(os.environ.get("SIGNOFF_DIR", ".")), "pfdrtl")
+    measure.run_cli(lambda: main(os.environ.get("SIGNOFF_DIR", "."), os.environ.get("SIGNOFF_CORNER", "")), "pfdrtl")

@@ -73,15 +73,33 @@ def test_missing_and_garbled_records_fail(tmp_path):
         measure.read_wrdata(os.path.join(CASES, "garbled_wrdata.txt"), 5)
 
 
-def test_threshold_from_the_calibration_run():
-    # cco 1 ns late, up ends 0.55 ns after it, the ref sample rises 3.2 ns after ref
+def test_threshold_from_the_second_calibration_cycle():
+    # cco 2 ns late, up ends 0.55 ns after it, the ref sample rises 3.2 ns after ref; the first
+    # cycle's sample is 0.3 ns later and must not count
     start = pfdrtl_edges.START * 1e-9
-    grid = np.arange(0, 100e-9, 5e-12)
-    up = np.interp(grid, *square([start + 0.2e-9], [1.35e-9], end=100e-9, edge=1e-15))
-    sample = np.interp(grid, *square([start + 3.2e-9], [20e-9], end=100e-9, edge=1e-15))
-    assert pfdrtl.threshold(grid, up, sample, 0.6) == pytest.approx(3.2 - 0.55, abs=0.01)
+    second = start + pfdrtl_edges.PERIOD * 1e-9
+    grid = np.arange(0, 600e-9, 5e-12)
+    up = np.interp(grid, *square([start + 0.2e-9, second + 0.2e-9], [2.35e-9, 2.35e-9], end=600e-9, edge=1e-15))
+    sample = np.interp(grid, *square([start + 3.5e-9, second + 3.2e-9], [20e-9, 20e-9], end=600e-9, edge=1e-15))
+    assert pfdrtl.threshold(grid, up, sample, 0.6, 2.0) == pytest.approx(3.2 - 0.55, abs=0.01)
     with pytest.raises(measure.MeasureError):
-        pfdrtl.threshold(grid, np.zeros_like(grid), sample, 0.6)
+        pfdrtl.threshold(grid, np.zeros_like(grid), sample, 0.6, 2.0)
+    with pytest.raises(measure.MeasureError):
+        one = np.interp(grid, *square([start + 0.2e-9], [2.35e-9], end=600e-9, edge=1e-15))
+        pfdrtl.threshold(grid, one, sample, 0.6, 2.0)
+
+
+def test_capture_offset_is_the_corners_setup_fall():
+    path = os.path.join(CASES, "loop_timing.svh")
+    assert pfdrtl.capture_offset("tt", path) == pytest.approx(-0.031)
+    assert pfdrtl.capture_offset("slow", path) == pytest.approx(-0.117)
+    assert pfdrtl.capture_offset("fast", path) == pytest.approx(0.007)
+    with pytest.raises(measure.MeasureError):
+        pfdrtl.capture_offset("typ", path)
+    with pytest.raises(measure.MeasureError):
+        pfdrtl.capture_offset("tt", os.path.join(CASES, "garbled_wrdata.txt"))
+    with pytest.raises(measure.MeasureError):
+        pfdrtl.capture_offset("tt", os.path.join(CASES, "no_such_file.svh"))
 
 
 def test_too_few_transistor_pulses_fail():
