@@ -40,8 +40,11 @@ XUPLOAD up_load up vdd vdd 0 sg13g2_nand2_1
 XDNLOAD dn_load dn vdd vdd 0 sg13g2_nand2_1
 """
 
-# The transistor run takes steps of at most 0.5 ns: with 20 ns it stopped at 4.95 us at tt
-# ('timestep too small' in the reference's drive buffer, 0.4 ns into a reference edge).
+# The transistor run takes steps of at most 0.5 ns. With 20 ns and edges of one piece it
+# stopped at 4.95 us at tt ('timestep too small' in the reference's drive buffer, 0.4 ns into
+# a reference edge). With the edges in pieces it ran through, but at slow a sample whose D fell
+# about 20 ps past its capture edge resolved 0.46 ns later than with 0.5 ns steps, and the
+# clean bit fell 1.09 ns after the model's, past CLEAN_SLACK.
 TRANSISTOR = """XPFD ref cco pd up upb dn dnb clean vdd 0 pfd
 .save v(vdd) v(up) v(dn) v(clean) v(xpfd.ref_sample)
 .tran 5n {end}n 0 0.5n
