@@ -209,9 +209,9 @@ let div2_q_fall_ps = (tq2f - tcd2b)*1e12
 print up_rise_ps up_clear_ps div1_qn_fall_ps div1_qn_rise_ps div2_q_rise_ps div2_q_fall_ps
 
 * Sample timing
-* This first run has the reference 50 % at t1 and the D sources at t1 and t2. It gives the
-* chain's delay and D's, so that the runs below have the sample clock at t1 and t2 and the
-* first D edges 0.6 ns ahead of them.
+* This first run has the reference 50 % at t1 and the D source edges starting at t1 and t2. It
+* gives the chain's delay and D's, so that the runs below have the sample clock at t1 and t2
+* and the first D edges 0.6 ns ahead of them.
 meas tran tchain when v(clk0)=half rise=1
 meas tran tdr when v(d0)=half rise=1
 meas tran tdf when v(d0)=half fall=1
