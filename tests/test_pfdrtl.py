@@ -73,15 +73,33 @@ def test_missing_and_garbled_records_fail(tmp_path):
         measure.read_wrdata(os.path.join(CASES, "garbled_wrdata.txt"), 5)
 
 
-def test_threshold_from_the_calibration_run():
-    # cco 1 ns late, up ends 0.55 ns after it, the ref sample rises 3.2 ns after ref
+def test_threshold_from_the_second_calibration_cycle():
+    # cco 2 ns late, up ends 0.55 ns after it, the ref sample rises 3.2 ns after ref; the first
+    # cycle's sample is 0.3 ns later and must not count
     start = pfdrtl_edges.START * 1e-9
-    grid = np.arange(0, 100e-9, 5e-12)
-    up = np.interp(grid, *square([start + 0.2e-9], [1.35e-9], end=100e-9, edge=1e-15))
-    sample = np.interp(grid, *square([start + 3.2e-9], [20e-9], end=100e-9, edge=1e-15))
-    assert pfdrtl.threshold(grid, up, sample, 0.6) == pytest.approx(3.2 - 0.55, abs=0.01)
+    second = start + pfdrtl_edges.PERIOD * 1e-9
+    grid = np.arange(0, 600e-9, 5e-12)
+    up = np.interp(grid, *square([start + 0.2e-9, second + 0.2e-9], [2.35e-9, 2.35e-9], end=600e-9, edge=1e-15))
+    sample = np.interp(grid, *square([start + 3.5e-9, second + 3.2e-9], [20e-9, 20e-9], end=600e-9, edge=1e-15))
+    assert pfdrtl.threshold(grid, up, sample, 0.6, 2.0) == pytest.approx(3.2 - 0.55, abs=0.01)
     with pytest.raises(measure.MeasureError):
-        pfdrtl.threshold(grid, np.zeros_like(grid), sample, 0.6)
+        pfdrtl.threshold(grid, np.zeros_like(grid), sample, 0.6, 2.0)
+    with pytest.raises(measure.MeasureError):
+        one = np.interp(grid, *square([start + 0.2e-9], [2.35e-9], end=600e-9, edge=1e-15))
+        pfdrtl.threshold(grid, one, sample, 0.6, 2.0)
+
+
+def test_capture_offset_is_the_corners_setup_fall():
+    path = os.path.join(CASES, "loop_timing.svh")
+    assert pfdrtl.capture_offset("tt", path) == pytest.approx(-0.031)
+    assert pfdrtl.capture_offset("slow", path) == pytest.approx(-0.117)
+    assert pfdrtl.capture_offset("fast", path) == pytest.approx(0.007)
+    with pytest.raises(measure.MeasureError):
+        pfdrtl.capture_offset("typ", path)
+    with pytest.raises(measure.MeasureError):
+        pfdrtl.capture_offset("tt", os.path.join(CASES, "garbled_wrdata.txt"))
+    with pytest.raises(measure.MeasureError):
+        pfdrtl.capture_offset("tt", os.path.join(CASES, "no_such_file.svh"))
 
 
 def test_too_few_transistor_pulses_fail():
@@ -107,3 +125,18 @@ def test_sweeps_walk_50_ps_a_cycle_across_the_threshold_and_the_fast_case_5_perc
     assert len(cco) == len(ref) + pfdrtl_edges.STOPPED
     with pytest.raises(ValueError):
         pfdrtl_edges.edges(-3.0)
+
+
+def test_source_edges_are_one_straight_ramp_in_pieces():
+    text = pfdrtl_edges.pwl("Vref", "refs", [60.0, 304.0]).replace("{vdd}", "1.2").replace("{vdd*", "1.2*")
+    numbers = text.split("pwl(")[1].replace("+", " ").replace(")", " ").replace("}", " ").replace("n ", " ").split()
+    values = [eval(word) for word in numbers]
+    t, y = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(t) >= 0)
+    edge = pfdrtl_edges.EDGE
+    assert np.interp(60.0 + 0.3 * edge, t, y) == pytest.approx(0.36)
+    assert np.interp(60.0 + edge, t, y) == pytest.approx(1.2)
+    fall = 60.0 + pfdrtl_edges.PERIOD / 2
+    assert np.interp(fall + 0.25 * edge, t, y) == pytest.approx(0.9, abs=1e-3)
+    assert np.interp(fall + edge, t, y) == pytest.approx(0.0, abs=1e-3)
+    assert np.count_nonzero((t > 60.0) & (t < 60.0 + edge)) == pfdrtl_edges.PIECES - 1
