@@ -278,13 +278,64 @@ directly and the tt runs were clean; slow needs 150 ps. ``pfdrtl`` runs the tran
 and its model in two separate runs for the same reason: with switching kit flip-flops beside
 the model, the message came 32 times in 3 us.
 
-The clean bit of the model still differs from the transistor PFD's near the threshold: the
-transistor form reads clean up to about 75 ps past its threshold at tt and 125 ps at slow,
-where the model reads unclean from 25 ps (4 and 7 cycles differ). The timing deck clocks
-the samples from a 5.8 ns ramp, where the real sampling chain's inverter is slower, so the
-samples hold D longer in the real PFD. The fix is a copy of the real chain in the deck. At
-fast the transistor run of ``pfdrtl`` stopped with 'timestep too small' in the reference's
-drive buffer at 1.77 us, even at 0.5 ns steps.
+The clean-bit samples take their clock from the inverter at the end of the sampling chain, and
+their capture edge depends on that clock. ``benches/ffdelay.sp`` therefore clocks each sample
+through its own copy of the ref chain (drive buffer, nand4 with the up flip-flop's clock pin
+beside it, 14 kOhm of rppd into 200 fF of MIM, inverter), and takes D from an up flip-flop with
+the pump's nand2, its a21oi reset gate and the other flip-flop's reset pin. Through this chain
+a falling D is still taken 31 ps after the sample clock at tt and 117 ps after it at slow, and
+must arrive 7 ps before it at fast. The earlier deck clocked the samples from a 5.8 ns ramp and
+gave 7 ps after the clock at tt, so the model read unclean where the transistor PFD read clean
+(4 cycles differed at tt and 7 at slow). The transistor PFD in ``pfdrtl`` brackets the new
+figures: it read clean with up ending 32 ps after the ref sample at tt and 110 ps at slow, and
+unclean at 82 and 160 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt
+     - slow
+     - fast
+   * - sample clock-to-output, rising and falling
+     - 295, 287
+     - 576, 564
+     - 189, 185
+   * - setup, rising D
+     - 49
+     - 34
+     - 49
+   * - setup, falling D
+     - -31
+     - -117
+     - 7
+   * - ref edge to sample clock
+     - 3230
+     - 4881
+     - 2572
+
+``pfdrtl`` centres its lag and lead sweeps on the lag at which the transistor sample sits on its
+capture edge, so that every point lies about 25 ps from it. The lag at which up ends exactly at
+the ref sample comes from two short transistor runs, the second with the cco at that lag,
+because the cco chain switching near the ref sample moved the sample by 25 ps at slow; the
+corner's falling-D setup from ``rtl/loop_timing.svh`` is then added. Before, one point of each
+sweep lay within a few picoseconds of the edge, and the model read it the other way whenever
+its sample clock reached Icarus early: the adc_bridge passes a crossing on at the next ngspice
+step, 0.6 to 50 ps later in the sweeps at tt, against the 13 ps that the model allows for. A
+setup figure wrong by more than 25 ps still puts a transistor point on the wrong side and
+fails the row.
+
+At slow the transistor sample resolves slowly near its edge. With up ending about 20 ps past
+it, the clean bit fell 0.63 ns after the model's, against the bench's 1 ns slack, and 1.09 ns
+after it with 20 ns steps, so the transistor run keeps its 0.5 ns steps.
+
+At fast the transistor run stopped with 'timestep too small' at 1.77 us because ngspice let its
+step grow to 0.2 ns inside a 1 ns cco edge, and the next step did not converge at any size.
+Each source edge is now five straight pieces of the same ramp, which puts a breakpoint every
+0.2 ns along it. Trapezoidal integration, trtol=1 and a 0.2 ns step limit also ran past
+1.77 us, but the pieces leave the method and the step limit as they were. With both changes
+``pfdrtl`` gave no differing cycle and widths within 10.1, 28.9 and 14.2 ps at tt, slow and
+fast (single-bench runs of commit ed88a38), in 2.8 to 3.2 CPU minutes a corner.
 
 System runs with the loop model
 -------------------------------
