@@ -44,7 +44,10 @@ STOP = 8.3e-6
 # least amplitude of a running ring, half the 20 mV peak-to-peak that ringcheck asks for
 RUNNING = 0.01
 
-FILTER = ".option klu\n" + deckrun.TEST_FILTER + """.control
+# At slow every trial operating point of the extracted core failed gmin and source stepping,
+# with singular-matrix warnings at the junctions of its rhigh chains; 1 TOhm from every node to
+# ground lets them converge and is nothing beside the nodes' own impedance at 4 MHz.
+FILTER = ".option klu rshunt=1e12\n" + deckrun.TEST_FILTER + """.control
 ac lin 321 0.5e6 8.5e6
 let hi = v(oip)-v(oin)
 let hq = v(oqp)-v(oqn)

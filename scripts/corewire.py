@@ -25,7 +25,7 @@ def value(text):
 def capacitors(lines):
     """Each capacitor of a netlist as (net, net, farads)."""
     for line in lines:
-        if line[:1] not in "Cc":
+        if not line.startswith(("C", "c")):
             continue
         fields = line.split()
         if len(fields) < 4:
@@ -64,7 +64,7 @@ def triode_ends(lines, least=7e-6):
     ends = {}
     for line in lines:
         fields = line.split()
-        if line[:1] in "Xx" and "sg13_lv_nmos" in fields:
+        if line.startswith(("X", "x")) and "sg13_lv_nmos" in fields:
             length = [value(field[2:]) for field in fields if field.startswith("l=")]
             if len(length) != 1:
                 raise WireError(f"a device without one length: {line.strip()}")

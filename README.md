@@ -70,11 +70,13 @@ these are not sign-off figures. At slow the supply current was 0.615 mA, the rin
 outputs 3.06 mV and the filter's vtune ripple 0.81 mV. imrr also prints the rejection at
 10.092 MHz for each sample, 24.05 to 25.27 dB over the corners.
 
-The core is drawn (`make layout`, doc/core_layout.png) as the first floorplan, a single row
-with a common triode array, and is clean in the kit's DRC deck in `signoff run
-signoff/core.toml`. Its match fails and its extracted ring stops, so fc_core has no value, and
-it is 0.154 mm2 against the 0.03 mm2 budget. The four matched node tiles that fix this are not
-drawn yet (signoff/pending).
+The core is drawn (`make layout`, doc/core_layout.png) as two mirrored halves of node tiles,
+the ring's and pole 1's, with every triode device between its own pair's sources, and is clean
+in the kit's DRC deck and matched to its schematic in `signoff run signoff/core.toml`. The
+extraction puts at most 5.6 fF on a triode end and 260 to 330 fF of wiring on each node, which
+the node capacitors are sized against; the schematic-level benches carry that wiring from
+spice/corewire.spice, written from the extraction by `make corewire`. The core is 0.131 mm2
+against the 0.03 mm2 budget (design notes, layout of the core).
 
 ![core layout](doc/core_layout.png)
 
