@@ -112,7 +112,8 @@ def wiring():
         for names in (corewire.RING, corewire.POLE):
             ground, pairs = corewire.node_wiring(lines, names)
             for (p, n), cross in pairs.items():
-                nodes[p] = (ground[p] + ground[n]) / 2 + cross
+                # as each side of the pair sees it in differential mode
+                nodes[p] = (ground[p] + ground[n]) / 2 + 2 * cross
     except (OSError, corewire.WireError) as err:
         raise measure.MeasureError(str(err)) from err
     worst = max(ends, key=ends.get)

@@ -621,41 +621,64 @@ Layout of the core
 halves drawn by the same steps: the ring's (its end dummies, ring A, ring B, and the ring's
 reference divider and start-up window) and pole 1's (its end dummies, pole 1 I, pole 1 Q). Pole
 1's half is placed mirrored to the right of the ring's, so every pole 1 node's wiring is the
-mirror image of the wiring of the ring node that stands for it, and the two nodes share one
-channel track. Each half has one channel of metal3 tracks between two rows of cells, and a
-guard ring of its own.
+mirror image of the wiring of the ring node that stands for it, and the two share one channel
+track. Each half has one channel of metal3 tracks with a row of cells below it, a row above
+it, and a guard ring of its own.
 
-A tile holds one node: four gm cells in the lower row (pole 1's input, termination and node 2
-cells, or the ring's dummy outputs, which are the same cells with every device off), its cmfb,
-its node capacitors over the lower row, and in the upper row its gyrator pair, one more cell
-(the ring's dummy input for the termination, or an off cell on pole 1) and the negative cell or
-pole 1's replica of it. Each gm cell is one strip with its triode devices between its own pair's
-sources, so a triode end carries under 6 fF of wiring (the most of 128 ends is 5.6 fF in the
-extraction). The core is clean in the kit's DRC deck and matches its schematic, with no wire
-estimate in any drawn cell.
+A tile holds one node. The lower row has four gm cells (pole 1's input, termination and node 2
+cells, or the ring's dummy outputs, which are the same cells with every device off) with the
+node capacitors over them. The upper row has the gyrator pair and the negative cell, or pole
+1's replica of the ring's squarer and detector inputs. Over the gyrator pair sits a top row
+with the cmfb and one more gm cell (the ring's dummy input for the termination, or an off cell
+on pole 1), whose columns pass down through the gyrator cells where these have no metal4. Each
+gm cell is one strip with its triode devices between its own pair's sources, so a triode end
+carries under 6 fF of wiring: 5.63 fF at the most of 128 ends in the extraction. The core is
+clean in the kit's DRC deck and matches its schematic, with no wire estimate in any drawn cell.
+The script checks that no two metal4 columns meet and that no two nets on one track touch.
 
 The first drawing of this floorplan put 300 to 450 fF of wiring on each node, 190 fF of it
 between the two nets of a pair, and the extracted ring ran 33 % slower than the schematic's at
-vtune 0.85 V (3.87 against 5.79 MHz, core_fc at tt); with pole 2 and 3 unchanged the filter's
-centre came out at 5.27 MHz. Two changes brought it to 260 to 330 fF: no node track now runs
-beside its partner or another signal (an empty track either side of each), and no gm cell runs
-its outputs or inputs side by side. The rest is the channel's length and the cells' own
-output wiring, so the node capacitors are sized against it: each node's grounded capacitor is
-C1 less the devices' share and less its own extracted wiring, which sets every node to the
-same total as pole 1's node with its route to pole 2. The ring's nodes carry 35 to 60 fF more
-wiring than pole 1's (their negative cells, the dummy inputs and node B's squarer replica), so
-their grounded capacitors are smaller (14.35 and 13.53 um against 14.67 and 14.35 um).
+vtune 0.85 V (3.87 against 5.79 MHz, core_fc at tt). With pole 2 and 3 unchanged the filter's
+centre came out at 5.27 MHz. Two changes cut the wiring: no node track runs beside its partner
+or another signal (an empty track either side of each), and no gm cell runs its outputs or its
+inputs side by side. Each node now carries 330 to 405 fF as its two sides see it in
+differential mode (core_fc prints them), most of it in the gm cells' own output tracks and the
+channel. The node capacitors are sized against it: each node's grounded capacitor is C1 less
+the devices' share and its own extracted wiring, which gives every node the total of pole 1's
+node with its route to pole 2. The ring's nodes carry 45 to 70 fF more wiring than pole 1's
+(the negative cells, the dummy inputs and node B's squarer replica), so their grounded
+capacitors are smaller (14.35 and 13.53 um against 14.67 and 14.35 um). Pole 2's grounded
+capacitors are smaller by the wiring that node 2's nets carry inside the core, 56 fF on the I
+rail and 100 fF on the Q rail.
 
-The schematic-level benches run the schematic core with the drawn core's node wiring entered at
-the filter level and beside every ring run alone (``spice/corewire.spice``, written by ``make
+The schematic-level benches run the schematic core with the drawn core's wiring entered at the
+filter level and beside every ring run alone (``spice/corewire.spice``, written by ``make
 corewire`` from the extraction). core.toml runs core_fc on the extracted core itself, with that
 stand-in left out. Giving the core its layout key in allif.toml, so that every bench runs the
 extracted core, would cost each whole-macro run about twice its time.
 
-The core is 1247 by 105 um, 0.131 mm2, against 0.03 mm2 in the plan and at most 0.04. The 32 gm
-cells (43 by 25.6 um each) take 0.037 mm2 of it and the two channels about 0.027 mm2. The
+On the extraction, with poles 2 and 3 as schematics, the filter's centre is 4.003 MHz at tt,
+3.9645 MHz at slow and 4.041 MHz at fast (core_fc). Slow misses the window by 0.12 %. The
+extracted ring runs 2.5 % faster than the schematic ring with the same node wiring at the same
+vtune (4.092 against 3.990 MHz at 0.7512 V, tt), and 2.3 % faster with no wiring on either
+(5.713 against 5.583 MHz), so the difference lies in the devices. The junction areas are not
+the cause: the drawn ones equal those that the kit's model computes for the schematic devices,
+which the pairs' shared drains confirm (3.04 pF for each pair side in both). We have not traced
+the rest. The corners add to it: the wiring, a quarter of each node, does not follow the MIM
+corners as nodes 2 and 3 do, so the filter moves further than the ring at the cap corners. The
+tracking bench, on the schematic with the extracted wiring, gives 0.42 % at tt, 0.76 % at slow
+and 1.98 % at fast, where it was 0.55 % with the small estimates. Less wiring in the tiles is the
+fix for both.
+
+At slow every trial operating point of core_fc's filter deck failed gmin and source stepping,
+with singular-matrix warnings at the junctions of the extracted rhigh chains, which the
+schematic draws as one device each. A 1 TOhm shunt on every node of that deck lets them
+converge.
+
+The core is 1058 by 105 um, 0.111 mm2, against 0.03 mm2 in the plan and at most 0.04. The 32 gm
+cells (43 by 25.6 um each) take 0.037 mm2 of it and the two channels about 0.023 mm2. The
 negative cells, the replicas and the start-up window hold 270 rhigh segments of 20 um, and the
-upper row is as tall as the negative cell (52 um) over its whole length.
+upper row is as tall as the negative cell (52 um).
 
 Sequencer current at slow
 -------------------------

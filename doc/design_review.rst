@@ -184,8 +184,8 @@ schematic (transistors with junction areas and estimated wire loads), with the r
    * - R25
      - The drawn core's common triode array puts 70 to 310 fF on each triode end, the extracted ring stops, and the core is 0.154 mm2.
      - high
-     - Four matched node tiles with each triode device inside its cell.
-     - Not drawn yet; fc_core has no value and the layout row stays open (signoff/pending).
+     - Node tiles with each triode device inside its cell, in two halves (the ring's and pole 1's) drawn by the same steps and placed mirrored; every device, column and track at a coordinate given in the script.
+     - ``signoff run signoff/core.toml``: DRC clean, LVS match, the layout fault caught by LVS; core_fc on the extracted core 4.003, 3.9645 and 4.041 MHz at tt, slow and fast (slow 0.12 % outside the window, fc_core pending); the core is 0.111 mm2 (layout pending).
    * - R26
      - The schematic ring stops with 100 fF added at each triode end.
      - high
@@ -194,8 +194,8 @@ schematic (transistors with junction areas and estimated wire loads), with the r
    * - R27
      - Wire estimates inside drawn cells, and a unit B triode 0.127 um wide, cannot be drawn.
      - high
-     - Unit B's triode is one device of unit A's W/L over five, at least 0.15 um wide on the 10 nm grid. The wire estimates leave the drawn cells with the tiled layout.
-     - ``stability`` at slow 55.66 and at fast 56.86 degrees, ``ota_gm`` at slow gm_lin_r11 1.62 %, ``imrr11`` at slow 27.68 and 27.88 dB in two samples (single-bench runs of commit 72993cb); the estimates stay until the tiles are drawn (core:lvs pending).
+     - Unit B's triode is one device of unit A's W/L over five, at least 0.15 um wide on the 10 nm grid. No drawn cell holds a wire estimate; the extracted wiring of the core's nodes stands at the filter level for the schematic-level benches (spice/corewire.spice, from ``make corewire``), and pole 2 and 3 hold their own estimates.
+     - ``stability`` at slow 55.66 and at fast 56.86 degrees, ``ota_gm`` at slow gm_lin_r11 1.62 %, ``imrr11`` at slow 27.68 and 27.88 dB in two samples (single-bench runs of commit 72993cb); LVS match in core.toml; ``tracking`` with the extracted wiring 0.42, 0.76 and 1.98 % at tt, slow and fast (fast pending).
    * - R28
      - Rejection at 10.092 MHz is 22.35 dB at tt and 21.67 dB at fast, under 0.5 dB of margin.
      - high
@@ -224,8 +224,8 @@ schematic (transistors with junction areas and estimated wire loads), with the r
    * - R33
      - The ring tiles miss pole 1's route to pole 2, about 2 % of tracking.
      - high
-     - A drawn copy of the route on each ring node, the same guard ring round pole 1.
-     - Not drawn yet (layout pending); the schematic keeps the ring's 30 fF estimate.
+     - Each ring node shares its channel track with the pole 1 node it stands for, in mirrored halves, and runs out to the ring's end dummy inputs as pole 1's runs out of the core; both halves have the same guard ring and end cells.
+     - core_fc prints each node's extracted wiring: 374.7 and 405.2 fF on the ring's nodes, 329.2 and 335.6 fF on pole 1's, set against each node's grounded capacitor.
    * - R34
      - The CPU budget did not add up.
      - high
@@ -235,4 +235,4 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - Triode-end wiring is budgeted nowhere.
      - high
      - At most 20 fF of drawn wiring on each triode end; the negative cells' reserve covers 100 fF.
-     - ``ringcheck`` reserve and ring_alive_100f; the drawn 20 fF limit waits for the tiles (layout pending).
+     - ``ringcheck`` reserve and ring_alive_100f; core_fc prints the triode ends' wiring from the extraction, at most 5.63 fF of 128 ends.

@@ -73,9 +73,9 @@ outputs 3.06 mV and the filter's vtune ripple 0.81 mV. imrr also prints the reje
 The core is drawn (`make layout`, doc/core_layout.png) as two mirrored halves of node tiles,
 the ring's and pole 1's, with every triode device between its own pair's sources, and is clean
 in the kit's DRC deck and matched to its schematic in `signoff run signoff/core.toml`. The
-extraction puts at most 5.6 fF on a triode end and 260 to 330 fF of wiring on each node, which
+extraction puts at most 5.63 fF on a triode end and 330 to 405 fF of wiring on each node, which
 the node capacitors are sized against; the schematic-level benches carry that wiring from
-spice/corewire.spice, written from the extraction by `make corewire`. The core is 0.131 mm2
+spice/corewire.spice, written from the extraction by `make corewire`. The core is 0.111 mm2
 against the 0.03 mm2 budget (design notes, layout of the core).
 
 ![core layout](doc/core_layout.png)
