@@ -740,9 +740,11 @@ proc guard {x1 x2 y1 y2} {
 # once each way so both sides carry the same bottom plate, and a grounded part for the
 # common-mode loop, sized for each node as the schematic's core and ring hold them.
 set cross 8.12
-# where the top row starts in a tile
-set over 27.5
 array set ground {A 14.35 B 13.53 I 14.67 Q 14.35}
+
+# where the top row starts in a tile, clear of the metal4 of the gyrator cells below it and of
+# the lower row's columns
+set over 27.5
 
 # The cells of one half. The ring's tiles carry their node's dummy outputs where pole 1 has its
 # input, termination and node 2 cells, the gyrator pair in the same slots, a dummy input for the
