@@ -20,14 +20,14 @@ def levels(names=LEVELS):
     return "".join(f".include {os.path.join(ROOT, 'spice', name + '.spice')}\n" for name in names)
 
 
-def run(name, body, folder=None, settle=False, hold=None, free=(), names=LEVELS):
+def run(name, body, folder=None, settle=False, hold=None, free=(), names=LEVELS, step="2n"):
     """Writes NAME.sp in the run folder, runs it, and returns ngspice's output. With settle, the
     deck's operating point starts from the nodesets that settled() gives: hold maps lines of the
     deck to the lines that its settling transient runs instead, and the nodes under the instance
     prefixes in free get no nodeset. The levels of spice/ in names are included after the cells."""
     folder = os.path.abspath(folder or os.environ.get("SIGNOFF_DIR", "."))
     if settle:
-        body = settled(name, body, folder, hold, free, names) + body.replace(".control", ".control\n" + NO_FALLBACK, 1)
+        body = settled(name, body, folder, hold, free, names, step) + body.replace(".control", ".control\n" + NO_FALLBACK, 1)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -58,7 +58,7 @@ RELEASED = {
     "Vpdb pdb 0 {vdd}": "Vpdb pdb 0 pwl(0 0 0.2u 0 0.21u {vdd})",
 }
 INSTANTS = ("2.5u", "2.6u", "2.7u", "2.8u", "2.9u")
-SETTLE = ".tran 2n 3u 0 2n\n.control\n{control}\n.endc\n"
+SETTLE = ".tran {step} 3u 0 {step}\n.control\n{control}\n.endc\n"
 # A failed operating point ends after a 1 ns transient instead of a long one.
 NO_FALLBACK = "optran 1 1 1 1n 1n 0"
 TRIAL = ".control\n" + NO_FALLBACK + "\nop\nwrnodev {name}.txt\n.endc\n"
@@ -66,10 +66,10 @@ FALLBACK = "Transient op started"
 BALANCE = 0.02
 
 
-def settled(name, body, folder=None, hold=None, free=(), names=LEVELS):
+def settled(name, body, folder=None, hold=None, free=(), names=LEVELS, step="2n"):
     """Nodeset lines for BODY from a converged trial operating point started at a settled
-    transient. BODY holds pd and pdb as the lines in RELEASED, and every line that hold maps,
-    before its control block."""
+    transient, whose largest step is step. BODY holds pd and pdb as the lines in RELEASED, and
+    every line that hold maps, before its control block."""
     folder = folder or os.environ.get("SIGNOFF_DIR", ".")
     lines = body.split(".control")[0].split("\n")
     released = list(lines)
@@ -90,7 +90,7 @@ def settled(name, body, folder=None, hold=None, free=(), names=LEVELS):
         if k < len(INSTANTS):
             control.append(f"stop when time > {INSTANTS[k]}")
         control += ["resume" if k else "run", f"wrnodev {os.path.basename(path)}", "delete all"]
-    run(tag, "\n".join(released) + SETTLE.format(control="\n".join(control)), folder, names=names)
+    run(tag, "\n".join(released) + SETTLE.format(step=step, control="\n".join(control)), folder, names=names)
 
     for k, path in enumerate(snapshots):
         trial = f"{name}_trial{k}"
