@@ -66,3 +66,32 @@ def lock_search(tone, start, target):
     if third[0] == near[0]:
         return guess, points + [third]
     return lock_point([third[0], near[0]], [third[1], near[1]], target), points + [third]
+
+
+def follow_search(tone, start, target, gain, spacing=0.005):
+    """vtune where the ring runs at target, for a ring that runs on from one point to the next:
+    tone(vtune) = (frequency, amplitude). The first point, at start, steps to a second by the
+    nominal gain in Hz/V, the line through the two gives a third, and the answer lies on the line
+    through the second and third. A third point closer than spacing to the second is moved out
+    to spacing. Returns the answer, the gain on that line and every (vtune, frequency, amplitude) run."""
+    if not gain > 0 or not spacing > 0:
+        raise MeasureError("the follow search needs a positive gain and spacing")
+
+    def run(vtune):
+        freq, amplitude = tone(vtune)
+        if not np.isfinite(freq) or freq <= 0:
+            raise MeasureError(f"the ring gave no frequency at vtune {vtune:.4f} V")
+        return vtune, freq, amplitude
+
+    points = [run(start)]
+    second = start + (target - points[0][1]) / gain
+    if second == start:
+        second = start + spacing
+    points.append(run(second))
+    third = lock_point([p[0] for p in points], [p[1] for p in points], target)
+    if abs(third - second) < spacing:
+        third = second + spacing if third >= second else second - spacing
+    points.append(run(third))
+    last = points[1:]
+    vlock = lock_point([p[0] for p in last], [p[1] for p in last], target)
+    return vlock, (last[1][1] - last[0][1]) / (last[1][0] - last[0][0]), points

@@ -76,3 +76,53 @@ def test_lock_search_refuses_a_falling_ring_or_one_start_point():
         ringmeasure.lock_search(lambda v: (8e6 - 5e6 * v, 0.1), (0.70, 0.85), 4.092e6)
     with pytest.raises(MeasureError):
         ringmeasure.lock_search(lambda v: (4e6, 0.1), (0.70,), 4.092e6)
+
+
+def follow(frequency):
+    runs = []
+
+    def tone(vtune):
+        runs.append(vtune)
+        return frequency(vtune), 0.08
+
+    return tone, runs
+
+
+def test_follow_search_on_a_straight_line():
+    tone, runs = follow(lambda v: 4.092e6 + 20e6 * (v - 0.70))
+    vlock, gain, points = ringmeasure.follow_search(tone, 0.77, 4.092e6, 16e6)
+    assert vlock == pytest.approx(0.70, abs=1e-6)
+    assert gain == pytest.approx(20e6, rel=1e-6)
+    assert runs[0] == 0.77
+    assert runs[1] == pytest.approx(0.77 - 1.4e6 / 16e6)
+    assert len(points) == 3
+
+
+def test_follow_search_on_a_curve_from_either_side():
+    def curve(v):
+        return 4.092e6 + 13e6 * (v - 0.84) - 8e6 * (v - 0.84) ** 2
+
+    for gain in (9e6, 25e6):
+        tone, _ = follow(curve)
+        vlock, slope, _ = ringmeasure.follow_search(tone, 0.77, 4.092e6, gain)
+        assert curve(vlock) == pytest.approx(4.092e6, rel=2e-4)
+        assert slope == pytest.approx(13e6, rel=0.05)
+
+
+def test_follow_search_keeps_the_last_two_points_apart():
+    tone, runs = follow(lambda v: 4.092e6 + 16e6 * (v - 0.75))
+    vlock, _, _ = ringmeasure.follow_search(tone, 0.77, 4.092e6, 16e6, spacing=0.005)
+    assert vlock == pytest.approx(0.75, abs=1e-6)
+    assert abs(runs[2] - runs[1]) == pytest.approx(0.005)
+
+
+def test_follow_search_refuses_a_falling_ring_or_no_tone():
+    tone, _ = follow(lambda v: 4.092e6 - 16e6 * (v - 0.75))
+    with pytest.raises(MeasureError):
+        ringmeasure.follow_search(tone, 0.77, 4.092e6, 16e6)
+    tone, _ = follow(lambda v: float("nan"))
+    with pytest.raises(MeasureError):
+        ringmeasure.follow_search(tone, 0.77, 4.092e6, 16e6)
+    tone, _ = follow(lambda v: 4.092e6)
+    with pytest.raises(MeasureError):
+        ringmeasure.follow_search(tone, 0.77, 4.092e6, 0)
