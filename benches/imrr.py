@@ -48,9 +48,10 @@ RUNNING = {"Vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)": "Vpd pd 0 0",
 # cycles or more while the slow corner's amplitude tail still moves it by up to 0.5 %. The
 # later runs are timed from 0.4 us after their start, where at slow that tail is down to
 # about 0.05 %. The gain aims the second run within 20 % of 4.092 MHz at every corner (the
-# ring's gain is 12.6 MHz/V at fast and 22 MHz/V at slow), so its window holds four cycles.
+# ring's gain is 12.6 MHz/V at fast and 22 MHz/V at slow), and 1.6 us holds four cycles at
+# 3.3 MHz.
 FIRST = (deckrun.RELEASE + 9 / measure.F_CENTRE, deckrun.RELEASE + 15 / measure.F_CENTRE, 5e-9)
-NEXT = (0.4e-6, 1.75e-6, 2e-9)
+NEXT = (0.4e-6, 2.0e-6, 2e-9)
 START = 0.77
 GAIN = 18e6
 
