@@ -61,6 +61,8 @@ def ring_lock(range11=False):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     tag = "ring11" if range11 else "ring"
     base = RING.replace("{range1}", "{vdd}" if range11 else "0")
+    if "{vtune}" not in base or any(line not in base for line in RUNNING):
+        raise deckrun.DeckError("the shared ring deck no longer holds the lines that the follow search changes")
     driven = {line.split()[1].lower() for line in base.split("\n") if line[:1] in ("V", "E")}
     runs = []
 
