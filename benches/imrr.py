@@ -47,13 +47,14 @@ RUNNING = {"Vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)": "Vpd pd 0 0",
 # The first run starts from power-down and only aims the second, so it is timed on three
 # cycles or more while the slow corner's amplitude tail still moves it by up to 0.5 %. The
 # later runs are timed from 0.4 us after their start, where at slow that tail is down to
-# about 0.05 %. The gain aims the second run within 20 % of 4.092 MHz at every corner (the
-# ring's gain is 12.6 MHz/V at fast and 22 MHz/V at slow), and 1.6 us holds four cycles at
-# 3.3 MHz.
+# about 0.05 %. The ring's gain runs from 12.6 MHz/V (fast, range 01) to 26 MHz/V (slow,
+# range 11), so the second run can land as low as 3 MHz and gets a window of four cycles at
+# 2.5 MHz. The third lands within a few percent of 4.092 MHz.
 FIRST = (deckrun.RELEASE + 9 / measure.F_CENTRE, deckrun.RELEASE + 15 / measure.F_CENTRE, 5e-9)
-NEXT = (0.4e-6, 2.0e-6, 2e-9)
+SECOND = (0.4e-6, 2.4e-6, 2e-9)
+THIRD = (0.4e-6, 1.9e-6, 2e-9)
 START = 0.77
-GAIN = 18e6
+GAIN = 20e6
 
 
 def ring_lock(range11=False):
@@ -70,7 +71,7 @@ def ring_lock(range11=False):
         name = f"{tag}_{len(runs)}"
         deck = base.replace("{vtune}", f"{vtune:.6f}").replace("{name}", name)
         if runs:
-            t0, stop, step = NEXT
+            t0, stop, step = SECOND if len(runs) == 1 else THIRD
             for line, running in RUNNING.items():
                 deck = deck.replace(line, running)
             last = deckrun.node_voltages(os.path.join(folder, runs[-1] + "_end.txt"))
