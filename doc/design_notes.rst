@@ -615,6 +615,37 @@ of the README's last full run (0.756, 0.691 and 0.834 V), it converged at tt, sl
 about a minute each and gave fc 4.101, 4.088 and 4.109 MHz and rej10 22.27, 22.72 and
 21.62 dB, so on the schematic rej10 already misses at fast.
 
+Image rejection in about a CPU minute a sample
+----------------------------------------------
+Each imrr sample took about 2.1 to 2.7 CPU minutes at 4c968a5: three ring runs from power-down
+of 8.3 us each for the lock search, the filter's 3 us settling transient and the AC. It now
+takes 0.8 to 1.1 minutes (commit 66eea1c, two samples a corner, imrr and imrr11), and every
+figure of samples 1 and 2 at each corner stayed within 0.01 dB and 0.05 mV of vtune.
+
+The lock search still runs the sample's own ring alone, with the instances of the shared ring
+deck in the same order, so that it gets the same mismatch draw. Only the first run starts from
+power-down. It runs at 0.77 V for 3.9 us and is timed roughly on its last cycles, because it
+only aims the second run by a nominal gain of 20 MHz/V. The second and third runs start from the
+node voltages at the end of the run before, so the ring comes in at its running amplitude and
+is timed from 0.4 us on. The line through the first two runs aims the third, and the lock point
+lies on the line through the second and third, which are kept at least 5 mV apart. Run on this
+way at 0.7422 V, the ring of tt sample 1 ran at 4.09132 MHz within its first cycle, where the
+older search's line gives 4.09130 MHz. The second run can land well off 4.092 MHz (3.16 MHz at
+slow in range 11, where the ring's gain is 26 MHz/V), so its window is 2 us.
+
+The filter's settling transient only gives nodesets, so it runs at 5 ns steps and reltol 1e-3;
+the operating point is still solved at the deck's reltol of 1e-4. At tt the transient took
+18.9 s against 36.7 s. At 10 ns the slow corner's run crawled at 25 s per 0.1 us after 2.5 us.
+Should no trial converge, the usual 2 ns transient runs. The image band is swept at 21 points,
+because the lowest rejection sat at the band edge in every sample we ran.
+
+We tried the ring's lock point from its small-signal loop first. With a differential AC current
+into the ring at its balanced operating point, the pole at tt sample 1 came out at 4.1297 MHz
+at 0.7427 V, against 4.0993 MHz for the settled ring, 0.74 % high. At the balance the amplitude
+loop sees no swing and holds the negative cells at full current, so the linearised ring grows
+at about 1.26 MHz and is not the ring that settles at 74 mV. It missed the 0.2 % that this cut
+needs at tt, and slow and fast were not run.
+
 Layout of the core
 ------------------
 ``make layout`` draws the core from the kit's generators with ``layout/core.tcl``. It is two
