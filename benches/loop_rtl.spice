@@ -9,16 +9,19 @@
 
 * The flip-flop timing of each corner is compiled into its own file, chosen here by the
 * corner's supply. A supply of no sign-off corner leaves loop_logic undefined and stops the run.
-* d_cosim's delay is 50 ps, 150 ps at slow, so that an output from Icarus can go out
-* directly. With less, ngspice cut its step back to each output, and when that shortened step
-* failed in turn, it fell behind Icarus ('time reversal' in the shim): with 1 ps at tt, and
-* with 50 ps at slow, once a divided reference cycle. rtl/loop_timing.svh must match.
+* d_cosim passes an output from Icarus straight on only if ngspice's step ends within its delay
+* after it. Otherwise it cuts the step back to just after the output, and if ngspice rejects
+* that shorter step it falls behind Icarus ('time reversal' in the shim). The delays here and
+* the marks below keep every step inside that window. rtl/loop_timing.svh must match.
 .if (vdd == 1.08)
-.model loop_logic d_cosim simulation="ivlng" delay=150p sim_args=["$ROOT/build/loop_rtl_slow.vvp"]
+.model loop_logic d_cosim simulation="ivlng" delay=180p sim_args=["$ROOT/build/loop_rtl_slow.vvp"]
+.model loop_later adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=357p fall_delay=357p)
 .elseif (vdd == 1.2)
-.model loop_logic d_cosim simulation="ivlng" delay=50p sim_args=["$ROOT/build/loop_rtl_tt.vvp"]
+.model loop_logic d_cosim simulation="ivlng" delay=110p sim_args=["$ROOT/build/loop_rtl_tt.vvp"]
+.model loop_later adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=217p fall_delay=217p)
 .elseif (vdd == 1.32)
-.model loop_logic d_cosim simulation="ivlng" delay=50p sim_args=["$ROOT/build/loop_rtl_fast.vvp"]
+.model loop_logic d_cosim simulation="ivlng" delay=70p sim_args=["$ROOT/build/loop_rtl_fast.vvp"]
+.model loop_later adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=137p fall_delay=137p)
 .endif
 
 * inputs
@@ -31,4 +34,17 @@ ALOOP [refn_d pdb_d reset_b_d refdiv_d cco_d ref_sample_d cco_sample_d pd_b_d rs
 
 * outputs
 AOUT [div_d up_d dn_d late_d early_d pre_d ready_d] [div up dn late early pre ready] loop_out
+
+* Step marks
+* A breakpoint at each input edge and another one twice the delay less 4 ps later. From a
+* breakpoint ngspice at most doubles its step, so an output up to the delay less 2 ps after
+* an edge, or within the delay before the second mark, always has a step end inside its
+* window. Every output of the model comes no later than the second mark.
+.model loop_mark dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
+ALATER [refn pdb reset_b refdiv cco ref_sample cco_sample pd_b rst_g en clean]
++ [refn_l pdb_l reset_b_l refdiv_l cco_l ref_sample_l cco_sample_l pd_b_l rst_g_l en_l clean_l] loop_later
+AMARK [refn_d pdb_d reset_b_d refdiv_d cco_d ref_sample_d cco_sample_d pd_b_d rst_g_d en_d clean_d
++ refn_l pdb_l reset_b_l refdiv_l cco_l ref_sample_l cco_sample_l pd_b_l rst_g_l en_l clean_l]
++ [mark1 mark2 mark3 mark4 mark5 mark6 mark7 mark8 mark9 mark10 mark11
++ mark12 mark13 mark14 mark15 mark16 mark17 mark18 mark19 mark20 mark21 mark22] loop_mark
 .ends loop_rtl

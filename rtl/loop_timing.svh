@@ -13,7 +13,7 @@ localparam real SAMPLE_RISE = 0.271;
 localparam real SAMPLE_FALL = 0.264;
 localparam real SETUP_RISE = 0.047;
 localparam real SETUP_FALL = -0.007;
-localparam real COSIM_DELAY = 0.052;
+localparam real COSIM_DELAY = 0.112;
 `elsif CORNER_slow
 localparam real DIV_Q_RISE = 0.315;
 localparam real DIV_Q_FALL = 0.280;
@@ -25,7 +25,7 @@ localparam real SAMPLE_RISE = 0.462;
 localparam real SAMPLE_FALL = 0.454;
 localparam real SETUP_RISE = 0.059;
 localparam real SETUP_FALL = -0.034;
-localparam real COSIM_DELAY = 0.152;
+localparam real COSIM_DELAY = 0.182;
 `elsif CORNER_fast
 localparam real DIV_Q_RISE = 0.129;
 localparam real DIV_Q_FALL = 0.122;
@@ -37,7 +37,7 @@ localparam real SAMPLE_RISE = 0.183;
 localparam real SAMPLE_FALL = 0.180;
 localparam real SETUP_RISE = 0.046;
 localparam real SETUP_FALL = 0.001;
-localparam real COSIM_DELAY = 0.052;
+localparam real COSIM_DELAY = 0.072;
 `endif
 
 // The sample flip-flops see their clock this much later, so that no D delay is negative
