@@ -11,8 +11,9 @@
 * corner's supply. A supply of no sign-off corner leaves loop_logic undefined and stops the run.
 * d_cosim passes an output from Icarus straight on only if ngspice's step ends within its delay
 * after it. Otherwise it cuts the step back to just after the output, and if ngspice rejects
-* that shorter step it falls behind Icarus ('time reversal' in the shim). The delays here and
-* the marks below keep every step inside that window. rtl/loop_timing.svh must match.
+* that shorter step it falls behind Icarus ('time reversal' in the shim). The delays, with the
+* marks below, keep every step inside that window, and they leave every delay of
+* rtl/loop_rtl.sv at or above zero. rtl/loop_timing.svh must match.
 .if (vdd == 1.08)
 .model loop_logic d_cosim simulation="ivlng" delay=180p sim_args=["$ROOT/build/loop_rtl_slow.vvp"]
 .model loop_later adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=357p fall_delay=357p)
@@ -36,10 +37,11 @@ ALOOP [refn_d pdb_d reset_b_d refdiv_d cco_d ref_sample_d cco_sample_d pd_b_d rs
 AOUT [div_d up_d dn_d late_d early_d pre_d ready_d] [div up dn late early pre ready] loop_out
 
 * Step marks
-* A breakpoint at each input edge and another one twice the delay less 4 ps later. From a
-* breakpoint ngspice at most doubles its step, so an output up to the delay less 2 ps after
-* an edge, or within the delay before the second mark, always has a step end inside its
-* window. Every output of the model comes no later than the second mark.
+* The mark dac_bridge puts a breakpoint on each change at its inputs: 1 ps after each input
+* crossing, and twice the d_cosim delay less 4 ps after that. ngspice at most doubles its step
+* from one point to the next, so after the 1 ps step onto the first mark an output up to the
+* delay less 2 ps later has a step end inside its window, and a later one has the second mark.
+* The latest output is div, 182, 325 and 119 ps after refn in Icarus at tt, slow and fast.
 .model loop_mark dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 ALATER [refn pdb reset_b refdiv cco ref_sample cco_sample pd_b rst_g en clean]
 + [refn_l pdb_l reset_b_l refdiv_l cco_l ref_sample_l cco_sample_l pd_b_l rst_g_l en_l clean_l] loop_later
