@@ -15,7 +15,7 @@ localparam real SAMPLE_RISE = 0.295;
 localparam real SAMPLE_FALL = 0.287;
 localparam real SETUP_RISE = 0.049;
 localparam real SETUP_FALL = -0.031;
-localparam real COSIM_DELAY = 0.052;
+localparam real COSIM_DELAY = 0.112;
 `elsif CORNER_slow
 // ffdelay at slow, deck of commit c31c9f7
 localparam real DIV_Q_RISE = 0.315;
@@ -28,7 +28,7 @@ localparam real SAMPLE_RISE = 0.576;
 localparam real SAMPLE_FALL = 0.564;
 localparam real SETUP_RISE = 0.034;
 localparam real SETUP_FALL = -0.117;
-localparam real COSIM_DELAY = 0.152;
+localparam real COSIM_DELAY = 0.182;
 `elsif CORNER_fast
 // ffdelay at fast, deck of commit c31c9f7
 localparam real DIV_Q_RISE = 0.129;
@@ -41,7 +41,7 @@ localparam real SAMPLE_RISE = 0.189;
 localparam real SAMPLE_FALL = 0.185;
 localparam real SETUP_RISE = 0.049;
 localparam real SETUP_FALL = 0.007;
-localparam real COSIM_DELAY = 0.052;
+localparam real COSIM_DELAY = 0.072;
 `endif
 
 // The sample flip-flops see their clock this much later, so that no D delay is negative
