@@ -271,12 +271,30 @@ reference has, it rose in 227 ps. With an inverter on its reset, up cleared in 2
 the PFD's a21oi and its loads, in 302 ps, and the shorter figure had left the model's pulses
 40 to 55 ps short in ``pfdrtl``.
 
-With d_cosim's delay at 1 ps, ngspice printed "time reversal" from the Icarus shim and the
-run was void. d_cosim cuts ngspice's step back to each output that Icarus makes, and when
-the cut step failed in turn, ngspice fell behind Icarus. With 50 ps the outputs go out
-directly and the tt runs were clean; slow needs 150 ps. ``pfdrtl`` runs the transistor PFD
-and its model in two separate runs for the same reason: with switching kit flip-flops beside
-the model, the message came 32 times in 3 us.
+d_cosim learns of an output only when ngspice has accepted a step and run Icarus to its end.
+If the step ends within d_cosim's delay after the output, the output goes out at exactly its
+Icarus time plus the delay. Otherwise d_cosim cuts the step back to a third of the delay after
+the output, and ngspice retakes it at first order. When ngspice rejects that shorter step on
+truncation error, it lands before the output, behind Icarus, and the shim prints a time
+reversal for each step until ngspice catches up. In the fast run of 5bfa977, dn came 56 ps
+after a cco edge at 2.7075 us; the step after the edge was longer than 107 ps, and the retaken
+step was cut from 73 to 14 ps. dn still rose exactly 50 ps after its Icarus time, but the run
+was void. ``pfdrtl`` runs the transistor PFD and its model in two separate runs for the same
+reason: with switching kit flip-flops beside the model, the message came 32 times in 3 us.
+
+The loop model therefore puts a breakpoint on each input edge and a second one twice the
+d_cosim delay less 4 ps later, from a dac_bridge on the adc outputs and a second adc_bridge
+with that delay. The step onto the first breakpoint is the adc's 1 ps, and ngspice at most
+doubles its step from one point to the next, so an output up to the delay less 2 ps after an
+edge always has a step end inside its window, and a later output has the second breakpoint.
+The delay is 110 ps at tt, 180 ps at slow and 70 ps at fast, so that div, the latest output at
+182, 325 and 119 ps after refn in Icarus, comes before the second breakpoint and no flip-flop
+delay of the model goes below zero. A dac_bridge sets no breakpoint at the end of its ramp in
+ngspice 45, which is why the second mark needs its own adc_bridge. The breakpoints add about
+24 % of time points to the system run. A mark at the edge alone added 11 % but left div
+uncovered. The second mark only on refn, reset_b and the samples, with no first mark on refn
+and reset_b, keeps the same coverage with about half the added points (8066 against 8592 in the
+first 3 us at fast), but it has had no full runs.
 
 The clean-bit samples take their clock from the inverter at the end of the sampling chain, and
 their capture edge depends on that clock. ``benches/ffdelay.sp`` therefore clocks each sample
@@ -335,7 +353,10 @@ Each source edge is now five straight pieces of the same ramp, which puts a brea
 0.2 ns along it. Trapezoidal integration, trtol=1 and a 0.2 ns step limit also ran past
 1.77 us, but the pieces leave the method and the step limit as they were. With both changes
 ``pfdrtl`` gave no differing cycle and widths within 10.1, 28.9 and 14.2 ps at tt, slow and
-fast (single-bench runs of commit ed88a38), in 2.8 to 3.2 CPU minutes a corner.
+fast (single-bench runs of commit ed88a38), in 2.8 to 3.2 CPU minutes a corner. With the step
+marks of the system bench merged in (below, d_cosim's delay 180 ps at slow) two cycles differ at
+slow, both on the lead sweep 25 and 75 ps past the threshold, while tt and fast stay at none
+(10.9 and 13.5 ps); that case is open.
 
 System runs with the loop model
 -------------------------------
@@ -348,14 +369,11 @@ goes to pulling in the phase after pre falls (3.0 to 4.2 us after en) and to the
 cycles: the phase error's tail decays with R C1 (3.6 us) and must fall inside the clean
 window of about 2.4 ns.
 
-Only the run at slow is clean. At tt the Icarus shim reported one time reversal at 11.28 us
-(19 ps) and at fast eight (up to 50 ps), each where ngspice cut back a step after d_cosim had
-already run the logic to its end, just before a step that did not converge. The bench treats
-any ngspice error as a void run, as the sign-off does for decks, so tt and fast give no
-figure. Raising d_cosim's delay leaves the model no room at fast, where the divider's
-clock-to-output (129 ps) is already close to what the bridges take. An earlier run with the
-previous ring and node 2 had it the other way round (slow void, fast clean, ready 12.49 us at
-fast), so the reversals follow the step sequence and not the corner.
+With the step marks (commit b9ef941, on the circuits before the drawn core's wiring) the system
+run was clean at every corner: ready 17.87 us after en at tt, 13.96 us at slow and 15.92 us at
+fast, fc 4.050, 4.081 and 4.035 MHz and rej10 24.68, 24.04 and 25.44 dB, in 2069, 1718 and
+1939 CPU seconds under load, with 60415, 46734 and 55071 time points against 48601, 37188 and
+45261 before.
 
 Clean-bit delay
 ---------------
