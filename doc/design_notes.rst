@@ -354,7 +354,7 @@ Each source edge is now five straight pieces of the same ramp, which puts a brea
 1.77 us, but the pieces leave the method and the step limit as they were. With both changes
 ``pfdrtl`` gave no differing cycle and widths within 10.1, 28.9 and 14.2 ps at tt, slow and
 fast (single-bench runs of commit ed88a38), in 2.8 to 3.2 CPU minutes a corner. With the step
-marks of the system bench merged in (below, d_cosim's delay 180 ps at slow) two cycles differ at
+marks of the system bench merged in (above, d_cosim's delay 180 ps at slow) two cycles differ at
 slow, both on the lead sweep 25 and 75 ps past the threshold, while tt and fast stay at none
 (10.9 and 13.5 ps); that case is open.
 
