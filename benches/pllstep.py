@@ -18,8 +18,11 @@ WINDOW = 2.0e-6
 TAIL = 3.6e-6
 
 # ring, squarer, reference divider, PFD, pump and loop filter, logic levels from kit cells
+# With the drawn core's wiring and the ring's dummy cells, the operating point at slow failed
+# every Newton, gmin and source step (node xpd.net1, in the pd buffer), and gmin stepping alone,
+# with no plain Newton pass first, converged at every corner.
 LOOP = """
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 noopiter
 Vdd vdd 0 {vdd}
 Vpd pds 0 pwl(0 {vdd} 0.2u {vdd} 0.201u -0.02)
 XPD pd pds vdd 0 sg13g2_buf_1

@@ -138,15 +138,16 @@ that would bring each one in:
 
 | Bench | CPU min a corner | Target | Time-out | Cut |
 |---|---|---|---|---|
-| system | 20 to 25 | 15 | 90 | ready comes 14 to 18 us after en; a faster acquisition shortens the transient |
+| system | 29 to 45 | 15 | 120 | ready comes 14 to 18 us after en, and the loop model's breakpoints add a quarter of the time points; a faster acquisition, and the second breakpoint on fewer inputs |
 | startup | 4 to 5 | 4 | 20 | |
 | pllstep | 13.5 | 5 | 60 | the locked loop runs 5 us at a 0.1 ns step with the kit flip-flops |
 | stability | 5.5 to 7 | 3 | 30 | one lock search and one settled start for both ranges |
 | tracking | 3.5 to 4.5 | 2 | 20 | the lock search's runs as the tracking points |
 | ringcheck | 11 to 14 | 2 | 50 | a vtune staircase in one transient a pass |
-| imrr, imrr11 | 2.5 a sample | 1 | 30 | the ring's lock point from its small-signal loop by AC |
+| imrr, imrr11 | 0.8 to 1.1 a sample | 1 | 30 | |
 | pd (fast) | 13 | 6 | 45 | the 0.1 ns step only around the release |
-| pfdrtl | 2.5 to 3 | 2 | 30 | fewer cycles in the transistor run |
+| pfdrtl | 3.7 to 3.9 | 2 | 30 | fewer cycles in the transistor run |
+| core_fc (core.toml) | 6 to 11 | 3 | 50 | the extracted ring's lock search in fewer runs, as imrr's |
 | seqidd, pfd | 2 to 5 | 3 | 30 | |
 | ota_gm, bias, logic | under 1 | | 30 | |
 
