@@ -27,48 +27,50 @@ wake-up from power-down.
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit 5bfa977 with an empty HOME, on 24
-December 2026: `signoff run signoff/allif.toml` and `signoff run signoff/core.toml`, both
-ending in SIGNOFF OPEN. They are schematic figures (transistors with junction areas and
-estimated wire loads), except where a row names the extracted core. There is no model yet.
+Figures come from `.ci/run` on a clean clone of commit 2f730b0 with an empty HOME, on 24
+December 2026: `signoff run signoff/allif.toml` ended in SIGNOFF OPEN, and the core rows come
+from `signoff run signoff/core.toml` in the same run. They are schematic figures (transistors
+with junction areas, estimated wire loads, and the drawn core's extracted node wiring), except
+where a row names the extracted core. There is no model yet.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Centre frequency (system) | 3.969 to 4.215 MHz | void run | 4.081 | void run | open |
-| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 29.46 | 29.07 | 29.71 | met |
-| Rejection at 10.092 MHz (system) | at least 22 dB | void run | 24.04 | void run | open |
+| Centre frequency (system) | 3.969 to 4.215 MHz | 4.098 | 4.059 | 4.135 | met |
+| Centre frequency, extracted core (core_fc) | 3.969 to 4.215 MHz | 4.003 | 3.965 | 4.041 | open, extracted |
+| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 29.33 | 29.09 | 29.38 | met |
+| Rejection at 10.092 MHz (system) | at least 22 dB | 24.23 | 24.22 | 24.55 | met |
 | OTA gm flatness over +-150 mV (ota_gm) | at most 3 % | | 0.42 | | met |
-| Enabled supply current (system) | at most 0.9 mA | void run | | | open |
-| Power-down current (pd) | at most 1 uA | | | 0.876 | met |
-| Wake-up (system) | at most 20 us | void run | 5.20 | void run | open |
-| Whole macro, desired over image (system) | at least 25 dB | void run | 34.25 | void run | open |
-| Worst loop phase margin (stability) | at least 45 deg | 55.32 | 54.01 | 55.80 | met |
-| Bias settling after pd (startup) | at most 2 us | 1.131 | 1.196 | 1.054 | met |
-| Ring at full swing after pd (startup) | at most 2 us | 1.093 | 1.637 | 0.713 | met |
+| Enabled supply current (system) | at most 0.9 mA | 0.647 | 0.614 | 0.713 | met |
+| Power-down current (pd) | at most 1 uA | | | 0.886 | met |
+| Wake-up (system) | at most 20 us | 0.414 | 5.386 | 0.613 | met |
+| Whole macro, desired over image (system) | at least 25 dB | 34.38 | 34.23 | 34.48 | met |
+| Worst loop phase margin (stability) | at least 45 deg | 54.20 | 52.97 | 54.59 | met |
+| Bias settling after pd (startup) | at most 2 us | 1.132 | 1.197 | 1.053 | met |
+| Ring at full swing after pd (startup) | at most 2 us | 1.095 | 1.636 | 0.716 | met |
 | OTA gm flatness at range 11 (ota_gm) | at most 3 % | | 1.62 | | met |
-| Image rejection at range 11, worst of 4 samples (imrr11) | at least 25 dB | 29.32 | 28.93 | 29.76 | met |
-| Tuning loop margin fitted to a charge packet (pllstep) | at least 45 deg | 57.93 | 59.54 | 56.52 | met |
-| Ready after en (system) | at most 20 us | void run | 13.96 | void run | open |
-| Filter centre over ring frequency (tracking) | at most 1 % | 0.824 | 0.216 | 0.551 | met |
+| Image rejection at range 11, worst of 4 samples (imrr11) | at least 25 dB | 29.15 | 28.91 | 29.42 | met |
+| Tuning loop margin fitted to a charge packet (pllstep) | at least 45 deg | 57.89 | 59.53 | 56.22 | met |
+| Ready after en (system) | at most 20 us | 18.12 | 13.96 | 13.96 | met |
+| Filter centre over ring frequency (tracking) | at most 1 % | 0.42 | 0.76 | 1.98 | open |
 | Ring dead above its first running vtune (ringcheck) | 0 points | 0 | 0 | 0 | met |
 | The same with 100 fF on every triode end (ringcheck) | 0 points | 0 | 0 | 0 | met |
-| Negative cells' reserve at the lock (ringcheck) | at least 4 uS | 5.28 | 5.73 | 4.53 | met |
-| Clean bit alike, transistor PFD and loop model (pfdrtl) | 0 cycles | 4 | 7 | stops | open |
-| Pulse widths alike (pfdrtl) | at most 50 ps | 23.0 | 38.6 | stops | open |
+| Negative cells' reserve at the lock (ringcheck) | at least 4 uS | 5.28 | 5.75 | 4.52 | met |
+| Clean bit alike, transistor PFD and loop model (pfdrtl) | 0 cycles | 0 | 2 | 0 | open |
+| Pulse widths alike (pfdrtl) | at most 50 ps | 10.9 | 30.7 | 13.5 | met |
 | PFD clean bit, four cases, and bias start from a ramp (pfd, bias) | | met | met | met | met |
 | Sequencer testbench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | | met |
-| Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 31.95 | 31.11 | 32.57 | met (stretch) |
-| Sequencer enabled current on its rail, stretch (seqidd) | beside idd | 3.78 uA | 3.00 uA | 6.79 uA | printed |
+| Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 32.11 | 31.40 | 32.52 | met (stretch) |
+| Wake-up within 5 us, stretch (system) | at most 5 us | 0.414 | 5.386 | 0.613 | missed at slow (stretch) |
+| Ready within 5 us, stretch (system) | at most 5 us | 18.12 | 13.96 | 13.96 | missed (stretch) |
+| Sequencer enabled current on its rail (seqidd) | beside idd | 3.78 uA | 3.00 uA | 6.79 uA | printed |
 
 The system bench runs the whole macro from power-down with the loop's flip-flops as a model in
-Icarus, and it now goes through at every corner, but only the run at slow is clean. At tt and
-fast the Icarus shim reports a time reversal of 19 to 50 ps just before a step that does not
-converge, and the bench counts any ngspice error as a void run (design notes, system runs with
-the loop model). The transients of those void runs locked and gave ready 17.87 and 15.92 us
-after en, desired over image 34.54 and 34.76 dB and a supply current of 0.647 and 0.713 mA;
-these are not sign-off figures. At slow the supply current was 0.615 mA, the ring's tone at the
-outputs 3.06 mV and the filter's vtune ripple 0.81 mV. imrr also prints the rejection at
-10.092 MHz for each sample, 24.05 to 25.27 dB over the corners.
+Icarus, and it is clean at every corner now that the model puts breakpoints on its input edges
+(design notes, loop model for the long transients). imrr also prints the rejection at
+10.092 MHz for each sample. The tracking row misses at fast and fc_core at slow because the
+drawn core's wiring, about a quarter of each node, does not follow the MIM corners as nodes 2
+and 3 do, and the extracted ring runs 2.5 % faster than the schematic ring at the same vtune
+(design notes, layout of the core).
 
 The core is drawn (`make layout`, doc/core_layout.png) as two mirrored halves of node tiles,
 the ring's and pole 1's, with every triode device between its own pair's sources, and is clean
@@ -131,7 +133,7 @@ ngspice's transient one fails (design notes, operating points at slow).
 
 ## Run times
 
-The whole `.ci/run` of commit 5bfa977 took 44.8 minutes on 8 cores and 329 minutes of CPU,
+The whole `.ci/run` of commit 2f730b0 took 53.9 minutes on 8 cores and 353 minutes of CPU,
 above the 180 aimed at, so on a 2-core machine it would not fit CI's 120 minutes. CPU minutes
 a corner of single-bench runs on this machine, against the plan's target and with the cut
 that would bring each one in:
