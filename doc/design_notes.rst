@@ -707,7 +707,7 @@ stand-in left out. Giving the core its layout key in allif.toml, so that every b
 extracted core, would cost each whole-macro run about twice its time.
 
 On the extraction, with poles 2 and 3 as schematics, the filter's centre is 4.003 MHz at tt,
-3.9645 MHz at slow and 4.041 MHz at fast (core_fc). Slow misses the window by 0.12 %. The
+3.965 MHz at slow and 4.041 MHz at fast (core_fc in the CI run of 2f730b0). Slow misses the window by 0.1 %. The
 extracted ring runs 2.5 % faster than the schematic ring with the same node wiring at the same
 vtune (4.092 against 3.990 MHz at 0.7512 V, tt), and 2.3 % faster with no wiring on either
 (5.713 against 5.583 MHz), so the difference lies in the devices. The junction areas are not

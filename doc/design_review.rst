@@ -185,7 +185,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - The drawn core's common triode array puts 70 to 310 fF on each triode end, the extracted ring stops, and the core is 0.154 mm2.
      - high
      - Node tiles with each triode device inside its cell, in two halves (the ring's and pole 1's) drawn by the same steps and placed mirrored; every device, column and track at a coordinate given in the script.
-     - ``signoff run signoff/core.toml``: DRC clean, LVS match, the layout fault caught by LVS; core_fc on the extracted core 4.003, 3.9645 and 4.041 MHz at tt, slow and fast (slow 0.12 % outside the window, fc_core pending); the core is 0.111 mm2 (layout pending).
+     - ``signoff run signoff/core.toml``: DRC clean, LVS match, the layout fault caught by LVS; core_fc on the extracted core 4.003, 3.965 and 4.041 MHz at tt, slow and fast (slow 0.12 % outside the window, fc_core pending); the core is 0.111 mm2 (layout pending).
    * - R26
      - The schematic ring stops with 100 fF added at each triode end.
      - high
