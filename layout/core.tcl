@@ -17,7 +17,7 @@ proc r {x} { return [expr {round($x * 200.0) / 200.0}] }
 set pitch 0.6
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -150,22 +150,24 @@ proc capacitor {w} {
     return $devices($key)
 }
 
-# cap_cmim with its plates brought to metal4 below its lower edge: the bottom plate at x + 1
-# from a Metal5 tab, the top plate at the middle through TopMetal1 and TopVia1 to a Metal5
-# island. Returns the two points {x y} on metal4, top plate first.
-proc cap {w x y} {
+# cap_cmim with its plates brought to metal4 beyond its lower edge, or its upper one with up: the
+# bottom plate at x + 1 from a Metal5 tab, the top plate at the middle through TopMetal1 and
+# TopVia1 to a Metal5 island. Returns the two points {x y} on metal4, top plate first.
+proc cap {w x y {up 0}} {
     set cell [capacitor $w]
     place $cell $x $y
     set side [expr {$w + 1.2}]
+    set edge [expr {$up ? $y + $side : $y}]
+    set s [expr {$up ? 1.0 : -1.0}]
     set xb [r [expr {$x + 1.0}]]
     set xt [r [expr {$x + $side / 2}]]
-    rect metal5 [expr {$xb - 0.5}] [expr {$y - 1.0}] [expr {$xb + 0.5}] [expr {$y + 0.1}]
-    via $xb [expr {$y - 0.6}] 4 5
-    rect metal6 [expr {$xt - 0.82}] [expr {$y - 2.9}] [expr {$xt + 0.82}] [expr {$y + $side / 2}]
-    rect metal5 [expr {$xt - 0.6}] [expr {$y - 2.7}] [expr {$xt + 0.6}] [expr {$y - 1.5}]
-    rect via5 [expr {$xt - 0.35}] [expr {$y - 2.45}] [expr {$xt + 0.35}] [expr {$y - 1.75}]
-    via $xt [expr {$y - 2.1}] 4 5
-    return [list [list $xt [expr {$y - 2.1}]] [list $xb [expr {$y - 0.6}]]]
+    rect metal5 [expr {$xb - 0.5}] [expr {$edge - $s * 0.1}] [expr {$xb + 0.5}] [expr {$edge + $s * 1.0}]
+    via $xb [expr {$edge + $s * 0.6}] 4 5
+    rect metal6 [expr {$xt - 0.82}] [expr {$y + $side / 2}] [expr {$xt + 0.82}] [expr {$edge + $s * 2.9}]
+    rect metal5 [expr {$xt - 0.6}] [expr {$edge + $s * 1.5}] [expr {$xt + 0.6}] [expr {$edge + $s * 2.7}]
+    rect via5 [expr {$xt - 0.35}] [expr {$edge + $s * 1.75}] [expr {$xt + 0.35}] [expr {$edge + $s * 2.45}]
+    via $xt [expr {$edge + $s * 2.1}] 4 5
+    return [list [list $xt [expr {$edge + $s * 2.1}]] [list $xb [expr {$edge + $s * 0.6}]]]
 }
 
 # Leaf cells
@@ -695,28 +697,15 @@ proc bias {vtune cmc} { return [list vtune $vtune nba nba nbb nbb pba pba pbb pb
 set off {vtune vss nba vss nbb vss pba vdd pbb vdd cmc vdd vss vss vdd vdd}
 
 # The node capacitors over the lower row, {w top bottom dx} from the tile's left, each with its
-# plates brought up on metal4 to the channel: the bottom plate from a Metal5 tab, the top plate
-# through TopMetal1 and TopVia1 to a Metal5 island.
+# plates brought up on metal4 to the channel.
 proc nodecaps {x caps} {
     global here
     load $here
-    set y [expr {-0.6 - 3.0 - 18.5}]
     foreach spec $caps {
         lassign $spec w top bottom dx
-        set cell [capacitor $w]
-        place $cell [expr {$x + $dx}] $y
-        set side [expr {$w + 1.2}]
-        set yt [expr {$y + $side}]
-        set xb [r [expr {$x + $dx + 1.0}]]
-        set xt [r [expr {$x + $dx + $side / 2}]]
-        rect metal5 [expr {$xb - 0.5}] [expr {$yt - 0.1}] [expr {$xb + 0.5}] [expr {$yt + 1.0}]
-        via $xb [expr {$yt + 0.6}] 4 5
-        rect metal6 [expr {$xt - 0.82}] [expr {$y + $side / 2}] [expr {$xt + 0.82}] [expr {$yt + 2.9}]
-        rect metal5 [expr {$xt - 0.6}] [expr {$yt + 1.5}] [expr {$xt + 0.6}] [expr {$yt + 2.7}]
-        rect via5 [expr {$xt - 0.35}] [expr {$yt + 1.75}] [expr {$xt + 0.35}] [expr {$yt + 2.45}]
-        via $xt [expr {$yt + 2.1}] 4 5
-        land $top $xt [expr {$yt + 2.1}] "cap@$xb $top"
-        land $bottom $xb [expr {$yt + 0.6}] "cap@$xb $bottom"
+        lassign [cap $w [expr {$x + $dx}] [expr {-0.6 - 3.0 - 18.5}] 1] plate tab
+        land $top {*}$plate "cap@[lindex $tab 0] $top"
+        land $bottom {*}$tab "cap@[lindex $tab 0] $bottom"
     }
 }
 
