@@ -23,7 +23,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - The 0.3 pF pin load on each output adds 0.15 pF to C3 and moves the centre 3.5 % low.
      - high
      - The pin load is part of C3; the node 3 MIM is sized with it.
-     - ``system`` bench with the pin loads, ``fc_mhz`` at every corner: 4.081 MHz at slow; the runs at tt and fast are void (design notes, system runs with the loop model), so fc stands open there.
+     - ``system`` bench with the pin loads, ``fc_mhz`` at every corner: 4.098, 4.059 and 4.135 MHz at tt, slow and fast (CI run of 2f730b0, schematic core).
    * - R2
      - A 16 MHz ring cannot track the filter's g/C.
      - high

@@ -7,7 +7,8 @@ devices at 1.08 to 1.32 V and -40 to 85 C. A two-stage ring oscillator, a copy o
 filter's first complex pole with its gyrator cells, is phase-locked to the 16.368 MHz
 reference divided by four, and the tuning voltage that locks it sets the triode degeneration
 of every filter transconductor. A SystemVerilog sequencer on its own gated supply runs the
-wake-up from power-down.
+wake-up from power-down. Each output pin (oip, oin, oqp, oqn) is sized for 0.3 pF to ground,
+which is part of pole 3's capacitance, so a larger load lowers the centre frequency.
 
 ```
  iip,iin ─┐     ┌──────────────── filter ─────────────────┐
@@ -42,7 +43,7 @@ where a row names the extracted core. There is no model yet.
 | OTA gm flatness over +-150 mV (ota_gm) | at most 3 % | | 0.42 | | met |
 | Enabled supply current (system) | at most 0.9 mA | 0.647 | 0.614 | 0.713 | met |
 | Power-down current (pd) | at most 1 uA | | | 0.886 | met |
-| Wake-up (system) | at most 20 us | 0.414 | 5.386 | 0.613 | met |
+| Wake-up (system) | at most 20 us | 0.414 | 5.386 | 0.613 | met, schematic core |
 | Whole macro, desired over image (system) | at least 25 dB | 34.38 | 34.23 | 34.48 | met |
 | Worst loop phase margin (stability) | at least 45 deg | 54.20 | 52.97 | 54.59 | met |
 | Bias settling after pd (startup) | at most 2 us | 1.132 | 1.197 | 1.053 | met |
@@ -60,7 +61,7 @@ where a row names the extracted core. There is no model yet.
 | PFD clean bit, four cases, and bias start from a ramp (pfd, bias) | | met | met | met | met |
 | Sequencer testbench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | | met |
 | Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 32.11 | 31.40 | 32.52 | met (stretch) |
-| Wake-up within 5 us, stretch (system) | at most 5 us | 0.414 | 5.386 | 0.613 | missed at slow (stretch) |
+| Wake-up within 5 us, stretch (system) | at most 5 us | 0.414 | 5.386 | 0.613 | missed at slow (stretch), schematic core |
 | Ready within 5 us, stretch (system) | at most 5 us | 18.12 | 13.96 | 13.96 | missed (stretch) |
 | Sequencer enabled current on its rail (seqidd) | beside idd | 3.78 uA | 3.00 uA | 6.79 uA | printed |
 
@@ -71,6 +72,13 @@ Icarus, and it is clean at every corner now that the model puts breakpoints on i
 drawn core's wiring, about a quarter of each node, does not follow the MIM corners as nodes 2
 and 3 do, and the extracted ring runs 2.5 % faster than the schematic ring at the same vtune
 (design notes, layout of the core).
+
+The wake-up rows hold for the schematic core, whose tuned centre lies within about 1 % of
+4.092 MHz (system). With the drawn core the tuned centre is at the window's lower edge (fc_core
+gives 3.965 MHz at slow and 4.003 MHz at tt), so at slow the tuning voltage settles outside the
+wake-up window and wake-up is not reached, and at tt it settles just inside the edge, where its
+ripple makes wake-up longer. The system bench does not run the drawn core, so neither case has
+a figure here.
 
 The core is drawn (`make layout`, doc/core_layout.png) as two mirrored halves of node tiles,
 the ring's and pole 1's, with every triode device between its own pair's sources, and is clean
@@ -89,8 +97,8 @@ Yosys with read_slang, Icarus Verilog, Magic and KLayout, and `signoff`, the pro
 command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failure stands in `signoff/pending`.
 
-Main job, the whole macro from power-down at the typical corner (about 25 minutes; the run
-at tt is void, as the results say):
+Main job, the whole macro from power-down at the typical corner (30 to 45 minutes, as the run
+times give):
 
     make system
 
