@@ -142,9 +142,10 @@ ngspice's transient one fails (design notes, operating points at slow).
 ## Run times
 
 The whole `.ci/run` of commit 2f730b0 took 53.9 minutes on 8 cores and 353 minutes of CPU,
-above the 180 aimed at, so on a 2-core machine it would not fit CI's 120 minutes. CPU minutes
-a corner of single-bench runs on this machine, against the plan's target and with the cut
-that would bring each one in:
+and that of commit 741d914, which changed documents only, 70.2 minutes and 476 minutes of CPU.
+Both are above the 180 aimed at, so on a 2-core machine a run would not fit CI's 120 minutes.
+CPU minutes a corner of single-bench runs on this machine, against the plan's target and with
+the cut that would bring each one in:
 
 | Bench | CPU min a corner | Target | Time-out | Cut |
 |---|---|---|---|---|
