@@ -97,8 +97,8 @@ Yosys with read_slang, Icarus Verilog, Magic and KLayout, and `signoff`, the pro
 command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failure stands in `signoff/pending`.
 
-Main job, the whole macro from power-down at the typical corner (30 to 45 minutes, as the run
-times give):
+Main job, the whole macro from power-down at the typical corner (29 to 45 CPU minutes, as the
+run times give):
 
     make system
 
