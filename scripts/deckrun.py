@@ -16,6 +16,11 @@ class DeckError(measure.MeasureError):
     pass
 
 
+# A hung run's backstop only. The bench's time-out in the sign-off configuration is the real
+# one, and the longest of them (system, whose transient is one run) must fit under this.
+BACKSTOP = 180 * 60
+
+
 def levels(names=LEVELS):
     return "".join(f".include {os.path.join(ROOT, 'spice', name + '.spice')}\n" for name in names)
 
@@ -35,7 +40,7 @@ def run(name, body, folder=None, settle=False, hold=None, free=(), names=LEVELS,
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as deck:
         deck.write(f"* {name}\n.include {header}\n.include {netlist}\n{levels(names)}{body}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=3600)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=BACKSTOP)
     output = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as log:
         log.write(output)
