@@ -141,26 +141,27 @@ ngspice's transient one fails (design notes, operating points at slow).
 
 ## Run times
 
-The whole `.ci/run` of commit 2f730b0 took 53.9 minutes on 8 cores and 353 minutes of CPU,
-and that of commit 741d914, which changed documents only, 70.2 minutes and 476 minutes of CPU.
-Both are above the 180 aimed at, so on a 2-core machine a run would not fit CI's 120 minutes.
-The table gives the CPU minutes a corner of single-bench runs on this machine and the wall
-minutes a corner (a sample for imrr) in the CI run of 741d914, where eight runs shared the eight
-cores. Each time-out is at least three times that loaded wall time. The target is the plan's,
-and the cut is what would bring the bench in:
+The whole `.ci/run` of commit f142f8a, on a clean clone with an empty HOME under
+/usr/bin/time, took 70.7 minutes on 8 cores and 481 minutes of CPU (user and system). That of
+741d914 took 70.2 and 476 minutes. Both are far above the 180 CPU minutes aimed at, so on a
+2-core machine a run would not fit CI's 120 minutes. The table gives the CPU minutes a corner of
+single-bench runs on this machine, and the wall minutes a corner (a sample for imrr) in those
+two CI runs, where eight runs shared the eight cores. Each time-out is at least three times the
+longest of those loaded wall times. The target is the plan's, and the cut is what would bring
+the bench in:
 
 | Bench | CPU min a corner | Wall min in CI | Target | Time-out | Cut |
 |---|---|---|---|---|---|
-| system | 29 to 45 | 41.0 to 51.5 | 15 | 180 | ready comes 14 to 18 us after en, and the loop model's breakpoints add a quarter of the time points; a faster acquisition, and the second breakpoint on fewer inputs |
-| startup | 4 to 5 | 7.8 to 8.8 | 4 | 35 | |
-| pllstep | 13.5 | 19.7 to 20.1 | 5 | 75 | the locked loop runs 5 us at a 0.1 ns step with the kit flip-flops |
-| stability | 5.5 to 7 | 8.2 to 11.9 | 3 | 45 | one lock search and one settled start for both ranges |
-| tracking | 3.5 to 4.5 | 4.7 to 5.1 | 2 | 20 | the lock search's runs as the tracking points |
-| ringcheck | 11 to 14 | 15.6 to 20.6 | 2 | 75 | a vtune staircase in one transient a pass |
-| imrr, imrr11 | 0.8 to 1.1 a sample | 1.2 to 4.7 a sample | 1 | 30 | |
-| pd (fast) | 13 | 19.2 | 6 | 70 | the 0.1 ns step only around the release |
-| pfdrtl | 3.7 to 3.9 | 3.2 to 3.6 | 2 | 30 | fewer cycles in the transistor run |
-| core_fc (core.toml) | 6 to 11 | 7.1 to 8.1 | 3 | 50 | the extracted ring's lock search in fewer runs, as imrr's |
+| system | 29 to 45 | 37.9 to 51.5 | 15 | 180 | ready comes 14 to 18 us after en, and the loop model's breakpoints add a quarter of the time points; a faster acquisition, and the second breakpoint on fewer inputs |
+| startup | 4 to 5 | 7.0 to 9.1 | 4 | 35 | |
+| pllstep | 13.5 | 19.7 to 21.3 | 5 | 75 | the locked loop runs 5 us at a 0.1 ns step with the kit flip-flops |
+| stability | 5.5 to 7 | 7.6 to 11.9 | 3 | 45 | one lock search and one settled start for both ranges |
+| tracking | 3.5 to 4.5 | 4.7 to 7.2 | 2 | 25 | the lock search's runs as the tracking points |
+| ringcheck | 11 to 14 | 15.6 to 24.8 | 2 | 90 | a vtune staircase in one transient a pass |
+| imrr, imrr11 | 0.8 to 1.1 a sample | 1.1 to 4.7 a sample | 1 | 30 | |
+| pd (fast) | 13 | 18.3 to 19.2 | 6 | 70 | the 0.1 ns step only around the release |
+| pfdrtl | 3.7 to 3.9 | 3.2 to 3.9 | 2 | 30 | fewer cycles in the transistor run |
+| core_fc (core.toml) | 6 to 11 | 6.7 to 8.1 | 3 | 50 | the extracted ring's lock search in fewer runs, as imrr's |
 | seqidd, pfd | 2 to 5 | 2.5 to 7.2 | 3 | 30 | |
 | ota_gm, bias, logic | under 1 | under 1 | | 30 | |
 
