@@ -3,170 +3,119 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import deckrun  # noqa: E402
 import measure  # noqa: E402
 
-# cmfb loops, each broken at its output by 1 GH and 1 kF
-CMFB = """.option method=gear reltol=1e-4
-
+# The whole filter at the ring's lock vtune, inputs at vcm, the output pins' load, the squarer
+# on the ring. Every cmfb line is opened in a copy of its block (open_line), and each loop is
+# measured in turn by double injection while the others stay closed.
+FILTER = """.option method=gear reltol=1e-4
+.global {globals}
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Vr1 range1 0 {range1}
 Vr0 range0 0 {vdd}
 XB pd range1 range0 nba nbb pba pbb nbc vcm vdd 0 bias
-Vt vtune 0 {vlock}
-
-* ring node: two gyrator cells into it, two more and two dummies read it, four unbiased
-* dummy outputs, the negative cell and the squarer
-XRG1 vcm vcm rp rn vtune nba nbb pba pbb rcl vdd 0 gm_cell
-XRG2 vcm vcm rp rn vtune nba nbb pba pbb rcl vdd 0 gm_cell
-XRN1 rp rn rxp rxn vtune nba nbb pba pbb rxc vdd 0 gm_cell
-XRN2 rp rn rxp rxn vtune nba nbb pba pbb rxc vdd 0 gm_cell
-XRD1 rp rn rh1 rh1 vtune nba nbb pba pbb rh1 vdd 0 gm_cell wt=0.635u
-XRD2 rp rn rh2 rh2 vtune nba nbb pba pbb rh2 vdd 0 gm_cell wt=1.083u
-XRO1 rp 0 rof1 0 sg13_lv_nmos w=64u l=0.5u ng=8
-XRO2 rn 0 rof2 0 sg13_lv_nmos w=64u l=0.5u ng=8
-XRO3 rp 0 rof3 0 sg13_lv_nmos w=12.8u l=0.5u ng=1
-XRO4 rn 0 rof4 0 sg13_lv_nmos w=12.8u l=0.5u ng=1
-XRO5 rp vdd rof5 vdd sg13_lv_pmos w=12u l=2u ng=1
-XRO6 rn vdd rof6 vdd sg13_lv_pmos w=12u l=2u ng=1
-XRO7 rp vdd rof7 vdd sg13_lv_pmos w=4u l=2u ng=1
-XRO8 rn vdd rof8 vdd sg13_lv_pmos w=4u l=2u ng=1
-XRO9 rp vdd rof9 vdd sg13_lv_pmos w=2.4u l=2u ng=1
-XRO10 rn vdd rof10 vdd sg13_lv_pmos w=2.4u l=2u ng=1
-XRO11 rp vdd rof11 vdd sg13_lv_pmos w=0.8u l=2u ng=1
-XRO12 rn vdd rof12 vdd sg13_lv_pmos w=0.8u l=2u ng=1
-CROP rp 0 12f
-CRON rn 0 12f
-XRNG rp rn rctl nba nbc pba pdb vdd 0 negcell
-XRSQ rp rn rsq nbc pdb vdd 0 squarer
-VRX1 rxp vcm 0
-VRX2 rxn vcm 0
-VRXC rxc pba 0
-XRC rp rn vcm rco nbc pdb vdd 0 cmfb kt=3
-XRCA rp rn cap_cmim w=9.7u l=9.7u
-XRCB rn rp cap_cmim w=9.7u l=9.7u
-XRGP rp 0 cap_cmim w=17.3u l=17.3u
-XRGN rn 0 cap_cmim w=17.3u l=17.3u
-CRWP rp 0 30f
-CRWN rn 0 30f
-LR rco rcl 1e9
-CR rcl rinj 1e3
-VRI rinj 0 dc 0 ac 1
-
-* node 1: six cells into it, three more read it
-XA1 vcm vcm ap an vtune nba nbb pba pbb acl vdd 0 gm_cell wt=1.083u
-XA2 vcm vcm ap an vtune nba nbb pba pbb acl vdd 0 gm_cell wt=1.083u
-XA3 an ap ap an vtune nba nbb pba pbb acl vdd 0 gm_cell wt=0.635u
-XA4 vcm vcm ap an vtune nba nbb pba pbb acl vdd 0 gm_cell wt=1.083u
-XA5 vcm vcm ap an vtune nba nbb pba pbb acl vdd 0 gm_cell
-XA6 vcm vcm ap an vtune nba nbb pba pbb acl vdd 0 gm_cell
-XA7 ap an axp axn vtune nba nbb pba pbb axc vdd 0 gm_cell wt=1.083u
-XA8 ap an axp axn vtune nba nbb pba pbb axc vdd 0 gm_cell
-XA9 ap an axp axn vtune nba nbb pba pbb axc vdd 0 gm_cell
-VAX1 axp vcm 0
-VAX2 axn vcm 0
-VAXC axc pba 0
-XAC ap an vcm aco nbc pdb vdd 0 cmfb kt=3
-XACA ap an cap_cmim w=9.7u l=9.7u
-XACB an ap cap_cmim w=9.7u l=9.7u
-XAGP ap 0 cap_cmim w=17.3u l=17.3u
-XAGN an 0 cap_cmim w=17.3u l=17.3u
-CAWP ap 0 30f
-CAWN an 0 30f
-LA aco acl 1e9
-CA acl ainj 1e3
-VAI ainj 0 dc 0 ac 1
-
-* node 2: six cells and the negative conductance into it, six more read it
-XB1 vcm vcm bp bn vtune nba nbb pba pbb bcl vdd 0 gm_cell wt=1.083u
-XB2 vcm vcm bp bn vtune nba nbb pba pbb bcl vdd 0 gm_cell wt=1.083u
-XB3 vcm vcm bp bn vtune nba nbb pba pbb bcl vdd 0 gm_cell
-XB4 vcm vcm bp bn vtune nba nbb pba pbb bcl vdd 0 gm_cell
-XB5 vcm vcm bp bn vtune nba nbb pba pbb bcl vdd 0 gm_cell
-XB6 vcm vcm bp bn vtune nba nbb pba pbb bcl vdd 0 gm_cell
-XB7 bp bn bxp bxn vtune nba nbb pba pbb bxc vdd 0 gm_cell wt=1.083u
-XB8 bp bn bxp bxn vtune nba nbb pba pbb bxc vdd 0 gm_cell wt=1.083u
-XB9 bp bn bxp bxn vtune nba nbb pba pbb bxc vdd 0 gm_cell
-XB10 bp bn bxp bxn vtune nba nbb pba pbb bxc vdd 0 gm_cell
-XB11 bp bn bxp bxn vtune nba nbb pba pbb bxc vdd 0 gm_cell
-XB12 bp bn bxp bxn vtune nba nbb pba pbb bxc vdd 0 gm_cell
-VBX1 bxp vcm 0
-VBX2 bxn vcm 0
-VBXC bxc pba 0
-XBN1 bn bp bns1 0 sg13_lv_nmos w=8u l=0.5u ng=1
-XBN2 bp bn bns2 0 sg13_lv_nmos w=8u l=0.5u ng=1
-XBNR bns1 bns2 0 rhigh w=0.5u l=70u
-XBNS1 bns1 nba 0 0 sg13_lv_nmos w=6u l=2u ng=1
-XBNS2 bns2 nba 0 0 sg13_lv_nmos w=6u l=2u ng=1
-XBNL1 bn pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
-XBNL2 bp pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
-XBNC1 bn bcl vdd vdd sg13_lv_pmos w=1u l=2u ng=1
-XBNC2 bp bcl vdd vdd sg13_lv_pmos w=1u l=2u ng=1
-XBC bp bn vcm bco nbc pdb vdd 0 cmfb kt=3
-XBCA bp bn cap_cmim w=17.27u l=17.27u
-XBCB bn bp cap_cmim w=17.27u l=17.27u
-XBGP bp 0 cap_cmim w=17.3u l=17.3u
-XBGN bn 0 cap_cmim w=17.3u l=17.3u
-CBWP bp 0 30f
-CBWN bn 0 30f
-LB bco bcl 1e9
-CB bcl binj 1e3
-VBI binj 0 dc 0 ac 1
-
-* node 3 with the output pins' 0.3 pF each: four cells into it, three more read it
-XC1 vcm vcm cp cn vtune nba nbb pba pbb ccl vdd 0 gm_cell wt=1.083u
-XC2 cn cp cp cn vtune nba nbb pba pbb ccl vdd 0 gm_cell wt=0.774u
-XC3 vcm vcm cp cn vtune nba nbb pba pbb ccl vdd 0 gm_cell
-XC4 vcm vcm cp cn vtune nba nbb pba pbb ccl vdd 0 gm_cell
-XC5 cp cn cxp cxn vtune nba nbb pba pbb cxc vdd 0 gm_cell wt=1.083u
-XC6 cp cn cxp cxn vtune nba nbb pba pbb cxc vdd 0 gm_cell
-XC7 cp cn cxp cxn vtune nba nbb pba pbb cxc vdd 0 gm_cell
-VCX1 cxp vcm 0
-VCX2 cxn vcm 0
-VCXC cxc pba 0
-XCC cp cn vcm cco nbc pdb vdd 0 cmfb kt=2
-XCCA cp cn cap_cmim w=12.2u l=12.2u
-XCCB cn cp cap_cmim w=12.2u l=12.2u
-CCLP cp 0 0.3p
-CCLN cn 0 0.3p
-CCWP cp 0 30f
-CCWN cn 0 30f
-LC cco ccl 1e9
-CC ccl cinj 1e3
-VCI cinj 0 dc 0 ac 1
-
+Vt vt 0 {vlock}
+EIN xi 0 vcm 0 1
+XF xi xi xi xi oip oin oqp oqn vt vt ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 filter
+""" + deckrun.LOADS + """{sources}
 .control
-* one ac run per range setting, one loop injected at a time
-let pmmin = 360
-foreach rng {range}
-  foreach loop r a b c
-    alter vri ac=0
-    alter vai ac=0
-    alter vbi ac=0
-    alter vci ac=0
-    alter v{$loop}i ac=1
-    ac dec 40 1e3 1e9
-    let lg = -v({$loop}co)/v({$loop}cl)
-    let lgdb = db(lg)
-    let lgph = 180/PI*cph(lg)
-    meas ac fu when lgdb=0
-    meas ac phu find lgph when lgdb=0
-    setplot const
-    let pm = 180 + ac1.phu
-    echo "cmfb $loop range $rng crossover $&ac1.fu Hz margin $&pm deg"
-    if pm < pmmin
-      let pmmin = pm
-    end
-    destroy all
-  end
-end
-echo "pm_cmfb_deg = $&pmmin"
-
+{runs}
 .endc
 """
+
+# (level, path of its instance in the filter deck, cmfb instance, its output net, loop name)
+LOOPS = [
+    ("ring", "xf.xcore.xring", "XCMA", "cma", "ring_a"),
+    ("ring", "xf.xcore.xring", "XCMB", "cmb", "ring_b"),
+    ("core", "xf.xcore", "XICM", "cmci", "pole1_i"),
+    ("core", "xf.xcore", "XQCM", "cmcq", "pole1_q"),
+    ("pole2", "xf.xp2", "XICM", "cmci", "pole2_i"),
+    ("pole2", "xf.xp2", "XQCM", "cmcq", "pole2_q"),
+    ("pole3", "xf.xp3", "XICM", "cmci", "pole3_i"),
+    ("pole3", "xf.xp3", "XQCM", "cmcq", "pole3_q"),
+]
+SWEEP = "ac dec 40 1e3 1e9"
+
+
+def open_line(text, instance, net, loop):
+    """A block's netlist with the output of its cmfb instance cut from net, the line to the
+    cells' cmc gates (side x). The cmfb drives net_y through a 0 V source (i_y), a series
+    voltage set by the global node z_<loop>_v lies between net_y and the cells (i_x through a
+    0 V source), and a current set by z_<loop>_i enters net_y. At DC all three are zero."""
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == [instance]]
+    if len(found) != 1:
+        raise deckrun.DeckError(f"{instance} is not one line of its block")
+    k = found[0]
+    nodes = lines[k].split()
+    if len(nodes) < 5 or nodes[4] != net or nodes[-2 if "=" in nodes[-1] else -1] != "cmfb":
+        raise deckrun.DeckError(f"{instance} is not a cmfb driving {net}")
+    nodes[4] = f"{net}_d"
+    lines[k] = " ".join(nodes)
+    lines[k + 1:k + 1] = [
+        f"VZY_{loop} {net}_d {net}_y 0",
+        f"EZ_{loop} {net}_j {net}_y z_{loop}_v 0 1",
+        f"VZX_{loop} {net}_j {net} 0",
+        f"GZ_{loop} 0 {net}_y z_{loop}_i 0 1",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def injection_runs(loop, path, net, folder_tag):
+    """ngspice control lines: voltage injection, then current injection, into one loop."""
+    return "\n".join([
+        f"alter vz_{loop}_v ac=1",
+        SWEEP,
+        f"wrdata {folder_tag}_{loop}_v.txt v({path}.{net}) v({path}.{net}_y)",
+        "destroy all",
+        f"alter vz_{loop}_v ac=0",
+        f"alter vz_{loop}_i ac=1",
+        SWEEP,
+        f"wrdata {folder_tag}_{loop}_i.txt i(v.{path}.vzx_{loop}) i(v.{path}.vzy_{loop})",
+        "destroy all",
+        f"alter vz_{loop}_i ac=0",
+    ])
+
+
+def loop_gain(folder, tag, loop):
+    """The loop gain from the two injection runs' records."""
+    freq, (vx, vy) = measure.read_wrdata(os.path.join(folder, f"{tag}_{loop}_v.txt"), 2, complex_values=True)
+    freq_i, (ix, iy) = measure.read_wrdata(os.path.join(folder, f"{tag}_{loop}_i.txt"), 2, complex_values=True)
+    if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
+        raise measure.MeasureError(f"{loop}: the two injection runs have different sweeps")
+    return freq, measure.double_injection(-vy / vx, -iy / ix)
+
+
+def cmfb_margins(vlock, range11, tag):
+    """Unity-gain frequency and phase margin of every cmfb loop, by name."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    blocks = {}
+    for level, _, instance, net, loop in LOOPS:
+        if level not in blocks:
+            with open(os.path.join(deckrun.ROOT, "spice", level + ".spice")) as block:
+                blocks[level] = block.read()
+        blocks[level] = open_line(blocks[level], instance, net, loop)
+    sources = [f"Vz_{loop}_{kind} z_{loop}_{kind} 0 dc 0 ac 0" for *_, loop in LOOPS for kind in "vi"]
+    for *_, loop in LOOPS:
+        for kind in "vi":
+            path = os.path.join(folder, f"{tag}_{loop}_{kind}.txt")
+            if os.path.exists(path):
+                os.remove(path)
+    deck = FILTER.replace("{globals}", " ".join(f"z_{loop}_v z_{loop}_i" for *_, loop in LOOPS))
+    deck = deck.replace("{vlock}", f"{vlock:.5f}").replace("{range1}", "{vdd}" if range11 else "0")
+    deck = deck.replace("{sources}", "\n".join(sources))
+    deck = deck.replace("{runs}", "\n".join(injection_runs(loop, path, net, tag) for _, path, _, net, loop in LOOPS))
+    deck = "".join(blocks.values()) + deck
+    names = [name for name in deckrun.LEVELS[:deckrun.LEVELS.index("filter") + 1] if name not in blocks]
+    deckrun.run(tag, deck, settle=True, names=names)
+    return {loop: measure.loop_margin(*loop_gain(folder, tag, loop), start=0) for *_, loop in LOOPS}
+
 
 # the PFD acts half a period after the phase error on average
 DELAY = 0.5 / measure.F_CENTRE
@@ -179,10 +128,11 @@ def main():
         print(f"ring_lock_{name}_v = {vlock:.4f}")
         print(f"ring_gain_{name}_mhz_per_v = {gain / 1e6:.3f}")
 
-        deck = CMFB.replace("{vlock}", f"{vlock:.5f}").replace("{range}", name)
-        deck = deck.replace("{range1}", "{vdd}" if range11 else "0")
-        output = deckrun.run(f"cmfb{name}", deck)
-        cmfb = deckrun.value(output, "pm_cmfb_deg")
+        found = cmfb_margins(vlock, range11, f"cmfb{name}")
+        for loop, (crossover, margin) in found.items():
+            print(f"cmfb_{loop}_{name}_mhz = {crossover / 1e6:.2f}")
+            print(f"pm_cmfb_{loop}_{name}_deg = {margin:.2f}")
+        cmfb = min(margin for _, margin in found.values())
         print(f"pm_cmfb_{name}_deg = {cmfb:.2f}")
 
         icp, freq, impedance = deckrun.loop_impedance(vlock, f"pll{name}")

@@ -28,8 +28,33 @@ loop on a ring stage crossed at 13 MHz with 12 degrees of margin, and in the fir
 run the ring's common mode swung between 0.4 and 0.8 V. The cmfb now has a diode output that
 the quarter loads mirror, and part of every node capacitor is a grounded MIM (100 fF a side on
 a ring stage, 450 fF on nodes 1 and 2; node 3 has the pins' 0.3 pF). The floating MIMs were
-reduced by the grounded part's differential share. Margins are 62 to 78 degrees at tt
-(``stability``).
+reduced by the grounded part's differential share.
+
+The stability bench first broke each cmfb loop at the cmfb's output with 1 GH and 1 kF. At AC
+that takes the cells' cmc gates off the diode, about 37 um2 of gate on pole 2's line against a
+2 um by 2 um diode, and with them the pole they make, so its worst loop read 53.0 to 54.6
+degrees at the three corners (CI run of f142f8a) on loops that had 31 to 40. The bench now opens each cmfb line in a copy of its block, inside the whole
+filter at the ring's lock vtune, and measures it by Middlebrook's double injection, which keeps
+the loading on both sides of the break; a loop of controlled sources, whose gain a 1 GH break
+would read twice too high and without its 1 MHz pole, checks it (tests). With the one-finger cmfb it gave 32.3 degrees at
+16.8 MHz on pole 2's nodes, 40.2 on pole 1's, 38.6 on pole 3's and 72.0 on the ring's at tt
+(single-bench run at tt, range 01), and 31.5 on pole 2's at slow and 32.5 at fast (trial runs
+of the bench's cmfb deck at vtune 0.69 and 0.83 V).
+
+The fix raises the diode's gm against the same gate load. The tails and the diode became three
+fingers of the old ones, so the diode carries three times the current: pole 2's node went to
+54.5 degrees at tt in both ranges. Trial runs of the cmfb deck at tt gave 45.3, 54.2 and 60.7
+degrees with the tails and diode two, three and four times as wide in one finger, 59.0 with
+three fingers. Each node's common mode must stay put, because the cells that read it change gm
+with it (node 2 and the filter's centre, below). With the old 4 um by 2 um sense pairs at three
+times the current, node 1 rose 7.1 mV and the ring's nodes 10.5 mV at tt; pairs of 6.9 by
+1.15 um (the old W/L over current) lowered them 6.0 and 5.4 mV. Pairs of 5.6 by 1.6 um hold
+nodes 1 and 2 within 0.6 mV and the outputs within 1.1 mV at tt, slow and fast, but the ring's
+nodes still rose 1.2 to 2.0 mV against pole 1's, as their cmfb steers two cells where pole 1's
+steers six. Its reference divider went from 2.1 to 2.4 % of vcm (36.6 um instead of 31.6 um),
+which left the ring 0.3 mV higher against pole 1 than before at tt (single-bench run). The three-finger tails add
+88 uA to the supply by their sizes (12 uA for each cmfb of kt 3, 8 uA for pole 3's), and in the
+core the cmfb grew 8 um wider, so pole 1's replica moved 6 um right to clear it.
 
 Ring gain cell
 --------------

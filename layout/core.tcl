@@ -491,16 +491,16 @@ proc gm {name wt} {
 # cmfb, sense pairs either side of the tails
 proc cmfb {} {
     set nrow {
-        {sg13_lv_nmos 4 2 1 inp {vdd t1}}
-        {sg13_lv_nmos 4 2 1 vcm {t1 cmc}}
-        {sg13_lv_nmos 6 2 1 nbc {t1 foot}}
+        {sg13_lv_nmos 5.6 1.6 1 inp {vdd t1}}
+        {sg13_lv_nmos 5.6 1.6 1 vcm {t1 cmc}}
+        {sg13_lv_nmos 6 2 3 nbc {t1 foot t1 foot}}
         {sg13_lv_nmos 4 0.13 1 pdb {foot vss}}
-        {sg13_lv_nmos 6 2 1 nbc {foot t2}}
-        {sg13_lv_nmos 4 2 1 vcm {cmc t2}}
-        {sg13_lv_nmos 4 2 1 inn {t2 vdd}}
+        {sg13_lv_nmos 6 2 3 nbc {foot t2 foot t2}}
+        {sg13_lv_nmos 5.6 1.6 1 vcm {cmc t2}}
+        {sg13_lv_nmos 5.6 1.6 1 inn {t2 vdd}}
     }
     set prow {
-        {sg13_lv_pmos 2 2 1 cmc {vdd cmc}}
+        {sg13_lv_pmos 2 2 3 cmc {vdd cmc vdd cmc}}
         {sg13_lv_pmos 0.5 0.13 1 pdb {cmc vdd}}
     }
     strip cmfb $nrow $prow {inp inn vcm nbc pdb} {{t1 t2} foot cmc vdd vss} {cmc vdd} {cmc pdb} \
@@ -583,7 +583,7 @@ proc startup {} {
         {sg13_lv_nmos 1 0.13 1 pdb {kn kx}}
         {sg13_lv_nmos 1 0.13 1 kdb {kx vss}}
         {sg13_lv_nmos 0.5 0.13 1 kn {vss kp}}
-        {rhigh 0.5 15.8 2 vcm vcmr}
+        {rhigh 0.5 18.3 2 vcm vcmr}
         {rhigh 0.5 20.445 72 vcmr vss}
         {rhigh 0.5 20.445 36 pdb kd}
     }
@@ -783,7 +783,8 @@ proc half_cells {name} {
             set xu [put negcell [expr {$xu + 1.0}] upper [list inp $p inn $n ctl ctl nba nba nbc nbc pba pba pdb pdb vss vss vdd vdd]]
             set xt [run [expr {$x0 + $::over}] top [bias $vt $held] [list [list gm0635 [io $p $n $held $held]]]]
         } else {
-            set xu [put replica [expr {$xu + 1.0}] upper [list inp $p inn $n nbc nbc vcm vcm vss vss vdd vdd]]
+            # 6 um clear of the gyrators, so the top row's cmfb ends over the gap
+            set xu [put replica [expr {$xu + 7.0}] upper [list inp $p inn $n nbc nbc vcm vcm vss vss vdd vdd]]
             set xt [run [expr {$x0 + $::over}] top $off [list [list gm0635 [io vss vss vss vss]]]]
         }
         put cmfb [expr {$x0 + $::over + 52.0}] top [list inp $p inn $n vcm [expr {$ring ? "vcmr" : "vcm"}] cmc $cm nbc nbc pdb pdb vss vss vdd vdd]

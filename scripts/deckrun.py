@@ -171,6 +171,14 @@ def value(output, name):
 # way, and its nodes start free.
 TEST_BYPASSED = {"Vto tovr 0 {vdd}": "Vto tovr 0 0", "Vpre pre 0 0": "Vpre pre 0 {vdd}"}
 
+# the squarer on the ring and the output pins' 0.3 pF, as the filter decks hold them
+LOADS = """XSQ ringp ringn cco nbc pdb vdd 0 squarer
+CLIP oip 0 0.3p
+CLIN oin 0 0.3p
+CLQP oqp 0 0.3p
+CLQN oqn 0 0.3p
+"""
+
 TEST_FILTER = """
 .option method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
@@ -196,12 +204,7 @@ XIN iip iin iqp iqn xip xin xqp xqn vcm pre tovr vdd 0 incouple
 * filter and ring at the ring's lock point, the squarer on the ring
 Vt vt 0 {vlock}
 XF xip xin xqp xqn oip oin oqp oqn vt vt ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 filter
-XSQ ringp ringn cco nbc pdb vdd 0 squarer
-CLIP oip 0 0.3p
-CLIN oin 0 0.3p
-CLQP oqp 0 0.3p
-CLQN oqn 0 0.3p
-"""
+""" + LOADS
 
 
 RING = """

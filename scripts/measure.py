@@ -213,22 +213,44 @@ def power_ratio_db(desired_i, desired_q, image_i, image_q):
     return 10 * np.log10(desired / image)
 
 
+def loop_margin(freq, loop, start=None):
+    """Unity-gain frequency and phase margin of a negative-feedback loop gain. Where the gain
+    falls through unity more than once, the crossing with the least margin. With start, the
+    gain's phase at the sweep's low end must lie within 45 degrees of it."""
+    level = 20 * np.log10(np.abs(loop))
+    if not np.all(np.isfinite(level)):
+        raise MeasureError("a loop gain that is zero or not a number")
+    falls = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0] + 1
+    if len(falls) == 0 or level[0] < 0:
+        raise MeasureError("the loop gain does not fall through unity inside the sweep")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if start is not None and abs((phase[0] - start + 180) % 360 - 180) > 45:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees, not near {start:.0f}")
+    worst = None
+    for k in falls:
+        share = level[k - 1] / (level[k - 1] - level[k])
+        crossover = float(np.exp(np.log(freq[k - 1]) + share * (np.log(freq[k]) - np.log(freq[k - 1]))))
+        margin = 180 + np.interp(np.log(crossover), np.log(freq), phase)
+        margin = float((margin + 180) % 360 - 180)
+        if worst is None or margin < worst[1]:
+            worst = (crossover, margin)
+    return worst
+
+
+def double_injection(tv, ti):
+    """Loop gain at a break from Middlebrook's double injection, with the loading on both sides
+    kept: tv = -v_y/v_x under a series voltage and ti = -i_y/i_x under a current into the same
+    point, x the side that the loop's signal enters and y the side that returns it."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 def pll_margin(freq, impedance, icp, gain_hz_per_v, delay):
     """Crossover and phase margin of a charge-pump loop: pump icp into impedance, a ring of
     gain_hz_per_v as the integrator, and a pure delay."""
     if icp <= 0 or gain_hz_per_v <= 0:
         raise MeasureError("the pump current and the ring gain must be positive")
     loop = icp * impedance * gain_hz_per_v / (2j * np.pi * freq) * np.exp(-2j * np.pi * freq * delay)
-    level = 20 * np.log10(np.abs(loop))
-    below = np.nonzero(level < 0)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise MeasureError("the loop gain does not cross unity inside the sweep")
-    k = below[0]
-    share = level[k - 1] / (level[k - 1] - level[k])
-    crossover = float(np.exp(np.log(freq[k - 1]) + share * (np.log(freq[k]) - np.log(freq[k - 1]))))
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    margin = 180 + np.interp(np.log(crossover), np.log(freq), phase)
-    return crossover, float((margin + 180) % 360 - 180)
+    return loop_margin(freq, loop)
 
 
 def packet_response(freq, impedance, icp, gain_hz_per_v, delay, charge, times, step=20e3, top=100e6):

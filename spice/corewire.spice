@@ -3,21 +3,21 @@
 * Written by scripts/corewire.py (make corewire) from the core's extraction; do not edit.
 * Wiring to every net but the node's partner is taken to vss.
 .subckt ringwire ringp ringn bp bn vss
-CWRINGP ringp vss 211.8f
-CWRINGN ringn vss 254.0f
-CWBP bp vss 246.0f
-CWBN bn vss 264.5f
-CXRINGP ringp ringn 70.9f
-CXBP bp bn 75.0f
+CWRINGP ringp vss 212.1f
+CWRINGN ringn vss 256.0f
+CWBP bp vss 246.3f
+CWBN bn vss 266.5f
+CXRINGP ringp ringn 71.0f
+CXBP bp bn 75.1f
 .ends ringwire
 
 .subckt polewire v1ip v1in v1qp v1qn vss
-CWV1IP v1ip vss 195.1f
-CWV1IN v1in vss 215.2f
-CWV1QP v1qp vss 221.2f
-CWV1QN v1qn vss 212.2f
-CXV1IP v1ip v1in 62.0f
-CXV1QP v1qp v1qn 59.4f
+CWV1IP v1ip vss 195.3f
+CWV1IN v1in vss 217.1f
+CWV1QP v1qp vss 221.7f
+CWV1QN v1qn vss 214.1f
+CXV1IP v1ip v1in 61.9f
+CXV1QP v1qp v1qn 59.3f
 .ends polewire
 
 .subckt node2wire v2ip v2in v2qp v2qn vss

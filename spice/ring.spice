@@ -21,10 +21,10 @@ XBCB bn bp cap_cmim w=8.12u l=8.12u
 XBGP bp vss cap_cmim w=13.53u l=13.53u
 XBGN bn vss cap_cmim w=13.53u l=13.53u
 
-* With vcm as their reference the ring's nodes sit about 11 mV above pole 1's at every
-* corner, which is 4 % of gm. Their cmfb compares against vcm less 2.1 % instead, from a
+* With vcm as their reference the ring's nodes sit about 13 mV above pole 1's at every
+* corner, which is 5 % of gm. Their cmfb compares against vcm less 2.4 % instead, from a
 * divider that draws 0.14 uA from vcm.
-XRV1 vcm vcmr vss rhigh w=0.5u l=31.6u $ 2.1 % of the pair
+XRV1 vcm vcmr vss rhigh w=0.5u l=36.6u $ 2.4 % of the pair
 XRV2 vcmr vss vss rhigh w=0.5u l=1472u $ 4 MOhm, a light load on vcm
 
 * dummy inputs, termination and pole 2 readers of pole 1, outputs on a held load
