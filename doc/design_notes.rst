@@ -52,9 +52,12 @@ times the current, node 1 rose 7.1 mV and the ring's nodes 10.5 mV at tt; pairs 
 nodes 1 and 2 within 0.6 mV and the outputs within 1.1 mV at tt, slow and fast, but the ring's
 nodes still rose 1.2 to 2.0 mV against pole 1's, as their cmfb steers two cells where pole 1's
 steers six. Its reference divider went from 2.1 to 2.4 % of vcm (36.6 um instead of 31.6 um),
-which left the ring 0.3 mV higher against pole 1 than before at tt (single-bench run). The three-finger tails add
-88 uA to the supply by their sizes (12 uA for each cmfb of kt 3, 8 uA for pole 3's), and in the
-core the cmfb grew 8 um wider, so pole 1's replica moved 6 um right to clear it.
+which left the ring 0.3 mV higher against pole 1 than before at tt (single-bench run). The three-finger tails raised
+the enabled supply current from 0.647 to 0.755 mA at tt and from 0.713 to 0.825 mA at fast
+(system, CI runs of f142f8a and bf03b6d), and in the core the cmfb grew 8 um wider, so pole 1's
+replica moved 6 um right to clear it. On the extracted core core_fc moved from 4.003, 3.965 and
+4.041 MHz to 4.011, 3.963 and 4.046 MHz at tt, slow and fast, and tracking from 0.42, 0.76 and
+1.98 % to 0.57, 0.77 and 2.10 %.
 
 Ring gain cell
 --------------
@@ -731,8 +734,8 @@ corewire`` from the extraction). core.toml runs core_fc on the extracted core it
 stand-in left out. Giving the core its layout key in allif.toml, so that every bench runs the
 extracted core, would cost each whole-macro run about twice its time.
 
-On the extraction, with poles 2 and 3 as schematics, the filter's centre is 4.003 MHz at tt,
-3.965 MHz at slow and 4.041 MHz at fast (core_fc in the CI run of 2f730b0). Slow misses the window by 0.1 %. The
+On the extraction, with poles 2 and 3 as schematics, the filter's centre is 4.011 MHz at tt,
+3.963 MHz at slow and 4.046 MHz at fast (core_fc in the CI run of bf03b6d). Slow misses the window by 0.15 %. The
 extracted ring runs 2.5 % faster than the schematic ring with the same node wiring at the same
 vtune (4.092 against 3.990 MHz at 0.7512 V, tt), and 2.3 % faster with no wiring on either
 (5.713 against 5.583 MHz), so the difference lies in the devices. The junction areas are not
@@ -740,8 +743,8 @@ the cause: the drawn ones equal those that the kit's model computes for the sche
 which the pairs' shared drains confirm (3.04 pF for each pair side in both). We have not traced
 the rest. The corners add to it: the wiring, a quarter of each node, does not follow the MIM
 corners as nodes 2 and 3 do, so the filter moves further than the ring at the cap corners. The
-tracking bench, on the schematic with the extracted wiring, gives 0.42 % at tt, 0.76 % at slow
-and 1.98 % at fast, where it was 0.55 % with the small estimates. Less wiring in the tiles is the
+tracking bench, on the schematic with the extracted wiring, gives 0.57 % at tt, 0.77 % at slow
+and 2.10 % at fast (CI run of bf03b6d), where it was 0.55 % with the small estimates. Less wiring in the tiles is the
 fix for both.
 
 At slow every trial operating point of core_fc's filter deck failed gmin and source stepping,

@@ -23,7 +23,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - The 0.3 pF pin load on each output adds 0.15 pF to C3 and moves the centre 3.5 % low.
      - high
      - The pin load is part of C3; the node 3 MIM is sized with it.
-     - ``system`` bench with the pin loads, ``fc_mhz`` at every corner: 4.098, 4.059 and 4.135 MHz at tt, slow and fast (CI run of 2f730b0, schematic core).
+     - ``system`` bench with the pin loads, ``fc_mhz`` at every corner: 4.105, 4.056 and 4.139 MHz at tt, slow and fast (CI run of bf03b6d, schematic core).
    * - R2
      - A 16 MHz ring cannot track the filter's g/C.
      - high
@@ -45,20 +45,24 @@ schematic (transistors with junction areas and estimated wire loads), with the r
        0.49 to 0.71 uA, 120 kOhm, 30 pF and 0.6 pF, and 500 kOhm from the ring's vtune to the
        filter's triode gates.
      - ``stability`` bench: ring gain, pump current, crossover and margin at ranges 01 and 11
-       (tuning loop 56 to 59 degrees over corners and ranges, crossover 151 to 239 kHz, by AC
+       (tuning loop 56.5 to 59.9 degrees over corners and ranges, crossover 144 to 224 kHz in the CI run of bf03b6d, by AC
        with the filter loading both vtune nodes); ``pllstep`` fits the loop model to a charge
        packet in transient (gain scale 0.95 and 59.6 degrees at tt).
    * - R5
      - The cmfb loops had no dominant pole.
      - high
      - Diode-output cmfb mirrored by a quarter of each load, and part of every node capacitor
-       placed as grounded MIM, which takes the dominant pole.
-     - ``stability`` bench, every cmfb at ranges 01 and 11 (cmfb loops 54.8 to 60.9 degrees at the three corners and both ranges).
+       placed as grounded MIM, which takes the dominant pole; the tails and the diode are three
+       fingers, for the diode's gm against the cells' cmc gates on its line.
+     - ``stability`` bench, every cmfb line opened inside the whole filter and measured by
+       double injection at ranges 01 and 11 (pole 2's nodes 53.9 to 55.5 degrees, pole 1's 61.1
+       to 63.7, pole 3's 58.4 to 62.7 and the ring's 79.8 to 80.9 at the three corners and both
+       ranges, CI run of bf03b6d).
    * - R6
      - The input common mode and cmfb offsets move the triode overdrive.
      - high
      - AC-coupled inputs onto vcm (2 pF, 1.6 MOhm, bypassed during pre); cmfb sense pairs
-       of 8 um2.
+       of 9 um2.
      - ``imrr`` bench with I pins at 0.3 V and Q pins at 0.9 V (worst sample 25.8 dB at tt and 25.9 dB at fast).
    * - R7
      - Node losses cost up to 3 dB at the centre and erode rej10.
@@ -185,17 +189,17 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - The drawn core's common triode array puts 70 to 310 fF on each triode end, the extracted ring stops, and the core is 0.154 mm2.
      - high
      - Node tiles with each triode device inside its cell, in two halves (the ring's and pole 1's) drawn by the same steps and placed mirrored; every device, column and track at a coordinate given in the script.
-     - ``signoff run signoff/core.toml``: DRC clean, LVS match, the layout fault caught by LVS; core_fc on the extracted core 4.003, 3.965 and 4.041 MHz at tt, slow and fast (slow 0.12 % outside the window, fc_core pending); the core is 0.111 mm2 (layout pending).
+     - ``signoff run signoff/core.toml``: DRC clean, LVS match, the layout fault caught by LVS; core_fc on the extracted core 4.011, 3.963 and 4.046 MHz at tt, slow and fast (CI run of bf03b6d; slow 0.15 % outside the window, fc_core pending); the core is 0.111 mm2 (layout pending).
    * - R26
      - The schematic ring stops with 100 fF added at each triode end.
      - high
      - The negative cell's pair is 2/0.5 um with a 0.5/1 um triode, and its detector drives ctl through its own diodes and a mirror, so ctl reaches 0.91 to 0.95 V with no swing.
-     - ``ringcheck`` rows ring_alive_100f (0 dead points with 100 fF on every triode end at every corner) and ring_reserve (5.28, 5.73 and 4.53 uS at the lock at tt, slow and fast).
+     - ``ringcheck`` rows ring_alive_100f (0 dead points with 100 fF on every triode end at every corner) and ring_reserve (5.31, 5.79 and 4.54 uS at the lock at tt, slow and fast, CI run of bf03b6d).
    * - R27
      - Wire estimates inside drawn cells, and a unit B triode 0.127 um wide, cannot be drawn.
      - high
      - Unit B's triode is one device of unit A's W/L over five, at least 0.15 um wide on the 10 nm grid. No drawn cell holds a wire estimate; the extracted wiring of the core's nodes stands at the filter level for the schematic-level benches (spice/corewire.spice, from ``make corewire``), and pole 2 and 3 hold their own estimates.
-     - ``stability`` at slow 55.66 and at fast 56.86 degrees, ``ota_gm`` at slow gm_lin_r11 1.62 %, ``imrr11`` at slow 27.68 and 27.88 dB in two samples (single-bench runs of commit 72993cb); LVS match in core.toml; ``tracking`` with the extracted wiring 0.42, 0.76 and 1.98 % at tt, slow and fast (fast pending).
+     - ``stability`` at slow 53.92 and at fast 54.59 degrees, ``ota_gm`` at slow gm_lin_r11 1.62 %, ``imrr11`` at slow 29.19 dB in the worst of four samples; LVS match in core.toml; ``tracking`` with the extracted wiring 0.57, 0.77 and 2.10 % at tt, slow and fast (fast pending) (CI run of bf03b6d).
    * - R28
      - Rejection at 10.092 MHz is 22.35 dB at tt and 21.67 dB at fast, under 0.5 dB of margin.
      - high
@@ -236,3 +240,8 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - high
      - At most 20 fF of drawn wiring on each triode end; the negative cells' reserve covers 100 fF.
      - ``ringcheck`` reserve and ring_alive_100f; core_fc prints the triode ends' wiring from the extraction, at most 5.63 fF of 128 ends.
+   * - R36
+     - Breaking each cmfb with 1 GH and 1 kF took its cmc gate load off; loops read 54 degrees had 31 to 40.
+     - high
+     - Double injection inside the whole filter; three-finger cmfb tails and diode.
+     - Rows stability and stability_pole2.
