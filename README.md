@@ -143,8 +143,10 @@ ngspice's transient one fails (design notes, operating points at slow).
 ## Run times
 
 The whole `.ci/run` of commit bf03b6d, on a clean clone with an empty HOME under
-/usr/bin/time, took 77.5 minutes on 8 cores and 492 minutes of CPU (user and system). Those of
-f142f8a and 741d914 took 70.7 and 70.2 minutes and 481 and 476 CPU minutes; bf03b6d measures
+/usr/bin/time, took 77.5 minutes on 8 cores and 492 minutes of CPU (user and system). The run of
+cdac0b3, which changed documents and a time-out only, gave the same figures in 67.8 minutes and
+416 CPU minutes. Those of f142f8a and 741d914 took 70.7 and 70.2
+minutes and 481 and 476 CPU minutes; bf03b6d measures
 every cmfb loop inside the whole filter, which costs the stability bench about 5 to 6 CPU minutes a
 corner more. All are far above the 180 CPU minutes aimed at, so on a 2-core machine a run would
 not fit CI's 120 minutes. The table gives the CPU minutes a corner of single-bench runs on this
