@@ -31,12 +31,7 @@ RIN ins xin 1k
 RQP qps xqp 1k
 RQN qns xqn 1k
 XF xip xin xqp xqn oip oin oqp oqn vt vt ringp ringn nba nbb pba pbb nbc vcm pd pdb vdd 0 filter
-XSQ ringp ringn cco nbc pdb vdd 0 squarer
-CLIP oip 0 0.3p
-CLIN oin 0 0.3p
-CLQP oqp 0 0.3p
-CLQN oqn 0 0.3p
-.control
+""" + deckrun.LOADS + """.control
 foreach vt {points}
   alter vt dc=$vt
   ac lin 321 0.5e6 8.5e6
