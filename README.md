@@ -143,9 +143,11 @@ ngspice's transient one fails (design notes, operating points at slow).
 ## Run times
 
 The whole `.ci/run` of commit bf03b6d, on a clean clone with an empty HOME under
-/usr/bin/time, took 77.5 minutes on 8 cores and 492 minutes of CPU (user and system). The run of
-cdac0b3, which changed documents and a time-out only, gave the same figures in 67.8 minutes and
-416 CPU minutes. Those of f142f8a and 741d914 took 70.7 and 70.2
+/usr/bin/time, took 77.5 minutes on 8 cores and 492 minutes of CPU (user and system). The runs of
+cdac0b3 (documents and a time-out) and bc2c3aa (the tracking deck's loads from deckrun, its text
+unchanged) gave the same figures in 67.8 and 56.3 minutes and 416 and 354 CPU minutes, still
+about twice the 180 CPU minutes aimed at; every bench's loaded wall time in them lay within the
+table's ranges. Those of f142f8a and 741d914 took 70.7 and 70.2
 minutes and 481 and 476 CPU minutes; bf03b6d measures
 every cmfb loop inside the whole filter, which costs the stability bench about 5 to 6 CPU minutes a
 corner more. All are far above the 180 CPU minutes aimed at, so on a 2-core machine a run would
