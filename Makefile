@@ -11,9 +11,12 @@ CROSSING_BENCHES := ota_gm bias pfd ringcheck tracking stability imrr
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing-%.$(corner))) \
 	$(CROSSINGS:%=crossing-pd.%)
 
+# the drawn core's supply and temperature crossings of tt, ss and ff that core.toml leaves out
+CORE_CROSSINGS := tt_cold_low tt_hot_low tt_cold_high ss_hot_low ss_cold_high ff_cold_low ff_hot_low ff_cold_high
+
 export TMPDIR ?= /tmp
 
-.PHONY: all build system test pytest signoff signoff-core logic pfdrtl layout layout-png corewire $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) clean
+.PHONY: all build system test pytest signoff signoff-core logic pfdrtl layout layout-png corewire $(BENCHES:%=bench-%) $(BENCHES:%=standin-%) crossings $(CROSSING_RUNS) core-crossings $(CORE_CROSSINGS:%=core-crossing-%) clean
 
 all: build
 
@@ -72,6 +75,14 @@ $(CROSSING_RUNS): crossing-%: build
 		--out build/crossings/$(basename $*)_$(subst .,,$(suffix $*)) -j 1 \
 		$(if $(filter imrr,$(basename $*)),--samples 2) \
 		2>&1 | tee build/crossings/$(basename $*)_$(subst .,,$(suffix $*)).log
+
+# the core's crossings, once, outside CI, each logged as above: make -j 4 core-crossings
+core-crossings: $(CORE_CROSSINGS:%=core-crossing-%)
+
+$(CORE_CROSSINGS:%=core-crossing-%): core-crossing-%: layout
+	mkdir -p build/crossings
+	signoff sim signoff/core_crossings.toml core_fc --corner $* --out build/crossings/core_$* -j 1 \
+		2>&1 | tee build/crossings/core_$*.log
 
 # core layout, or one block of it alone: make layout LAYOUT_TOP=negcell
 LAYOUT_TOP ?= core

@@ -1,6 +1,7 @@
 """Filter centre with the extracted core, tuned where the core's own ring runs at 4.092 MHz."""
 
 import os
+import re
 import sys
 import time
 
@@ -45,15 +46,31 @@ STOP = 8.3e-6
 RUNNING = 0.01
 
 # At slow every trial operating point of the extracted core failed gmin and source stepping,
-# with singular-matrix warnings at the junctions of its rhigh chains; 1 TOhm from every node to
-# ground lets them converge and is nothing beside the nodes' own impedance at 4 MHz.
-FILTER = ".option klu rshunt=1e12\n" + deckrun.TEST_FILTER + """.control
+# with singular-matrix warnings at the junctions of its rhigh chains, and with 1 TOhm from every
+# node to ground they still failed at tt and ss at -40 C with 1.08 and 1.32 V. 10 GOhm lets them
+# converge: it draws 60 pA from a node at 0.6 V and is nothing beside the nodes' own impedance
+# at 4 MHz (about 30 kOhm).
+FILTER = ".option klu rshunt=1e10\n" + deckrun.TEST_FILTER + """.control
 ac lin 321 0.5e6 8.5e6
 let hi = v(oip)-v(oin)
 let hq = v(oqp)-v(oqn)
 wrdata response.txt hi hq
 .endc
 """
+
+# The sign-off's extraction gives every transistor pre_layout=0, the kit's setting for a netlist
+# whose extraction holds the capacitance between each gate and its source and drain contacts, and
+# the kit's model then leaves that capacitance out of the device. Magic's rules for the kit
+# extract only the metal1 fringe to the gate: between the gates of pole 1's Q cell that reads
+# node 2 and their sources it gives 0.44 fF, where pre_layout=0 takes 3.8 fF out of the three
+# devices (and 2.4 fF to their drains; 0.57 V on gate and drain, 0.25 V on the source, tt). The
+# extracted ring ran 2.6 % faster than the same extraction at pre_layout=1 (4.068 against
+# 3.963 MHz at vtune 0.7512 V, tt). The bench therefore tunes and measures twice: on the
+# extraction as given (fc_mhz), and on a copy with every transistor at pre_layout=1, the kit's
+# gate capacitance before layout (fc_gatecap_mhz). The copy keeps Magic's fringe as well, so
+# it counts that part twice.
+PRE_LAYOUT = re.compile(r"\bpre_layout=0\b")
+MOS = re.compile(r"^X\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b", re.I | re.M)
 
 # first two vtunes of the lock search, around the schematic ring's lock points (0.69 to 0.83 V)
 START = (0.70, 0.85)
@@ -99,6 +116,25 @@ def filter_centre(vtune):
     return measure.centre_frequency(freq, measure.complex_response(hi, hq))
 
 
+def gate_charge(text):
+    """The extraction's text with every transistor at pre_layout=1, and the number changed. Each
+    transistor line must carry pre_layout=0 and nothing else may, or the copy would not be the
+    extraction with the kit's gate capacitance."""
+    devices = len(MOS.findall(text))
+    marked = len(PRE_LAYOUT.findall(text))
+    if devices == 0 or marked != devices:
+        raise measure.MeasureError(f"{devices} transistors and {marked} pre_layout=0 marks in the extraction, "
+                                   "which must be equal and not zero")
+    return PRE_LAYOUT.sub("pre_layout=1", text), devices
+
+
+def tuned_centre():
+    """Lock vtune of the ring and the filter's centre and width there, with SIGNOFF_NETLIST's core."""
+    vlock, _ = ringmeasure.lock_search(ring_tone, START, measure.F_CENTRE)
+    centre, width = filter_centre(vlock)
+    return vlock, centre, width
+
+
 def wiring():
     """The extraction's wiring on the triode ends and on the node pairs, printed."""
     path = os.environ.get("SIGNOFF_NETLIST")
@@ -126,13 +162,29 @@ def wiring():
 def main():
     wiring()
     start = time.monotonic()
-    vlock, _ = ringmeasure.lock_search(ring_tone, START, measure.F_CENTRE)
+    vlock, centre, width = tuned_centre()
     print(f"vtune_lock_v = {vlock:.4f}")
-    print(f"ring_seconds = {time.monotonic() - start:.0f}")
-
-    centre, width = filter_centre(vlock)
     print(f"fc_mhz = {centre / 1e6:.4f}")
     print(f"bw_mhz = {width / 1e6:.4f}")
+
+    # the same on a copy of the extraction at the kit's gate capacitance, in a folder of its own
+    folder = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "gatecap")
+    os.makedirs(folder, exist_ok=True)
+    try:
+        with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
+            text, devices = gate_charge(netlist.read())
+    except (KeyError, OSError) as err:
+        raise measure.MeasureError(f"the extraction cannot be read: {err}") from err
+    copy = os.path.join(folder, "cells.spice")
+    with open(copy, "w") as out:
+        out.write(text)
+    print(f"{devices} transistors at pre_layout=1 in {copy}")
+    os.environ["SIGNOFF_DIR"] = folder
+    os.environ["SIGNOFF_NETLIST"] = copy
+    vlock, centre, width = tuned_centre()
+    print(f"vtune_lock_gatecap_v = {vlock:.4f}")
+    print(f"fc_gatecap_mhz = {centre / 1e6:.4f}")
+    print(f"bw_gatecap_mhz = {width / 1e6:.4f}")
     print(f"bench_seconds = {time.monotonic() - start:.0f}")
 
 

@@ -22,13 +22,14 @@ XINL2 v2ip pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
 XINC1 v2in cmci vdd vdd sg13_lv_pmos w=1u l=2u ng=1 $ quarter load on the cmfb line
 XINC2 v2ip cmci vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 XICM v2ip v2in vcm cmci nbc pdb vdd vss cmfb kt=3
-* C2 less the devices' share, with a grounded part for the common-mode loop. The grounded part
-* is less the wiring that each rail's node 2 nets carry inside the drawn core (to the inputs of
-* pole 1's node 2 cells), 56 fF on the I rail and 100 fF on the Q rail as extracted.
-XICA v2ip v2in cap_cmim w=17.27u l=17.27u
-XICB v2in v2ip cap_cmim w=17.27u l=17.27u
-XIGP v2ip vss cap_cmim w=16.21u l=16.21u
-XIGN v2in vss cap_cmim w=16.21u l=16.21u
+* C2 less the devices' share and the wire estimate below, with a grounded part for the
+* common-mode loop. The grounded part is also less the wiring that each rail's node 2 nets carry
+* inside the drawn core (to the inputs of pole 1's node 2 cells), 56 fF on the I rail and 100 fF
+* on the Q rail as extracted.
+XICA v2ip v2in cap_cmim w=16.67u l=16.67u
+XICB v2in v2ip cap_cmim w=16.67u l=16.67u
+XIGP v2ip vss cap_cmim w=11.55u l=11.55u
+XIGN v2in vss cap_cmim w=11.55u l=11.55u
 
 * Q rail: +g V1, -g V3, gyrator +4 g_u VI
 XQ1 v1qp v1qn v2qp v2qn vtune nba nbb pba pbb cmcq vdd vss gm_cell wt=1.083u
@@ -47,14 +48,19 @@ XQNL2 v2qp pba vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1
 XQNC1 v2qn cmcq vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 XQNC2 v2qp cmcq vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 XQCM v2qp v2qn vcm cmcq nbc pdb vdd vss cmfb kt=3
-XQCA v2qp v2qn cap_cmim w=17.27u l=17.27u
-XQCB v2qn v2qp cap_cmim w=17.27u l=17.27u
-XQGP v2qp vss cap_cmim w=15.28u l=15.28u
-XQGN v2qn vss cap_cmim w=15.28u l=15.28u
+XQCA v2qp v2qn cap_cmim w=16.67u l=16.67u
+XQCB v2qn v2qp cap_cmim w=16.67u l=16.67u
+XQGP v2qp vss cap_cmim w=10.21u l=10.21u
+XQGN v2qn vss cap_cmim w=10.21u l=10.21u
 
-* wire estimate, 3 fF on each side for each of the node's six cell outputs
-CWIP v2ip vss 18f
-CWIN v2in vss 18f
-CWQP v2qp vss 18f
-CWQN v2qn vss 18f
+* Wire estimate: the node drawn in a tile of the core's kind, with pole 1's wiring for each of
+* its six cell outputs. Pole 1's nodes carry 212 fF to other nets on each side and 61 fF to their
+* partner in the extraction (means of the I and Q nodes), so the node is as far from all-MIM as
+* pole 1's and the tuned centre moves less with the MIM corners.
+CWIP v2ip vss 212f
+CWIN v2in vss 212f
+CWQP v2qp vss 212f
+CWQN v2qn vss 212f
+CXI v2ip v2in 61f
+CXQ v2qp v2qn 61f
 .ends pole2
