@@ -275,3 +275,44 @@ The settled start turned the first samples into passes, so the earlier misses we
 operating point's. The second samples now fail in the lock search instead. At ss_passives_bcs
 that is the ring stopping at high vtune, the same dead point as ringcheck shows. At
 slow_cold_typ the ring had not settled within the bench's window. Neither is mended yet.
+
+The drawn core at the supply and temperature crossings
+------------------------------------------------------
+
+The sign-off corners of ``signoff/core.toml`` are tt, slow and fast as above, and tt and ss at
+1.32 V and 85 C (tt_hot_high, ss_hot_high), which it adds because the tuned centre sits lowest
+there. ``make -j 4 core-crossings`` runs ``core_fc`` once at the other eight crossings of the
+supply (1.08 and 1.32 V) and temperature (-40 and 85 C) ranges for tt, ss and ff, as corners of
+``signoff/core_crossings.toml``, which includes ``signoff/core.toml``: typical passives with
+tt, wcs with ss and bcs with ff, as at the sign-off corners. Each run tunes the extracted core
+twice, on the extraction as given (row fc_core) and on a copy with its transistors at
+pre_layout=1 (row fc_core_gatecap; design notes, centre after tuning at the supply and
+temperature crossings), both against 3.969 to 4.215 MHz.
+
+The crossings come from ``make -j 4 core-crossings`` on 25 December 2026, on commit 376be72,
+which ran beside a CI run, so eight to twelve runs shared the eight cores; the five corners of
+core.toml come from the CI run of the same commit. Figures are as ``core_fc`` prints them:
+the lock vtune in V and the centre in MHz.
+
+==============  =======  ======  ======  =========  ========  ==================  ========  ==================
+Corner          Process  vdd     temp    Passives   Lock      fc_core             Lock      fc_core_gatecap
+==============  =======  ======  ======  =========  ========  ==================  ========  ==================
+tt              tt       1.2 V   27 C    typical    0.7527    4.0076, met         0.7595    4.0980, met
+slow            ss       1.08 V  -40 C   wcs        0.6863    3.9948, met         0.6906    4.0747, met
+fast            ff       1.32 V  85 C    bcs        0.8317    3.9972, met         0.8414    4.1001, met
+tt_hot_high     tt       1.32 V  85 C    typical    0.8836    3.9849, met         0.8936    4.0768, met
+ss_hot_high     ss       1.32 V  85 C    wcs        0.9367    3.9645, missed      0.9468    4.0472, met
+tt_cold_low     tt       1.08 V  -40 C   typical    0.6447    4.0287, met         0.6490    4.1174, met
+tt_hot_low      tt       1.08 V  85 C    typical    0.8580    3.9999, met         0.8683    4.0936, met
+tt_cold_high    tt       1.32 V  -40 C   typical    0.6646    4.0116, met         0.6688    4.0986, met
+ss_hot_low      ss       1.08 V  85 C    wcs        0.9085    3.9811, met         0.9190    4.0656, met
+ss_cold_high    ss       1.32 V  -40 C   wcs        0.7092    3.9761, met         0.7134    4.0545, met
+ff_cold_low     ff       1.08 V  -40 C   bcs        0.6054    4.0786, met         0.6098    4.1791, met
+ff_hot_low      ff       1.08 V  85 C    bcs        0.8075    4.0113, met         0.8174    4.1161, met
+ff_cold_high    ff       1.32 V  -40 C   bcs        0.6231    4.0624, met         0.6274    4.1607, met
+==============  =======  ======  ======  =========  ========  ==================  ========  ==================
+
+On the extraction as given, only ss_hot_high misses, 0.12 % under the window. On the copy at
+pre_layout=1 every corner is met, from 4.047 MHz (ss_hot_high) to 4.179 MHz (ff at -40 C and
+1.08 V), that is 1.9 % and 0.9 % of 4.092 MHz inside the window's edges. The centre is lowest with slow devices at
+85 C, highest with fast devices and bcs MIM at -40 C, and the supply moves it least.

@@ -734,28 +734,75 @@ corewire`` from the extraction). core.toml runs core_fc on the extracted core it
 stand-in left out. Giving the core its layout key in allif.toml, so that every bench runs the
 extracted core, would cost each whole-macro run about twice its time.
 
-On the extraction, with poles 2 and 3 as schematics, the filter's centre is 4.011 MHz at tt,
-3.963 MHz at slow and 4.046 MHz at fast (core_fc in the CI run of bf03b6d). Slow misses the window by 0.15 %. The
-extracted ring runs 2.5 % faster than the schematic ring with the same node wiring at the same
-vtune (4.092 against 3.990 MHz at 0.7512 V, tt), and 2.3 % faster with no wiring on either
-(5.713 against 5.583 MHz), so the difference lies in the devices. The junction areas are not
-the cause: the drawn ones equal those that the kit's model computes for the schematic devices,
-which the pairs' shared drains confirm (3.04 pF for each pair side in both). We have not traced
-the rest. The corners add to it: the wiring, a quarter of each node, does not follow the MIM
-corners as nodes 2 and 3 do, so the filter moves further than the ring at the cap corners. The
-tracking bench, on the schematic with the extracted wiring, gives 0.57 % at tt, 0.77 % at slow
-and 2.10 % at fast (CI run of bf03b6d), where it was 0.55 % with the small estimates. Less wiring in the tiles is the
-fix for both.
+On the extraction, with poles 2 and 3 as schematics, the tuned centre sits about 2 % under
+its schematic value, because the sign-off's extraction leaves out part of every gate's
+capacitance, and it moves with the MIM corners, because the wiring does not follow them. Both
+are in the next section.
 
 At slow every trial operating point of core_fc's filter deck failed gmin and source stepping,
 with singular-matrix warnings at the junctions of the extracted rhigh chains, which the
-schematic draws as one device each. A 1 TOhm shunt on every node of that deck lets them
-converge.
+schematic draws as one device each. A 1 TOhm shunt on every node of that deck let them
+converge at slow, but not at tt and ss at -40 C with either supply or at ff at -40 C and 1.32 V;
+10 GOhm converges at all of them, and draws 60 pA from a node at 0.6 V.
 
 The core is 1058 by 105 um, 0.111 mm2, against 0.03 mm2 in the plan and at most 0.04. The 32 gm
 cells (43 by 25.6 um each) take 0.037 mm2 of it and the two channels about 0.023 mm2. The
 negative cells, the replicas and the start-up window hold 270 rhigh segments of 20 um, and the
 upper row is as tall as the negative cell (52 um).
+
+Centre after tuning at the supply and temperature crossings
+-----------------------------------------------------------
+core_fc ran at tt, slow and fast only, and the crossings of doc/crossings.rst never ran it. At
+tt and ss with 1.32 V and 85 C (now corners tt_hot_high and ss_hot_high of core.toml) the
+extracted core gave 3.988 and 3.930 MHz, the second 1.0 % under the window, and of the other
+eight crossings of tt, ss and ff (``make core-crossings``) ss at 85 C and 1.08 V and ss at
+-40 C and 1.32 V fell under it too, at 3.944 and 3.939 MHz (single-bench runs on the
+circuits of commit 1dcb690). Two causes took it there, each measured at
+ss_hot_high on the extraction.
+
+*Gate capacitance.* The extracted ring ran 2.5 % faster than the schematic ring with the
+same node wiring and 2.3 % faster with no wiring on either, so the difference lay in the
+devices; the junction areas were already ruled out. The sign-off's extraction gives every
+transistor pre_layout=0. In the kit's model that setting shortens each device's charge length
+by 20 nm and its overlap by 9 nm, which takes the capacitance between the gate and its source
+and drain contacts out of the device and leaves it to the extraction: for the three devices of
+pole 1's Q cell that reads node 2, 3.8 fF between gate and source and 2.4 fF between gate and
+drain (0.57 V on gate and drain, 0.25 V on the source, tt). Magic's rules for the kit extract
+only the metal1 fringe to the gate, 0.44 fF between those gates and their sources. The same
+extraction with every transistor at pre_layout=1 ran its ring at 3.963 MHz against 4.068 MHz
+at vtune 0.7512 V (tt), 2.6 % slower, which is the whole of the difference; at ss_hot_high
+its tuned centre was 4.012 MHz instead of 3.930 MHz. This part lies in the sign-off command,
+not in the drawing: fc_core stays open with a reason that starts with 'tool:', and core_fc
+tunes and measures a second time on a copy of the extraction at pre_layout=1, which the row
+fc_core_gatecap holds to the same window. That copy also keeps Magic's fringe, so it counts
+that small part twice.
+
+*MIM corners.* With typical passives in place of wcs the centre at ss_hot_high was 4.003 MHz,
+so the wcs MIM took 1.9 % off. In differential mode each side of a pole 1 node holds 718 fF of
+MIM against 330 fF of drawn wiring and the devices' share, and the ring's nodes alike, while
+each side of node 2 held 2.18 pF of MIM against an 18 fF wire estimate (3 fF a cell output) and
+a device share of the same kind. At wcs nodes 2 and 3 grow by more than the ring and pole 1, so
+the filter falls under the ring, and at bcs it rises over it (tracking at fast, 2.10 %).
+
+Attempt 1 gave poles 2 and 3 the wiring of nodes drawn in the core's tiles: pole 1's extracted
+wiring for each cell output (212 fF to other nets and 61 fF to the partner on each side, the
+means of pole 1's I and Q nodes), six outputs' worth on node 2 and four on node 3, with their
+MIMs smaller by as much, so that each node's total at typical passives is the same. Node 2's
+grounded MIMs took the grounded part, which keeps its common-mode load; node 3 has no grounded
+MIM, so its estimate adds 129 fF a side to its common mode. On the stand-in this moved tt from
+4.096 to 4.098 MHz, ss_hot_high from 4.012 to 4.047 MHz and ff at -40 C and 1.08 V from
+4.2225 MHz, over the window, to 4.180 MHz; tracking at fast went from 2.10 to 1.03 %
+(single-bench runs). The rest of the MIM spread is structural: node 2 holds twice node 1's
+capacitance with as many cells, so its non-MIM share stays about half of node 1's, and only
+less wiring in the core's tiles brings the two closer.
+
+In the CI run of 376be72 fc_core gave 4.008, 3.995 and 3.997 MHz at tt, slow and fast, 3.985 MHz
+at tt_hot_high and 3.965 MHz at ss_hot_high, 0.12 % under the window, and fc_core_gatecap 4.098,
+4.075, 4.100, 4.077 and 4.047 MHz, all met. At the eight other crossings (``make -j 4
+core-crossings`` on the same commit, doc/crossings.rst) fc_core gave 3.976 to 4.079 MHz and
+fc_core_gatecap 4.055 to 4.179 MHz, all met. On the schematic the system bench's tuned centre
+moved from 4.105, 4.056 and 4.139 MHz to 4.107, 4.094 and 4.096 MHz at tt, slow and fast, and
+tracking gave 0.61, 0.19 and 1.03 %, still 0.03 % over at fast.
 
 Sequencer current at slow
 -------------------------

@@ -23,7 +23,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - The 0.3 pF pin load on each output adds 0.15 pF to C3 and moves the centre 3.5 % low.
      - high
      - The pin load is part of C3; the node 3 MIM is sized with it.
-     - ``system`` bench with the pin loads, ``fc_mhz`` at every corner: 4.105, 4.056 and 4.139 MHz at tt, slow and fast (CI run of bf03b6d, schematic core).
+     - ``system`` bench with the pin loads, ``fc_mhz`` at every corner: 4.107, 4.094 and 4.096 MHz at tt, slow and fast (CI run of 376be72, schematic core).
    * - R2
      - A 16 MHz ring cannot track the filter's g/C.
      - high
@@ -45,7 +45,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
        0.49 to 0.71 uA, 120 kOhm, 30 pF and 0.6 pF, and 500 kOhm from the ring's vtune to the
        filter's triode gates.
      - ``stability`` bench: ring gain, pump current, crossover and margin at ranges 01 and 11
-       (tuning loop 56.5 to 59.9 degrees over corners and ranges, crossover 144 to 224 kHz in the CI run of bf03b6d, by AC
+       (tuning loop 56.5 to 59.9 degrees over corners and ranges, crossover 144 to 224 kHz in the CI run of 376be72, by AC
        with the filter loading both vtune nodes); ``pllstep`` fits the loop model to a charge
        packet in transient (gain scale 0.95 and 59.6 degrees at tt).
    * - R5
@@ -55,9 +55,9 @@ schematic (transistors with junction areas and estimated wire loads), with the r
        placed as grounded MIM, which takes the dominant pole; the tails and the diode are three
        fingers, for the diode's gm against the cells' cmc gates on its line.
      - ``stability`` bench, every cmfb line opened inside the whole filter and measured by
-       double injection at ranges 01 and 11 (pole 2's nodes 53.9 to 55.5 degrees, pole 1's 61.1
-       to 63.7, pole 3's 58.4 to 62.7 and the ring's 79.8 to 80.9 at the three corners and both
-       ranges, CI run of bf03b6d).
+       double injection at ranges 01 and 11 (pole 2's nodes 53.3 to 56.1 degrees, pole 1's 61.1
+       to 63.7, pole 3's 62.9 to 66.9 and the ring's 79.8 to 80.9 at the three corners and both
+       ranges, CI run of 376be72).
    * - R6
      - The input common mode and cmfb offsets move the triode overdrive.
      - high
@@ -189,7 +189,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - The drawn core's common triode array puts 70 to 310 fF on each triode end, the extracted ring stops, and the core is 0.154 mm2.
      - high
      - Node tiles with each triode device inside its cell, in two halves (the ring's and pole 1's) drawn by the same steps and placed mirrored; every device, column and track at a coordinate given in the script.
-     - ``signoff run signoff/core.toml``: DRC clean, LVS match, the layout fault caught by LVS; core_fc on the extracted core 4.011, 3.963 and 4.046 MHz at tt, slow and fast (CI run of bf03b6d; slow 0.15 % outside the window, fc_core pending); the core is 0.111 mm2 (layout pending).
+     - ``signoff run signoff/core.toml``: DRC clean, LVS match, the layout fault caught by LVS; core_fc on the extracted core 4.008, 3.995 and 3.997 MHz at tt, slow and fast and 3.965 MHz at ss_hot_high, under the window (CI run of 376be72; fc_core pending, R37); the core is 0.111 mm2 (layout pending).
    * - R26
      - The schematic ring stops with 100 fF added at each triode end.
      - high
@@ -199,7 +199,7 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - Wire estimates inside drawn cells, and a unit B triode 0.127 um wide, cannot be drawn.
      - high
      - Unit B's triode is one device of unit A's W/L over five, at least 0.15 um wide on the 10 nm grid. No drawn cell holds a wire estimate; the extracted wiring of the core's nodes stands at the filter level for the schematic-level benches (spice/corewire.spice, from ``make corewire``), and pole 2 and 3 hold their own estimates.
-     - ``stability`` at slow 53.92 and at fast 54.59 degrees, ``ota_gm`` at slow gm_lin_r11 1.62 %, ``imrr11`` at slow 29.19 dB in the worst of four samples; LVS match in core.toml; ``tracking`` with the extracted wiring 0.57, 0.77 and 2.10 % at tt, slow and fast (fast pending) (CI run of bf03b6d).
+     - ``stability`` at slow 53.26 and at fast 55.16 degrees, ``ota_gm`` at slow gm_lin_r11 1.62 %, ``imrr11`` at slow 29.09 dB in the worst of four samples; LVS match in core.toml; ``tracking`` with the extracted wiring 0.61, 0.19 and 1.03 % at tt, slow and fast (fast pending) (CI run of 376be72).
    * - R28
      - Rejection at 10.092 MHz is 22.35 dB at tt and 21.67 dB at fast, under 0.5 dB of margin.
      - high
@@ -245,3 +245,8 @@ schematic (transistors with junction areas and estimated wire loads), with the r
      - high
      - Double injection inside the whole filter; three-finger cmfb tails and diode.
      - Rows stability and stability_pole2.
+   * - R37
+     - The drawn core's tuned centre left the window at ss, 1.32 V, 85 C.
+     - high
+     - Extraction's missing gate capacitance: stand-in row; poles 2 and 3 estimated with the drawn tile's wiring.
+     - fc_core_gatecap at five corners; core crossings.

@@ -28,7 +28,7 @@ which is part of pole 3's capacitance, so a larger load lowers the centre freque
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit bf03b6d with an empty HOME, on 25
+Figures come from `.ci/run` on a clean clone of commit 376be72 with an empty HOME, on 25
 December 2026: `signoff run signoff/allif.toml` ended in SIGNOFF OPEN, and the core rows come
 from `signoff run signoff/core.toml` in the same run. They are schematic figures (transistors
 with junction areas, estimated wire loads, and the drawn core's extracted node wiring), except
@@ -36,24 +36,25 @@ where a row names the extracted core. There is no model yet.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Centre frequency (system) | 3.969 to 4.215 MHz | 4.105 | 4.056 | 4.139 | met |
-| Centre frequency, extracted core (core_fc) | 3.969 to 4.215 MHz | 4.011 | 3.963 | 4.046 | open, extracted |
-| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 29.44 | 29.32 | 29.34 | met |
-| Rejection at 10.092 MHz (system) | at least 22 dB | 24.17 | 24.28 | 24.53 | met |
+| Centre frequency (system) | 3.969 to 4.215 MHz | 4.107 | 4.094 | 4.096 | met |
+| Centre frequency, extracted core (core_fc) | 3.969 to 4.215 MHz | 4.008 | 3.995 | 3.997 | open (3.965 at ss_hot_high), extracted |
+| The same at the kit's gate capacitance (fc_core_gatecap, stands in) | 3.969 to 4.215 MHz | 4.098 | 4.075 | 4.100 | met (4.047 at ss_hot_high), extracted |
+| Image rejection, worst of 10 samples (imrr) | at least 25 dB | 29.44 | 29.21 | 29.49 | met |
+| Rejection at 10.092 MHz (system) | at least 22 dB | 24.15 | 23.88 | 24.94 | met |
 | OTA gm flatness over +-150 mV (ota_gm) | at most 3 % | | 0.42 | | met |
 | Enabled supply current (system) | at most 0.9 mA | 0.755 | 0.724 | 0.825 | met |
 | Power-down current (pd) | at most 1 uA | | | 0.889 | met |
-| Wake-up (system) | at most 20 us | 0.765 | 5.514 | 0.772 | met, schematic core |
-| Whole macro, desired over image (system) | at least 25 dB | 34.37 | 34.32 | 34.48 | met |
-| Worst loop phase margin (stability) | at least 45 deg | 54.50 | 53.92 | 54.59 | met |
-| Pole 2's I-node cmfb margin, range 01 (stability) | at least 45 deg | 54.50 | | 54.59 | met |
-| Bias settling after pd (startup) | at most 2 us | 1.133 | 1.185 | 1.063 | met |
+| Wake-up (system) | at most 20 us | 0.766 | 5.207 | 0.700 | met, schematic core |
+| Whole macro, desired over image (system) | at least 25 dB | 34.36 | 34.21 | 34.60 | met |
+| Worst loop phase margin (stability) | at least 45 deg | 54.46 | 53.26 | 55.16 | met |
+| Pole 2's I-node cmfb margin, range 01 (stability) | at least 45 deg | 54.46 | | 55.16 | met |
+| Bias settling after pd (startup) | at most 2 us | 1.132 | 1.185 | 1.064 | met |
 | Ring at full swing after pd (startup) | at most 2 us | 1.085 | 1.632 | 0.728 | met |
 | OTA gm flatness at range 11 (ota_gm) | at most 3 % | | 1.62 | | met |
-| Image rejection at range 11, worst of 4 samples (imrr11) | at least 25 dB | 29.32 | 29.19 | 29.53 | met |
+| Image rejection at range 11, worst of 4 samples (imrr11) | at least 25 dB | 29.31 | 29.09 | 29.67 | met |
 | Tuning loop margin fitted to a charge packet (pllstep) | at least 45 deg | 57.87 | 59.59 | 55.80 | met |
 | Ready after en (system) | at most 20 us | 14.21 | 14.45 | 15.18 | met |
-| Filter centre over ring frequency (tracking) | at most 1 % | 0.57 | 0.77 | 2.10 | open |
+| Filter centre over ring frequency (tracking) | at most 1 % | 0.61 | 0.19 | 1.03 | open |
 | Ring dead above its first running vtune (ringcheck) | 0 points | 0 | 0 | 0 | met |
 | The same with 100 fF on every triode end (ringcheck) | 0 points | 0 | 0 | 0 | met |
 | Negative cells' reserve at the lock (ringcheck) | at least 4 uS | 5.31 | 5.79 | 4.54 | met |
@@ -61,25 +62,28 @@ where a row names the extracted core. There is no model yet.
 | Pulse widths alike (pfdrtl) | at most 50 ps | 10.9 | 30.7 | 13.5 | met |
 | PFD clean bit, four cases, and bias start from a ramp (pfd, bias) | | met | met | met | met |
 | Sequencer testbench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | | met |
-| Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 32.37 | 31.85 | 32.68 | met (stretch) |
-| Wake-up within 5 us, stretch (system) | at most 5 us | 0.765 | 5.514 | 0.772 | missed at slow (stretch), schematic core |
+| Image rejection at 4.092 MHz, stretch (imrr) | at least 30 dB | 32.36 | 31.76 | 32.79 | met (stretch) |
+| Wake-up within 5 us, stretch (system) | at most 5 us | 0.766 | 5.207 | 0.700 | missed at slow (stretch), schematic core |
 | Ready within 5 us, stretch (system) | at most 5 us | 14.21 | 14.45 | 15.18 | missed (stretch) |
 | Sequencer enabled current on its rail (seqidd) | beside idd | 3.78 uA | 3.00 uA | 6.79 uA | printed |
 
 The system bench runs the whole macro from power-down with the loop's flip-flops as a model in
 Icarus, and it is clean at every corner now that the model puts breakpoints on its input edges
 (design notes, loop model for the long transients). imrr also prints the rejection at
-10.092 MHz for each sample. The tracking row misses at fast and fc_core at slow because the
-drawn core's wiring, about a quarter of each node, does not follow the MIM corners as nodes 2
-and 3 do, and the extracted ring runs 2.5 % faster than the schematic ring at the same vtune
-(design notes, layout of the core).
+10.092 MHz for each sample. The tracking row misses at fast by 0.03 %: the drawn core's wiring,
+about a quarter of each pole 1 and ring node, does not follow the MIM corners, and nodes 2 and
+3, estimated as nodes drawn in the same tiles, still hold a smaller non-MIM share. fc_core
+misses at ss_hot_high (tt and ss at 1.32 V and 85 C are corners of core.toml too), because the
+sign-off's extraction leaves out part of every gate's capacitance; fc_core_gatecap, the same row
+on the extraction with the kit's gate capacitance, stands in and is met at all five corners
+and at the eight other supply and temperature crossings (doc/crossings.rst; design notes, centre
+after tuning at the supply and temperature crossings).
 
-The wake-up rows hold for the schematic core, whose tuned centre lies within 1.2 % of
-4.092 MHz (system). With the drawn core the tuned centre is at the window's lower edge (fc_core
-gives 3.963 MHz at slow and 4.011 MHz at tt), so at slow the tuning voltage settles outside the
-wake-up window and wake-up is not reached, and at tt it settles just inside the edge, where its
-ripple makes wake-up longer. The system bench does not run the drawn core, so neither case has
-a figure here.
+The wake-up rows hold for the schematic core, whose tuned centre lies within 0.4 % of
+4.092 MHz (system). With the drawn core the tuned centre lies about 2.4 % lower at the same corner
+(fc_core gives 3.995 MHz at slow and 4.008 MHz at tt), near the window's lower edge, so the
+settled tuning voltage lies near the wake-up window's edge. The system bench does not run the
+drawn core, so its wake-up has no figure here.
 
 The core is drawn (`make layout`, doc/core_layout.png) as two mirrored halves of node tiles,
 the ring's and pole 1's, with every triode device between its own pair's sources, and is clean
@@ -109,7 +113,8 @@ Tests, as CI runs them (pytest on the measurement code, `signoff run signoff/all
     make test
 
 One testbench at one corner while designing: `make bench-imrr CORNER=slow`. The range
-crossings, once, outside CI: `make -j 2 crossings` (doc/crossings.rst). The core's layout alone
+crossings, once, outside CI: `make -j 2 crossings` and, for the drawn core, `make -j 4
+core-crossings` (doc/crossings.rst). The core's layout alone
 (Magic and KLayout from the kit): `make layout`, and `make layout-png` for its picture in doc/.
 
 ## Testbenches
@@ -128,7 +133,7 @@ crossings, once, outside CI: `make -j 2 crossings` (doc/crossings.rst). The core
 | pllstep | a charge packet on the locked loop, fitted by the linear loop model | kit cells |
 | ringcheck | the ring over vtune from 0 to vdd, bare and with 100 fF on every triode end, and its negative cells' reserve | none |
 | ota_gm, bias, pfd | one cell's gm, bias start-up, the clean bit | pfd: kit cells |
-| core_fc (core.toml) | the extracted core's ring timed for its lock point, then the filter's AC in test mode there, with poles 2 and 3 as schematics | none |
+| core_fc (core.toml) | the extracted core's ring timed for its lock point, then the filter's AC in test mode there, with poles 2 and 3 as schematics; then both again on a copy of the extraction with its transistors at pre_layout=1 | none |
 | logic | the sequencer's testbench, reset test and the d_cosim bridge checks in Icarus | RTL |
 
 The loop model (rtl/loop_rtl.sv) holds the divider's and the PFD's flip-flops and the
@@ -142,35 +147,32 @@ ngspice's transient one fails (design notes, operating points at slow).
 
 ## Run times
 
-The whole `.ci/run` of commit bf03b6d, on a clean clone with an empty HOME under
-/usr/bin/time, took 77.5 minutes on 8 cores and 492 minutes of CPU (user and system). The runs of
-cdac0b3 (documents and a time-out) and bc2c3aa (the tracking deck's loads from deckrun, its text
-unchanged) gave the same figures in 67.8 and 56.3 minutes and 416 and 354 CPU minutes, still
-about twice the 180 CPU minutes aimed at; every bench's loaded wall time in them lay within the
-table's ranges. Those of f142f8a and 741d914 took 70.7 and 70.2
-minutes and 481 and 476 CPU minutes; bf03b6d measures
-every cmfb loop inside the whole filter, which costs the stability bench about 5 to 6 CPU minutes a
-corner more. All are far above the 180 CPU minutes aimed at, so on a 2-core machine a run would
-not fit CI's 120 minutes. The table gives the CPU minutes a corner of single-bench runs on this
-machine, and the wall minutes a corner (a sample for imrr) in those three CI runs, where eight
-runs shared the eight cores (for stability, the run of bf03b6d only). Each time-out is at least
-three times the longest of those loaded wall times. The target is the plan's, and the cut is
+The whole `.ci/run` of commit 376be72, on a clean clone with an empty HOME under
+/usr/bin/time, took 93.5 minutes on 8 cores and 504 minutes of CPU (user and system), with the
+drawn core's crossing runs (`make -j 4 core-crossings`) beside it on the same cores for its
+first 45 minutes. The runs of bf03b6d, cdac0b3 and bc2c3aa took 77.5, 67.8 and 56.3 minutes and
+492, 416 and 354 CPU minutes. core_fc now tunes the extracted core twice, at five corners
+where it had one pass at three, which adds about 40 CPU minutes. All are far above the 180 CPU
+minutes aimed at, so on a 2-core machine a run would not fit CI's 120 minutes. The table gives
+the CPU minutes a corner of single-bench runs on this machine, and the wall minutes a corner
+(a sample for imrr) in the CI runs named, where eight or more runs shared the eight cores. Each
+time-out is at least three times the longest of those loaded wall times. The target is the plan's, and the cut is
 what would bring
 the bench in:
 
 | Bench | CPU min a corner | Wall min in CI | Target | Time-out | Cut |
 |---|---|---|---|---|---|
-| system | 29 to 45 | 37.9 to 51.5 | 15 | 180 | ready comes 14 to 18 us after en, and the loop model's breakpoints add a quarter of the time points; a faster acquisition, and the second breakpoint on fewer inputs |
-| startup | 4 to 5 | 7.0 to 9.1 | 4 | 35 | |
-| pllstep | 13.5 | 19.7 to 22.1 | 5 | 75 | the locked loop runs 5 us at a 0.1 ns step with the kit flip-flops |
-| stability | 11 to 12.5 | 11.1 to 12.0 | 3 | 45 | one lock search for both ranges, and one settled start shared by the cmfb and tuning-loop decks |
+| system | 29 to 45 | 37.9 to 59.1 | 15 | 180 | ready comes 14 to 18 us after en, and the loop model's breakpoints add a quarter of the time points; a faster acquisition, and the second breakpoint on fewer inputs |
+| startup | 4 to 5 | 7.0 to 12.0 | 4 | 40 | |
+| pllstep | 13.5 | 19.7 to 24.8 | 5 | 80 | the locked loop runs 5 us at a 0.1 ns step with the kit flip-flops |
+| stability | 11 to 12.5 | 11.1 to 16.1 | 3 | 50 | one lock search for both ranges, and one settled start shared by the cmfb and tuning-loop decks |
 | tracking | 3.5 to 4.5 | 4.7 to 7.2 | 2 | 25 | the lock search's runs as the tracking points |
 | ringcheck | 11 to 14 | 15.6 to 24.8 | 2 | 90 | a vtune staircase in one transient a pass |
-| imrr, imrr11 | 0.8 to 1.1 a sample | 1.1 to 4.7 a sample | 1 | 30 | |
-| pd (fast) | 13 | 18.3 to 19.2 | 6 | 70 | the 0.1 ns step only around the release |
+| imrr, imrr11 | 0.8 to 1.1 a sample | 1.1 to 7.0 a sample | 1 | 30 | |
+| pd (fast) | 13 | 18.3 to 25.1 | 6 | 80 | the 0.1 ns step only around the release |
 | pfdrtl | 3.7 to 3.9 | 3.2 to 3.9 | 2 | 30 | fewer cycles in the transistor run |
-| core_fc (core.toml) | 6 to 11 | 6.7 to 11.6 | 3 | 50 | the extracted ring's lock search in fewer runs, as imrr's |
-| seqidd, pfd | 2 to 5 | 2.5 to 7.6 | 3 | 30 | |
+| core_fc (core.toml) | 11 to 13 | 13.3 to 16.2 | 3 | 90 | the extracted ring's lock search in fewer runs, as imrr's, and one tuning of the two once the extraction holds the gate capacitance |
+| seqidd, pfd | 2 to 5 | 2.5 to 9.7 | 3 | 35 and 30 | |
 | ota_gm, bias, logic | under 1 | under 1 | | 30 | |
 
 ## Layout of the repository
