@@ -61,9 +61,10 @@ wrdata response.txt hi hq
 # The sign-off's extraction gives every transistor pre_layout=0, the kit's setting for a netlist
 # whose extraction holds the capacitance between each gate and its source and drain contacts, and
 # the kit's model then leaves that capacitance out of the device. Magic's rules for the kit
-# extract only the metal1 fringe to the gate: between the gates of pole 1's Q cell that reads
-# node 2 and their sources it gives 0.44 fF, where pre_layout=0 takes 3.8 fF out of the three
-# devices (and 2.4 fF to their drains; 0.57 V on gate and drain, 0.25 V on the source, tt). The
+# extract only the metal1 fringe to the gate: between the gate of the unit A device (two 8 um
+# fingers) of pole 1's Q cell that reads node 2 and its source it gives 0.44 fF, where
+# pre_layout=0 takes 3.2 fF out (and 2.0 fF to its drain; 0.57 V on gate and drain, 0.25 V on
+# the source, tt). The
 # extracted ring ran 2.6 % faster than the same extraction at pre_layout=1 (4.068 against
 # 3.963 MHz at vtune 0.7512 V, tt). The bench therefore tunes and measures twice: on the
 # extraction as given (fc_mhz), and on a copy with every transistor at pre_layout=1, the kit's

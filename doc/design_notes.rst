@@ -763,12 +763,13 @@ ss_hot_high on the extraction.
 *Gate capacitance.* The extracted ring ran 2.5 % faster than the schematic ring with the
 same node wiring and 2.3 % faster with no wiring on either, so the difference lay in the
 devices; the junction areas were already ruled out. The sign-off's extraction gives every
-transistor pre_layout=0. In the kit's model that setting shortens each device's charge length
-by 20 nm and its overlap by 9 nm, which takes the capacitance between the gate and its source
-and drain contacts out of the device and leaves it to the extraction: for the three devices of
-pole 1's Q cell that reads node 2, 3.8 fF between gate and source and 2.4 fF between gate and
-drain (0.57 V on gate and drain, 0.25 V on the source, tt). Magic's rules for the kit extract
-only the metal1 fringe to the gate, 0.44 fF between those gates and their sources. The same
+transistor pre_layout=0. In the kit's model that setting moves each device's charge-length
+offset by 20 nm and cuts its overlap length by 9 nm, which takes the capacitance between the
+gate and its source and drain contacts out of the device and leaves it to the extraction: for
+the unit A device (two 8 um fingers) of pole 1's Q cell that reads node 2, 3.2 fF between gate
+and source and 2.0 fF between gate and drain (0.57 V on gate and drain, 0.25 V on the source,
+tt). Magic's rules for the kit extract only the metal1 fringe to the gate, 0.44 fF between that
+gate and its source. The same
 extraction with every transistor at pre_layout=1 ran its ring at 3.963 MHz against 4.068 MHz
 at vtune 0.7512 V (tt), 2.6 % slower, which is the whole of the difference; at ss_hot_high
 its tuned centre was 4.012 MHz instead of 3.930 MHz. This part lies in the sign-off command,
