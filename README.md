@@ -150,7 +150,8 @@ ngspice's transient one fails (design notes, operating points at slow).
 The whole `.ci/run` of commit 376be72, on a clean clone with an empty HOME under
 /usr/bin/time, took 93.5 minutes on 8 cores and 504 minutes of CPU (user and system), with the
 drawn core's crossing runs (`make -j 4 core-crossings`) beside it on the same cores for its
-first 45 minutes. The runs of bf03b6d, cdac0b3 and bc2c3aa took 77.5, 67.8 and 56.3 minutes and
+first 45 minutes. The run of d4c369a, alone on the machine, gave the same figures in 82.2
+minutes and 533 CPU minutes. The runs of bf03b6d, cdac0b3 and bc2c3aa took 77.5, 67.8 and 56.3 minutes and
 492, 416 and 354 CPU minutes. core_fc now tunes the extracted core twice, at five corners
 where it had one pass at three, which adds about 40 CPU minutes. All are far above the 180 CPU
 minutes aimed at, so on a 2-core machine a run would not fit CI's 120 minutes. The table gives
@@ -166,11 +167,11 @@ the bench in:
 | startup | 4 to 5 | 7.0 to 12.0 | 4 | 40 | |
 | pllstep | 13.5 | 19.7 to 24.8 | 5 | 80 | the locked loop runs 5 us at a 0.1 ns step with the kit flip-flops |
 | stability | 11 to 12.5 | 11.1 to 16.1 | 3 | 50 | one lock search for both ranges, and one settled start shared by the cmfb and tuning-loop decks |
-| tracking | 3.5 to 4.5 | 4.7 to 7.2 | 2 | 25 | the lock search's runs as the tracking points |
-| ringcheck | 11 to 14 | 15.6 to 24.8 | 2 | 90 | a vtune staircase in one transient a pass |
+| tracking | 3.5 to 4.5 | 4.7 to 7.8 | 2 | 25 | the lock search's runs as the tracking points |
+| ringcheck | 11 to 14 | 15.6 to 26.3 | 2 | 90 | a vtune staircase in one transient a pass |
 | imrr, imrr11 | 0.8 to 1.1 a sample | 1.1 to 7.0 a sample | 1 | 30 | |
 | pd (fast) | 13 | 18.3 to 25.1 | 6 | 80 | the 0.1 ns step only around the release |
-| pfdrtl | 3.7 to 3.9 | 3.2 to 3.9 | 2 | 30 | fewer cycles in the transistor run |
+| pfdrtl | 3.7 to 3.9 | 3.2 to 4.0 | 2 | 30 | fewer cycles in the transistor run |
 | core_fc (core.toml) | 11 to 13 | 13.3 to 16.2 | 3 | 90 | the extracted ring's lock search in fewer runs, as imrr's, and one tuning of the two once the extraction holds the gate capacitance |
 | seqidd, pfd | 2 to 5 | 2.5 to 9.7 | 3 | 35 and 30 | |
 | ota_gm, bias, logic | under 1 | under 1 | | 30 | |
