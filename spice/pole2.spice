@@ -55,8 +55,9 @@ XQGN v2qn vss cap_cmim w=10.21u l=10.21u
 
 * Wire estimate: the node drawn in a tile of the core's kind, with pole 1's wiring for each of
 * its six cell outputs. Pole 1's nodes carry 212 fF to other nets on each side and 61 fF to their
-* partner in the extraction (means of the I and Q nodes), so the node is as far from all-MIM as
-* pole 1's and the tuned centre moves less with the MIM corners.
+* partner in the extraction (means of the I and Q nodes). Its non-MIM share is still about half
+* of pole 1's, as the node holds twice pole 1's capacitance, but the tuned centre moves less
+* with the MIM corners than with 3 fF an output.
 CWIP v2ip vss 212f
 CWIN v2in vss 212f
 CWQP v2qp vss 212f
